@@ -1,0 +1,52 @@
+# Plumwell build and checks
+
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)/python
+
+GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plumwell_macro.sp
+STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
+DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
+
+.PHONY: all rtl netlists stimuli decks test signoff sim-macro clean
+
+all: rtl netlists stimuli decks
+
+rtl: build/plumwell_sequencer.sp
+
+build/plumwell_sequencer.json: rtl/plumwell_sequencer.sv scripts/synth_sequencer.tcl
+	mkdir -p build
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -l build/synth.log -c scripts/synth_sequencer.tcl
+
+build/plumwell_sequencer.sp: build/plumwell_sequencer.json scripts/sequencer_spice.py
+	$(PYTHON) scripts/sequencer_spice.py $< $(KIT_SPICE) rtl/plumwell_sequencer.sv $@
+
+netlists: $(GENERATED_SPICE)
+
+$(GENERATED_SPICE) &: scripts/make_netlists.py
+	$(PYTHON) scripts/make_netlists.py spice
+
+stimuli: $(STIMULI)
+
+$(STIMULI) &: python/plumwell/stimulus.py
+	$(PYTHON) -m plumwell.stimulus benches/stimulus
+
+decks: $(DECKS)
+
+$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py
+	$(PYTHON) scripts/make_benches.py benches
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/plumwell.toml
+
+# the whole macro at the typical corner, the main job
+sim-macro: all
+	signoff sim signoff/plumwell.toml macro --corner tt
+
+clean:
+	rm -rf build

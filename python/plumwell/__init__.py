@@ -1,0 +1,1 @@
+"""Plumwell measurement code."""

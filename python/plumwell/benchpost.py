@@ -1,0 +1,262 @@
+"""Figures of the macro benches, from the waveform tables that their decks write into the run folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import stimulus, timing
+from .waves import WaveError, load, load_point, value_at, vector
+
+ROWS = 16
+# the standby bias must be within this of the reverse rail after power-up
+STANDBY_TOLERANCE = 0.03
+
+
+def _require_span(waves, end):
+    """A run that stopped before its sequence ended gives no figure."""
+    if waves["time"][-1] < end - 1e-12:
+        raise WaveError(f"the run ends at {waves['time'][-1]:.4g} s, before its sequence ({end:.4g} s)")
+
+
+def _supply(waves):
+    return float(np.median(vector(waves, "vdd")))
+
+
+def _read_bits(waves, when, vdd):
+    word = 0
+    for bit in range(stimulus.BITS):
+        word |= int(value_at(waves["time"], vector(waves, f"q{bit}"), when) > vdd / 2) << bit
+    return word
+
+
+def _sample_time(clocking, index, end):
+    """Just before the next rising CLK edge, while Q holds the word read."""
+    return min(clocking.edge(index + 1), end) - 0.1e-9
+
+
+def _well_states(waves, vdd):
+    states = []
+    for row in range(ROWS):
+        states += timing.wells_at_word_line(
+            waves["time"], vector(waves, f"wl{row}"), vector(waves, f"pwa{row}"), vector(waves, f"pwd{row}"),
+            vdd, vector(waves, "vfbb"), row)
+    return states
+
+
+def _word_line_errors(states, accesses, clocking):
+    """Accesses whose addressed row did not raise its word line once, plus word lines raised with no access."""
+    errors = 0
+    for index, access in enumerate(accesses):
+        start, stop = clocking.edge(index), clocking.edge(index + 1)
+        rows = [state.row for state in states if start <= state.time < stop]
+        errors += int(rows != [access.address])
+    errors += sum(state.time < clocking.edge(0) or state.time >= clocking.edge(len(accesses)) for state in states)
+    return errors
+
+
+def _read_access(waves, clocking, index, previous, data, vdd):
+    """CLK at the pin to the slowest Q bit that changes, at 50%."""
+    time, clock = waves["time"], vector(waves, "clk")
+    edge = timing.crossing(time, clock, vdd / 2, "rise", clocking.edge(index) - 0.5e-9)
+    changed = [bit for bit in range(stimulus.BITS) if (previous ^ data) >> bit & 1]
+    if not changed:
+        raise WaveError(f"read {index} changes no Q bit, so it shows no access time")
+    times = []
+    for bit in changed:
+        direction = "rise" if data >> bit & 1 else "fall"
+        times.append(timing.crossing(time, vector(waves, f"q{bit}"), vdd / 2, direction, edge, clocking.edge(index + 1)) - edge)
+    return max(times)
+
+
+def function_figures(waves, name="function"):
+    accesses, clocking = stimulus.SEQUENCES[name], stimulus.CLOCKINGS[name]
+    _require_span(waves, stimulus.end_time(accesses, clocking))
+    vdd, end = _supply(waves), waves["time"][-1]
+    wrong = 0
+    for index, _, data in stimulus.expected_reads(accesses):
+        wrong += bin(_read_bits(waves, _sample_time(clocking, index, end), vdd) ^ data).count("1")
+    states = _well_states(waves, vdd)
+    out_of_order = sum(not state.in_order for state in states)
+    word_lines = _word_line_errors(states, accesses, clocking)
+    figures = {"wrong_bits": wrong, "wells_out_of_order": out_of_order, "word_line_errors": word_lines,
+               "errors": wrong + out_of_order + word_lines}
+    if states:
+        figures["worst_pwd_at_wl10_mv"] = 1e3 * timing.worst((abs(state.driver_well) for state in states), max)
+        figures["least_pwa_at_wl10_v"] = timing.worst((state.access_well for state in states), min)
+    return figures
+
+
+def access_figures(waves):
+    accesses, clocking = stimulus.SEQUENCES["access"], stimulus.CLOCKINGS["access"]
+    _require_span(waves, stimulus.end_time(accesses, clocking))
+    vdd, time = _supply(waves), waves["time"]
+    reads = stimulus.expected_reads(accesses)
+    figures = {}
+
+    # read access over the reads that toggle Q
+    times = [_read_access(waves, clocking, index, previous[2], data, vdd)
+             for previous, (index, _, data) in zip(reads, reads[1:])]
+    figures["read_ns"] = 1e9 * timing.worst(times, max)
+
+    # step times of the first toggling read, from CLK at the pin
+    index, row, _ = reads[1]
+    edge = timing.crossing(time, vector(waves, "clk"), vdd / 2, "rise", clocking.edge(index) - 0.5e-9)
+    stop = clocking.edge(index) + clocking.high
+    steps = [("dec_en", "dec_en", vdd / 2, "rise"), ("rs", f"rs{row}", vdd / 2, "rise"),
+             ("pwd_settled", f"pwd{row}", -0.03, "rise"),
+             ("wl_en", "wl_en", vdd / 2, "rise"), ("wl_10", f"wl{row}", 0.1 * vdd, "rise"),
+             ("wl_50", f"wl{row}", vdd / 2, "rise"), ("sae", "sae", vdd / 2, "rise")]
+    for label, node, level, direction in steps:
+        figures[f"step_{label}_ns"] = 1e9 * (timing.crossing(time, vector(waves, node), level, direction, edge, stop) - edge)
+    rail = value_at(time, vector(waves, "vfbb"), edge + 1e-9 * figures["step_wl_10_ns"])
+    figures["step_pwa_settled_ns"] = 1e9 * (timing.crossing(time, vector(waves, f"pwa{row}"), rail - 0.15, "rise", edge, stop) - edge)
+
+    # wells at WL 10% and the bitline split at SAE, over every access
+    states = _well_states(waves, vdd)
+    if len(states) != len(accesses):
+        raise WaveError(f"{len(states)} word-line pulses for {len(accesses)} accesses")
+    figures["pwd_at_wl10_mv"] = 1e3 * timing.worst((abs(state.driver_well) for state in states), max)
+    figures["pwa_at_wl10_v"] = timing.worst((state.access_well for state in states), min)
+    figures["wells_out_of_order"] = sum(not state.in_order for state in states)
+    splits = []
+    for index, _, _ in reads:
+        fire = timing.crossing(time, vector(waves, "sae"), vdd / 2, "rise", clocking.edge(index), clocking.edge(index + 1))
+        for bit in range(stimulus.BITS):
+            splits.append(abs(value_at(time, vector(waves, f"bl{bit}"), fire) - value_at(time, vector(waves, f"blb{bit}"), fire)))
+    figures["split_at_sae_mv"] = 1e3 * timing.worst(splits, min)
+    return figures
+
+
+def write_figures(waves):
+    """Word line at 50% to the rising storage node of each flipped cell at 90% of its final level."""
+    accesses, clocking = stimulus.SEQUENCES["write"], stimulus.CLOCKINGS["write"]
+    _require_span(waves, stimulus.end_time(accesses, clocking))
+    vdd, time = _supply(waves), waves["time"]
+    index, access = 1, stimulus.SEQUENCES["write"][1]
+    before = accesses[0].data
+    start, stop = clocking.edge(index), clocking.edge(index) + clocking.high
+    rise = timing.crossing(time, vector(waves, f"wl{access.address}"), vdd / 2, "rise", start, stop)
+    times = []
+    for bit in range(stimulus.BITS):
+        if not (before ^ access.data) >> bit & 1:
+            continue
+        node = f"q_{bit}" if access.data >> bit & 1 else f"qb_{bit}"
+        values = vector(waves, node)
+        final = value_at(time, values, stop)
+        if final < vdd / 2:
+            raise WaveError(f"{node} ends at {final:.3f} V, so bit {bit} was not written")
+        times.append(timing.crossing(time, values, 0.9 * final, "rise", rise, stop) - rise)
+    figures = {"time_ns": 1e9 * timing.worst(times, max)}
+    read_index, _, data = stimulus.expected_reads(accesses)[-1]
+    figures["read_back_wrong_bits"] = bin(_read_bits(waves, _sample_time(clocking, read_index, time[-1]), vdd) ^ data).count("1")
+    return figures
+
+
+def _source_power(waves, source, start, stop):
+    """Average power that the bench source V<source> delivers over the window.
+
+    The source drives the node <source>_src, or <source> itself where it feeds a supply with no series
+    resistor, from VSS where the bench has a vss node and from the reference node otherwise. ngspice's
+    branch current flows into the + node, hence the sign.
+    """
+    time = waves["time"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise WaveError(f"the window {start:.4g} to {stop:.4g} s holds fewer than two samples")
+    node = f"{source}_src" if f"{source}_src" in waves else source
+    volts = vector(waves, node) - (waves["vss"] if "vss" in waves else 0.0)
+    power = -volts * vector(waves, f"i(v{source})")
+    return float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def power_figures(waves):
+    accesses, clocking = stimulus.SEQUENCES["power"], stimulus.CLOCKINGS["power"]
+    _require_span(waves, stimulus.end_time(accesses, clocking))
+    start, stop = clocking.edge(0), clocking.edge(len(accesses))
+    shares = {source: _source_power(waves, source, start, stop) for source in ("vdd", "vddl", "vfbb", "vrbb")}
+    total = sum(shares.values())
+    figures = {"average_uw": 1e6 * total, "sequencer_share": shares["vddl"] / total}
+    figures |= {f"{source}_uw": 1e6 * value for source, value in shares.items()}
+    time = waves["time"]
+    for rail in ("vfbb", "vrbb"):
+        values = vector(waves, f"{rail}")
+        idle = value_at(time, values, start - 0.5e-9)
+        inside = (time >= start) & (time <= stop)
+        figures[f"{rail}_dip_mv"] = 1e3 * float(np.max(np.abs(values[inside] - idle)))
+    reads = stimulus.expected_reads(accesses)
+    figures["wrong_bits"] = sum(bin(_read_bits(waves, _sample_time(clocking, index, time[-1]), _supply(waves)) ^ data).count("1")
+                                for index, _, data in reads)
+    return figures
+
+
+def _point_power(point, source):
+    """Power that the bench source V<source> delivers at an operating point, measured from VSS."""
+    node = f"{source}_src" if f"{source}_src" in point else source
+    for name in (node, "vss", f"i(v{source})"):
+        if name not in point:
+            raise WaveError(f"the operating point has no {name}")
+    return -(point[node] - point["vss"]) * point[f"i(v{source})"]
+
+
+def standby_figures(point):
+    """Idle power of the biased array with its controllers against the grounded-body array."""
+    biased = {source: _point_power(point, source) for source in ("vdd", "vfbb", "vrbb")}
+    baseline = _point_power(point, "vddg")
+    probe_total = sum(_point_power(point, source) for source in ("vddc", "vblc", "vwellc"))
+    probe_pullup = _point_power(point, "vddc")
+    total = sum(biased.values())
+    bits = ROWS * stimulus.BITS
+    if baseline <= 0 or total <= 0 or probe_total <= 0:
+        raise WaveError("an idle power is not positive, so no ratio can be formed")
+    figures = {"leakage_ratio": total / baseline, "biased_nw": 1e9 * total, "baseline_nw": 1e9 * baseline,
+               "per_bit_biased_pw": 1e12 * total / bits, "per_bit_baseline_pw": 1e12 * baseline / bits,
+               "pullup_share": probe_pullup / probe_total}
+    figures |= {f"{source}_nw": 1e9 * value for source, value in biased.items()}
+    figures["rails_share_of_baseline"] = (biased["vfbb"] + biased["vrbb"]) / baseline
+    return figures
+
+
+def powerup_figures(folder, orders):
+    forward = 0
+    for order in range(1, orders + 1):
+        waves = load(Path(folder, f"powerup{order}.txt"))
+        time = waves["time"]
+        rail = value_at(time, vector(waves, "vrbb"), time[-1])
+        for row in range(ROWS):
+            wells = [value_at(time, vector(waves, f"{well}{row}"), time[-1]) for well in ("pwa", "pwd")]
+            word_line = value_at(time, vector(waves, f"wl{row}"), time[-1])
+            vdd = value_at(time, vector(waves, "vdd"), time[-1])
+            forward += int(any(abs(well - rail) > STANDBY_TOLERANCE for well in wells) or word_line > 0.1 * vdd)
+    return {"rows_forward": forward}
+
+
+BENCHES = {
+    "macro": lambda folder: function_figures(load(Path(folder, "macro.txt"))),
+    "macro_safe": lambda folder: function_figures(load(Path(folder, "macro_safe.txt")), "function_safe"),
+    "access": lambda folder: access_figures(load(Path(folder, "access.txt"))),
+    "write": lambda folder: write_figures(load(Path(folder, "write.txt"))),
+    "power": lambda folder: power_figures(load(Path(folder, "power.txt"))),
+    "standby": lambda folder: standby_figures(load_point(Path(folder, "standby.txt"))),
+    "powerup": lambda folder: powerup_figures(folder, 6),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder")
+    args = parser.parse_args(argv)
+    try:
+        figures = BENCHES[args.bench](args.folder)
+    except (WaveError, ValueError) as error:
+        print(f"benchpost {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,76 @@
+"""Reads the tables that the benches write with ngspice's wrdata (wr_singlescale and wr_vecnames set)."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A waveform file that is missing, empty or garbled."""
+
+
+def short_name(name):
+    """v(xmacro.xarray.pwa3) is pwa3, v(q0) is q0; currents keep their form, i(vvdd)."""
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1].rsplit(".", 1)[-1]
+    return name
+
+
+def load(path):
+    """{name: array} with 'time' first, under the short names of the vectors that the deck wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such waveform file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path}: fewer than two samples")
+    names = [short_name(name) for name in lines[0]]
+    if len(set(names)) != len(names) or names[0] != "time":
+        raise WaveError(f"{path}: the header is not 'time' followed by distinct vector names")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveError(f"{path}: a value is not a number ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise WaveError(f"{path}: rows do not all have {len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise WaveError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise WaveError(f"{path}: time does not increase")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def load_point(path):
+    """{name: value} from the one row that wrdata writes after an operating point; its first column is the plot's scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such operating-point file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) < 2:
+        raise WaveError(f"{path}: not one header and one row of equal length")
+    names = [short_name(name) for name in lines[0][1:]]
+    if len(set(names)) != len(names):
+        raise WaveError(f"{path}: two vectors share a short name")
+    try:
+        values = [float(word) for word in lines[1][1:]]
+    except ValueError as error:
+        raise WaveError(f"{path}: a value is not a number ({error})") from None
+    if not all(map(math.isfinite, values)):
+        raise WaveError(f"{path}: a value is not finite")
+    return dict(zip(names, values))
+
+
+def vector(waves, name):
+    key = name.lower()
+    if key not in waves:
+        raise WaveError(f"the waveform table has no vector {name}")
+    return waves[key]
+
+
+def value_at(time, values, when):
+    """Linear interpolation of a waveform at one instant inside the run."""
+    if not time[0] <= when <= time[-1] or math.isnan(when):
+        raise WaveError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, values))

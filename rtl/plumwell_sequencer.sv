@@ -1,0 +1,86 @@
+// Plumwell access sequencer.
+// An access is self-timed inside the high phase of CLK. The kit clock gate passes the rising CLK edge as
+// the gated clock when CEN was low, the address, data and write latches close on that edge, and chains of
+// kit delay cells fed by the gated clock raise WL_EN and SAE in turn. A falling CLK drops WL_EN, WE and SAE
+// at once, and DEC_EN (with it the row select and the wells) follows one release delay later, after which
+// precharge returns and the latches reopen.
+
+module plumwell_sequencer (
+    input  logic        CLK,
+    input  logic        RSTN,
+    input  logic        CEN,
+    input  logic        WEN,
+    input  logic        TRIM,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic        DEC_EN,
+    output logic        WL_EN,
+    output logic        SAE,
+    output logic        PCH_N,
+    output logic        WE,
+    output logic [3:0]  AQ,
+    output logic [15:0] DQ
+);
+
+  logic gated_raw, gclk, release_tap, dec_en_int;
+  logic latch_open, write_q, write_req;
+  logic wake;
+  logic sense_tap, sense;
+  logic we_int;
+
+  // Clock gate and reset
+  sky130_fd_sc_hd__dlclkp_1 u_clock_gate (.CLK(CLK), .GATE(~CEN), .GCLK(gated_raw));
+  assign gclk = gated_raw & RSTN;
+
+  // Release delay holds the row select after CLK falls, so WL is low before the wells move back
+  sky130_fd_sc_hd__dlygate4sd3_1 u_release (.A(gclk), .X(release_tap));
+  assign dec_en_int = gclk | release_tap;
+
+  // Input latches stay closed from the rising CLK edge until DEC_EN has fallen
+  assign latch_open = ~(CLK | dec_en_int);
+  assign write_req  = ~WEN;
+
+  sky130_fd_sc_hd__dlrtp_1 u_latch_wen (.D(write_req), .GATE(latch_open), .RESET_B(RSTN), .Q(write_q));
+
+  genvar bit_index;
+  generate
+    for (bit_index = 0; bit_index < 4; bit_index++) begin : g_address
+      sky130_fd_sc_hd__dlrtp_1 u_latch (.D(A[bit_index]), .GATE(latch_open), .RESET_B(RSTN), .Q(AQ[bit_index]));
+    end
+    for (bit_index = 0; bit_index < 16; bit_index++) begin : g_data
+      sky130_fd_sc_hd__dlrtp_1 u_latch (.D(D[bit_index]), .GATE(latch_open), .RESET_B(RSTN), .Q(DQ[bit_index]));
+    end
+  endgenerate
+
+  // Wake-up chain. Every stage is ANDed with the gated clock, so the whole chain clears as soon as
+  // CLK falls and a short CLK low time can never leave WL_EN armed for the next access. Four stages cover
+  // the row controller's 1.3 ns at ss, 105 C; TRIM adds a fifth.
+  genvar stage;
+  generate
+    for (stage = 0; stage < 5; stage++) begin : g_wake
+      logic tap, out;
+      if (stage == 0) begin : g_first
+        sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(gclk), .X(tap));
+      end else begin : g_next
+        sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
+      end
+      assign out = gclk & tap;
+    end
+  endgenerate
+  assign wake = TRIM ? g_wake[4].out : g_wake[3].out;
+
+  // Sense delay from WL_EN, reads only
+  sky130_fd_sc_hd__dlygate4sd3_1 u_sense (.A(wake), .X(sense_tap));
+  assign sense = gclk & sense_tap & ~write_q;
+
+  // Write drivers only once the buffered precharge control is off
+  assign we_int = gclk & PCH_N & write_q;
+
+  // Output drivers into the decoder and the 16 columns
+  sky130_fd_sc_hd__buf_4 u_dec_en_buffer (.A(dec_en_int), .X(DEC_EN));
+  sky130_fd_sc_hd__buf_4 u_pch_buffer (.A(dec_en_int), .X(PCH_N));
+  sky130_fd_sc_hd__buf_4 u_wl_en_buffer (.A(wake), .X(WL_EN));
+  sky130_fd_sc_hd__buf_4 u_sae_buffer (.A(sense), .X(SAE));
+  sky130_fd_sc_hd__buf_4 u_we_buffer (.A(we_int), .X(WE));
+
+endmodule

@@ -1,0 +1,128 @@
+import numpy as np
+import pytest
+
+from plumwell import benchpost, stimulus
+
+VDD = 1.8
+
+
+def function_table(flip_bit=None, late_driver_row=None):
+    """Ideal macro waveforms for the function sequence: each read's data on Q, each row's word line and wells."""
+    accesses, clocking = stimulus.SEQUENCES["function"], stimulus.CLOCKINGS["function"]
+    time = np.arange(0, stimulus.end_time(accesses, clocking) + 1e-12, 0.05e-9)
+    table = {"time": time, "v(clk)": np.zeros_like(time), "v(vdd)": np.full_like(time, VDD),
+             "v(vfbb)": np.full_like(time, 0.4)}
+    table |= {f"v(q{bit})": np.zeros_like(time) for bit in range(16)}
+    for row in range(16):
+        table[f"v(xmacro.wl{row})"] = np.zeros_like(time)
+        table[f"v(xmacro.xarray.pwa{row})"] = np.full_like(time, -0.23)
+        table[f"v(xmacro.xarray.pwd{row})"] = np.full_like(time, -0.23)
+    memory = {}
+    for index, access in enumerate(accesses):
+        edge = clocking.edge(index)
+        high = (time >= edge) & (time < edge + clocking.high)
+        table["v(clk)"][high] = VDD
+        awake = (time >= edge + 0.8e-9) & (time < edge + clocking.high + 0.5e-9)
+        table[f"v(xmacro.xarray.pwa{access.address})"][awake] = 0.35
+        table[f"v(xmacro.xarray.pwd{access.address})"][awake] = -0.1 if access.address == late_driver_row else 0.0
+        word_line = (time >= edge + 2e-9) & (time < edge + clocking.high)
+        table[f"v(xmacro.wl{access.address})"][word_line] = VDD
+        if access.kind == "write":
+            memory[access.address] = access.data
+        else:
+            after = time >= edge + 3.5e-9
+            for bit in range(16):
+                table[f"v(q{bit})"][after] = VDD * (memory[access.address] >> bit & 1)
+    if flip_bit is not None:
+        last = clocking.edge(len(accesses) - 1) + 3.5e-9
+        table[f"v(q{flip_bit})"][time >= last] = VDD - table[f"v(q{flip_bit})"][time >= last]
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def run(tmp_path, capsys, table, bench="macro", name="macro.txt"):
+    write_table(tmp_path / name, table)
+    code = benchpost.main([bench, str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, {key: float(value) for key, value in printed.items()}
+
+
+def test_clean_function_run_has_no_error(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, function_table())
+    assert code == 0
+    assert figures["errors"] == 0 and figures["wrong_bits"] == 0
+    assert figures["least_pwa_at_wl10_v"] == pytest.approx(0.35)
+
+
+def test_one_wrong_bit_is_counted_once(tmp_path, capsys):
+    _, figures = run(tmp_path, capsys, function_table(flip_bit=5))
+    assert figures["wrong_bits"] == 1 and figures["errors"] == 1
+
+
+def test_driver_well_below_ground_counts_every_access_of_the_row(tmp_path, capsys):
+    _, figures = run(tmp_path, capsys, function_table(late_driver_row=3))
+    # row 3 is written and read once in each pattern
+    assert figures["wells_out_of_order"] == 4
+    assert figures["worst_pwd_at_wl10_mv"] == pytest.approx(100)
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    assert benchpost.main(["macro", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_truncated_run_fails(tmp_path, capsys):
+    table = {name: values[:len(values) // 2] for name, values in function_table().items()}
+    code, figures = run(tmp_path, capsys, table)
+    assert code == 1 and figures == {}
+
+
+def write_point(path, biased, baseline, reference=0.0):
+    """An operating point as wrdata writes it: sources at their levels above VSS, itself at the reference."""
+    values = {"v(vss)": reference}
+    for source, volts, amps in (("vdd", 1.8, biased[0]), ("vfbb_src", 0.4, biased[1]), ("vrbb_src", -0.23, biased[2]),
+                                ("vddg", 1.8, baseline), ("vddc", 1.8, 1e-12), ("vblc", 1.8, 3e-12), ("vwellc", -0.23, -1e-12)):
+        values[f"v({source})"] = volts + reference
+        values[f"i(v{source.removesuffix('_src')})"] = -amps
+    path.write_text(" v(vss) " + " ".join(values) + "\n " + " ".join(f"{value:.9e}" for value in [reference, *values.values()]) + "\n")
+
+
+def run_standby(tmp_path, capsys, *args):
+    write_point(tmp_path / "standby.txt", *args)
+    code = benchpost.main(["standby", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, {key: float(value) for key, value in printed.items()}
+
+
+def test_standby_ratio_sums_every_source(tmp_path, capsys):
+    # 1.8 V * 10 nA + 0.4 V * 1 nA + 0.23 V * 2 nA, the reverse rail sinking current from the wells
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9)
+    assert code == 0
+    assert figures["biased_nw"] == pytest.approx(18.86, rel=1e-4)
+    assert figures["vrbb_nw"] == pytest.approx(0.46, rel=1e-4)
+    assert figures["leakage_ratio"] == pytest.approx(18.86 / 36.0, rel=1e-4)
+    assert figures["per_bit_baseline_pw"] == pytest.approx(36e3 / 256, rel=1e-4)
+
+
+def test_standby_power_does_not_depend_on_the_reference_node(tmp_path, capsys):
+    _, low = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9)
+    _, shifted = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, 0.23)
+    assert shifted["biased_nw"] == pytest.approx(low["biased_nw"], rel=1e-9)
+
+
+def test_standby_with_a_source_absorbing_power_overall_fails(tmp_path, capsys):
+    code, _ = run_standby(tmp_path, capsys, (-10e-9, 0, 0), 20e-9)
+    assert code == 1
+
+
+def test_standby_point_with_two_rows_fails(tmp_path, capsys):
+    write_point(tmp_path / "standby.txt", (10e-9, 1e-9, -2e-9), 20e-9)
+    text = (tmp_path / "standby.txt").read_text()
+    (tmp_path / "standby.txt").write_text(text + text.splitlines()[1] + "\n")
+    assert benchpost.main(["standby", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""

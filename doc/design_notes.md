@@ -1,0 +1,60 @@
+# Plumwell design notes
+
+Each entry is a failure we met while building the macro, with its cause and the fix. Figures are from the
+schematic unless an entry says otherwise, and each names the run that gave it.
+
+## Bitcell and SNM benches
+
+**The rails' source resistance inflated the SNM.** With 100 Ohm on VDD and VSS the hold SNM read 17 mV high
+and the read SNM 10 mV high at tt, because the forcing source's current returns through the cell's own rails.
+The rails now have 1 Ohm and the pins keep 100 Ohm (on BL the pin resistance moves the read SNM by 0.3 mV).
+
+**The second butterfly sweep failed after another analysis.** The sweep end was read from a named plot, and
+the plot names were fixed in the deck. The end value is now a variable and each plot is named as its sweep
+finishes. The extractor refused the doubled file, so no wrong figure was printed.
+
+**An operating point without nodesets sat at the metastable point** of the cell and drew 11.8 uA instead of
+about 16 pA. The leakage deck uses `.nodeset` and checks the stored state, and prints nothing if the cell lost
+it.
+
+**A transient with `uic` gave idle currents of 0.23 uA at 50 ns** (still 0.6 nA at 2 us) against about 20 pA.
+The currents ring numerically after `uic`. Idle currents are taken from a transient without `uic`, which
+agrees with the operating point.
+
+## Row controller
+
+**The first cut woke the wells in 1.73 ns at ss, -40 C.** Four thick-oxide stages with small PMOS were too
+slow. Each stage was resized from a per-stage timing breakdown, and the VFBB switch came down from 30 um to
+20 um. PWD now settles 1.16 ns after RS at ss, -40 C, 1.62 V and 1.28 ns at ss, 105 C (block deck
+benches/blocks/rowctl_access.sp, stand-in loads).
+
+**Standby power was 2.3 to 2.9 nW a controller.** The RS-gated stack device with its source at VRBB saw
++0.08 V of gate drive and leaked 0.77 nA. The stack was swapped so that the cross-coupled device is on top
+(0.6 um long). The controller now draws 0.58 nW at tt and 1.28 nW at ff, 105 C, 1.98 V
+(benches/blocks/rowctl_standby.sp). Most of what is left is the off current of the wide VFBB and VSS
+switches, which finding R4 needs.
+
+**About 400 fC a access landed on VRBB**, twice the review's estimate, mostly the controller's own gate
+charge. Moving the low level of the standby-switch driver to VSS saved about 50 fC. The worst is 381 fC at ff,
+105 C, so VRBB now carries eight MIM units (about 14.8 pF) and VFBB four.
+
+**Release looked like 2 to 4 ns.** That was the rail recovering through 1 kOhm, not the controller. Release
+is measured against the local VRBB node.
+
+## Well load and the simulator
+
+**The kit's p-well to deep n-well diode carries about 1 uA of false current.** Its level-3 model card gives a
+series resistance of 900e-12 Ohm scaled by the area in um2, about 3e-11 Ohm for a well, and ngspice resolves
+the current through it only to about 3 uA per volt at the anode. A lone 29 um2 diode at -0.23 V read
+0.75 uA at its anode and 7.6 pA at its cathode; with the anode at 0 V it read 7.3 pA on both sides. The
+standby bench therefore places the simulator's reference node at the reverse rail, so every idle well sits
+near 0 V. No circuit changed.
+
+**A well load with its edge diode on the body side took five to eight times the Newton iterations at
+105 C** (5,300 against 1,000 for one row access of the array). The edge diode now sits at the tap end of the
+well resistor, which is as good a lump of a distributed junction, and the run time dropped to that of the
+array without it.
+
+**Simulation time step.** A transient whose step argument was 5 ps also took that as its largest step,
+and the sequencer and decoder alone needed 4 minutes for 110 ns. Every macro deck now gives an explicit
+largest step of 100 to 200 ps, and the same run took 24 s with step times within 30 ps.
