@@ -6,12 +6,12 @@
 
 .subckt plumwell_wellload TAP WELL DNW
 
-* tap to the farthest body point: 16 half-spacings of 2.6 um in parallel, 1.4 um wide each
-* l + dl = 2.6 um, so the two end diodes carry the whole drawn area (2 x 29.1 um2)
-XR1 TAP WELL DNW sky130_fd_pr__res_iso_pw w=22.4 l=2.08
+* Tap to the farthest body point: 16 half-spacings of 2.6 um in parallel, 1.4 um wide each, at the
+* kit's 3 kOhm per square of isolated p-well and its temperature coefficients (from 30 C).
+R1 TAP WELL 420 tc1=3.531e-3 tc2=7.238e-6
 
-* Edge not carried by the resistor's own end diodes (86 um - 2 x 25 um). It sits at the tap end
-* because on the body end ngspice needed five to eight times the Newton iterations at 105 C.
-XD1 TAP DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=0.01 perim=36
+* p-well to deep n-well junction, the drawn area and edge split between the two ends
+XD1 TAP DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=29.1 perim=43
+XD2 WELL DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=29.1 perim=43
 
 .ends plumwell_wellload

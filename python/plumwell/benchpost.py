@@ -14,6 +14,14 @@ ROWS = 16
 STANDBY_TOLERANCE = 0.03
 
 
+def _relative(waves):
+    """Voltages from VSS, where the bench's reference node is elsewhere (the macro benches place it at VRBB)."""
+    if "vss" not in waves:
+        return waves
+    return {name: values if name == "time" or name.startswith("i(") else values - waves["vss"]
+            for name, values in waves.items()}
+
+
 def _require_span(waves, end):
     """A run that stopped before its sequence ended gives no figure."""
     if waves["time"][-1] < end - 1e-12:
@@ -158,15 +166,15 @@ def _source_power(waves, source, start, stop):
     """Average power that the bench source V<source> delivers over the window.
 
     The source drives the node <source>_src, or <source> itself where it feeds a supply with no series
-    resistor, from VSS where the bench has a vss node and from the reference node otherwise. ngspice's
-    branch current flows into the + node, hence the sign.
+    resistor; the table's voltages are taken from VSS already. ngspice's branch current flows into the
+    + node, hence the sign.
     """
     time = waves["time"]
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
         raise WaveError(f"the window {start:.4g} to {stop:.4g} s holds fewer than two samples")
     node = f"{source}_src" if f"{source}_src" in waves else source
-    volts = vector(waves, node) - (waves["vss"] if "vss" in waves else 0.0)
+    volts = vector(waves, node)
     power = -volts * vector(waves, f"i(v{source})")
     return float(np.trapezoid(power[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
@@ -221,7 +229,7 @@ def standby_figures(point):
 def powerup_figures(folder, orders):
     forward = 0
     for order in range(1, orders + 1):
-        waves = load(Path(folder, f"powerup{order}.txt"))
+        waves = _relative(load(Path(folder, f"powerup{order}.txt")))
         time = waves["time"]
         rail = value_at(time, vector(waves, "vrbb"), time[-1])
         for row in range(ROWS):
@@ -232,14 +240,17 @@ def powerup_figures(folder, orders):
     return {"rows_forward": forward}
 
 
+# the six orders in which VDD, VFBB and VRBB can come up
+POWER_UP_RUNS = range(6)
+
 BENCHES = {
-    "macro": lambda folder: function_figures(load(Path(folder, "macro.txt"))),
-    "macro_safe": lambda folder: function_figures(load(Path(folder, "macro_safe.txt")), "function_safe"),
-    "access": lambda folder: access_figures(load(Path(folder, "access.txt"))),
-    "write": lambda folder: write_figures(load(Path(folder, "write.txt"))),
-    "power": lambda folder: power_figures(load(Path(folder, "power.txt"))),
+    "macro": lambda folder: function_figures(_relative(load(Path(folder, "macro.txt")))),
+    "macro_safe": lambda folder: function_figures(_relative(load(Path(folder, "macro_safe.txt"))), "function_safe"),
+    "access": lambda folder: access_figures(_relative(load(Path(folder, "access.txt")))),
+    "write": lambda folder: write_figures(_relative(load(Path(folder, "write.txt")))),
+    "power": lambda folder: power_figures(_relative(load(Path(folder, "power.txt")))),
     "standby": lambda folder: standby_figures(load_point(Path(folder, "standby.txt"))),
-    "powerup": lambda folder: powerup_figures(folder, 6),
+    "powerup": lambda folder: powerup_figures(folder, len(POWER_UP_RUNS)),
 }
 
 

@@ -48,7 +48,19 @@ series resistance of 900e-12 Ohm scaled by the area in um2, about 3e-11 Ohm for 
 the current through it only to about 3 uA per volt at the anode. A lone 29 um2 diode at -0.23 V read
 0.75 uA at its anode and 7.6 pA at its cathode; with the anode at 0 V it read 7.3 pA on both sides. The
 standby bench therefore places the simulator's reference node at the reverse rail, so every idle well sits
-near 0 V. No circuit changed.
+near 0 V. The same false current, about 0.7 uA from each of the 64 well diodes, lifted VRBB inside the macro
+from -0.23 V to about -0.19 V through its 1 kOhm in the first access runs (the idle wells in the access plot
+sat at -0.19 V). Every macro bench now places its reference node at VRBB as well. No circuit changed.
+
+**Transients aborted with the kit's isolated p-well resistor.** The access bench stopped with "Timestep too
+small" at ss, 105 C, 1.8 ns after CLK fell, while the wells of the released row swung back to VRBB; the row
+controller's block deck saw the same at fs cold and during power-up. The kit's res_iso_pw is a behavioural
+resistor whose value depends on its terminal voltages through max and min. The well resistance is now a plain
+resistor of the same value (420 Ohm from 3 kOhm per square) with the kit's temperature coefficients, and the
+junction stays the kit's diode, half of the drawn area and edge at each end. With it the same run finished
+(read access 4.09 ns, wells in order; `signoff sim signoff/plumwell.toml access --corner ss --at temp=105`).
+Switching ngspice to Gear integration instead was tried first and made it worse: the whole-macro run at tt
+crawled for 8 minutes to 14.5 ns and then stopped with the same message.
 
 **A well load with its edge diode on the body side took five to eight times the Newton iterations at
 105 C** (5,300 against 1,000 for one row access of the array). The edge diode now sits at the tap end of the
