@@ -15,8 +15,8 @@ def each(pattern, count=16):
 
 def control(table, saved, analysis, written=None, extra=()):
     written = written or saved
-    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save v(vss) {saved}",
-                      analysis, "linearize", *extra, f"wrdata {table} v(vss) {written}", ".endc", ".end", ""])
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
+                      analysis, "linearize", *extra, f"wrdata {table} {written}", ".endc", ".end", ""])
 
 
 def macro_deck(title, stimulus):
@@ -144,7 +144,7 @@ POWER_UP_ORDERS = [("vdd", "fbb", "rbb"), ("vdd", "rbb", "fbb"), ("fbb", "vdd", 
 
 
 def powerup():
-    saved = f"v(vss) v(vdd) v(vrbb) {each('v(xarray.pwa{})')} {each('v(xarray.pwd{})')} {each('v(wl{})')}"
+    saved = f"v(vdd) v(vrbb) {each('v(xarray.pwa{})')} {each('v(xarray.pwd{})')} {each('v(wl{})')}"
     runs = []
     for number, order in enumerate(POWER_UP_ORDERS, 1):
         starts = {name: 10 + 200 * position for position, name in enumerate(order)}
@@ -160,21 +160,18 @@ def powerup():
         "",
         ".param vfbb=0.4 vrbb=-0.23 t_vdd=10n t_fbb=210n t_rbb=410n",
         "",
-        "* reference node at the final reverse rail, as in the macro benches (the kit's well diode)",
-        "Vvss vss 0 {-vrbb}",
-        "",
         "* each supply ramps in 100 ns, one after the other",
-        "Vvdd vdd vss PWL(0 0 {t_vdd} 0 {t_vdd+100n} {vdd})",
-        "Vvfbb vfbb_src vss PWL(0 0 {t_fbb} 0 {t_fbb+100n} {vfbb})",
+        "Vvdd vdd 0 PWL(0 0 {t_vdd} 0 {t_vdd+100n} {vdd})",
+        "Vvfbb vfbb_src 0 PWL(0 0 {t_fbb} 0 {t_fbb+100n} {vfbb})",
         "Rvfbb vfbb_src vfbb 1k",
-        "Vvrbb vrbb_src vss PWL(0 0 {t_rbb} 0 {t_rbb+100n} {vrbb})",
+        "Vvrbb vrbb_src 0 PWL(0 0 {t_rbb} 0 {t_rbb+100n} {vrbb})",
         "Rvrbb vrbb_src vrbb 1k",
         "",
         "* sequencer held in reset: address, DEC_EN and WL_EN low through their drivers",
-        *[f"Rreset{index} {name} vss 500" for index, name in enumerate(["AQ0", "AQ1", "AQ2", "AQ3", "DEC_EN", "WL_EN"])],
+        *[f"Rreset{index} {name} 0 500" for index, name in enumerate(["AQ0", "AQ1", "AQ2", "AQ3", "DEC_EN", "WL_EN"])],
         "",
-        f"XDEC AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN {each('RS{}')} {each('WL{}')} vdd vss plumwell_decoder",
-        f"XARRAY {each('vdd', 32)} {each('WL{}')} {each('RS{}')} vfbb vrbb vdd vss plumwell_array",
+        f"XDEC AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN {each('RS{}')} {each('WL{}')} vdd 0 plumwell_decoder",
+        f"XARRAY {each('vdd', 32)} {each('WL{}')} {each('RS{}')} vfbb vrbb vdd 0 plumwell_array",
         "",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "", *runs, ".endc", ".end", ""]
     return "\n".join(lines)

@@ -3,8 +3,9 @@
 .temp -40
 .param vdd=1.62
 .param vfbb=0.4 vrbb=-0.23
-* Gear, a 1e15 Ohm shunt and a 10 ps step cap keep the well load from stalling the time step.
-.option method=gear rshunt=1e15
+* Gear, a 1e15 Ohm shunt, a 10 pA current tolerance and a 10 ps step cap keep the well load
+* from stalling the time step.
+.option method=gear rshunt=1e15 abstol=1e-11
 .include ../../spice/plumwell_wells.sp
 .include ../../spice/plumwell_rowctl.sp
 
@@ -41,8 +42,10 @@ CRS RS VSS 5f
 XCTL RS PWA PWD PINF PINR PIND VSS plumwell_rowctl
 
 * row wells and cell bodies
-XWA PWA PWAW VDD plumwell_wellload
-XWD PWD PWDW VDD plumwell_wellload
+VNA VDD DNWA 0
+VND VDD DNWD 0
+XWA PWA PWAW DNWA plumwell_wellload
+XWD PWD PWDW DNWD plumwell_wellload
 XA1 VDD VSS VDD PWAW sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.06 ad=0.06 ps=0.7 pd=0.7
 XA2 VDD VSS VDD PWAW sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.06 ad=0.06 ps=0.7 pd=0.7
 XA3 VDD VSS VDD PWAW sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.06 ad=0.06 ps=0.7 pd=0.7
@@ -110,7 +113,7 @@ XD31 VDD VSS VSS PWDW sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.06 ad=0.06 ps=0.
 XD32 VDD VSS VSS PWDW sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.06 ad=0.06 ps=0.7 pd=0.7
 
 .tran 5p 16n 0 10p
-.save v(RS) v(PWAW) v(PWDW) v(VFBB) v(VRBB) i(VPF) i(VPR) i(VPD)
+.save v(RS) v(PWAW) v(PWDW) v(VFBB) v(VRBB) i(VPF) i(VPR) i(VPD) i(VNA) i(VND)
 
 * wake-up
 .meas tran t_rs_rise when v(RS)='vdd/2' rise=1
@@ -129,15 +132,15 @@ XD32 VDD VSS VSS PWDW sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.06 ad=0.06 ps=0.
 .meas tran release_pwd_ns param='(t_pwd_back-t_rs_fall)*1e9'
 
 * rail charge and dip per access
-* The idle current is taken off because the well load's end diodes leave a residual of about 1 uA.
-.meas tran i_vfbb_idle avg i(VPF) from=1n to=1.9n
-.meas tran i_vrbb_idle avg i(VPR) from=1n to=1.9n
-.meas tran q_vfbb_wake integ i(VPF) from=1.9n to=5.9n
-.meas tran q_vrbb_wake integ i(VPR) from=1.9n to=5.9n
-.meas tran q_vfbb_release integ i(VPF) from=7.9n to=11.9n
-.meas tran q_vrbb_release integ i(VPR) from=7.9n to=11.9n
-.meas tran q_vfbb_fc param='(q_vfbb_wake+q_vfbb_release-i_vfbb_idle*8n)*1e15'
-.meas tran q_vrbb_fc param='(q_vrbb_wake+q_vrbb_release-i_vrbb_idle*8n)*1e15'
+* The well diodes carry a drifting false current of up to a few uA, which runs from the deep
+* n-well probes through the wells and the controller into the rails. Its charge over the whole
+* access, read at the probes, is taken off the reverse rail (where the wells sit outside the
+* access). Their real junction charge nets to zero over the access.
+.meas tran q_vfbb integ i(VPF) from=1.9n to=11.9n
+.meas tran q_vrbb integ i(VPR) from=1.9n to=11.9n
+.meas tran q_wells integ par('i(VNA)+i(VND)') from=1.9n to=11.9n
+.meas tran q_vfbb_fc param='q_vfbb*1e15'
+.meas tran q_vrbb_fc param='(q_vrbb+q_wells)*1e15'
 .meas tran vfbb_min min v(VFBB) from=1.5n to=16n
 .meas tran vrbb_max max v(VRBB) from=1.5n to=16n
 

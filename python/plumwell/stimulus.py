@@ -110,7 +110,7 @@ def _clock(accesses, clocking):
 
 def _source(name, points):
     corners = " ".join(f"{time:.6g} {{vdd}}" if level else f"{time:.6g} 0" for time, level in points)
-    return [f"V{name} {name}_drive vss PWL({corners})", f"R{name} {name}_drive {name} {SOURCE_OHMS}"]
+    return [f"V{name} {name}_drive 0 PWL({corners})", f"R{name} {name}_drive {name} {SOURCE_OHMS}"]
 
 
 def pwl_sources(accesses, clocking, reset_release=5e-9):

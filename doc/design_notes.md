@@ -38,6 +38,18 @@ switches, which finding R4 needs.
 charge. Moving the low level of the standby-switch driver to VSS saved about 50 fC. The worst is 381 fC at ff,
 105 C, so VRBB now carries eight MIM units (about 14.8 pF) and VFBB four.
 
+**A lower-leakage controller without the cross-coupled shifter was not adopted.** The shifter's
+standby-high node is pulled down by a stack whose bottom device sees +0.23 V of gate drive (its gate at VSS,
+its source at VRBB), which leaks about 105 pA from VDD to VRBB. A variant that drove the switch gates from a
+thick-oxide inverter on RSB with a NOR for the standby switches, and split the VFBB switch into a series pair
+of 10 um devices, drew 121 pW a controller at tt, 105 C, 1.98 V against 584 pW (397 against 2354 pW at sf),
+woke the wells in 1.03 ns at ss, 105 C and halved the VRBB charge (block decks rowctl_standby.sp and
+rowctl_access.sp; the circuit is kept in doc/attempts/). The specification names a cross-coupled level shifter for the controller, so the first
+cut stays and this variant is kept as a measured attempt. Its findings that fit a cross-coupled shifter
+(series VFBB pair, 0.18 um for the 1.8 V NMOS that is off in standby, narrower PWD switch) are the next step.
+Longer switch channels do not help: the thick NMOS off current at tt, 105 C falls from 16.1 to 3.2 pA/um
+between 0.5 and 2 um, but its on current at ss, -40 C falls from 13.4 to 2.6 uA/um.
+
 **Release looked like 2 to 4 ns.** That was the rail recovering through 1 kOhm, not the controller. Release
 is measured against the local VRBB node.
 
@@ -50,7 +62,14 @@ the current through it only to about 3 uA per volt at the anode. A lone 29 um2 d
 standby bench therefore places the simulator's reference node at the reverse rail, so every idle well sits
 near 0 V. The same false current, about 0.7 uA from each of the 64 well diodes, lifted VRBB inside the macro
 from -0.23 V to about -0.19 V through its 1 kOhm in the first access runs (the idle wells in the access plot
-sat at -0.19 V). Every macro bench now places its reference node at VRBB as well. No circuit changed.
+sat at -0.19 V). Placing the reference at VRBB in the transient benches as well was tried and dropped: with
+the idle wells near 0 V their convergence tolerance shrinks to the absolute 1 uV, and the access bench at
+tt, -40 C ran more than four times as long (over 12 minutes against 3) while the row controller's block deck
+aborted at ss, 105 C under every option set tried. The transient benches therefore keep node 0 at VSS and
+carry this false current. It lifts the idle VRBB inside the macro by about 40 mV, which weakens the standby
+bias the benches see (never the reverse), and it adds about 0.23 V x 45 uA = 10 uW of false power to the
+VRBB share of the power bench. The standby figures come from the operating point with the shifted reference
+and are free of it.
 
 **Transients aborted with the kit's isolated p-well resistor.** The access bench stopped with "Timestep too
 small" at ss, 105 C, 1.8 ns after CLK fell, while the wells of the released row swung back to VRBB; the row
