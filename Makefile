@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.spice
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
@@ -12,7 +13,12 @@ DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp wr
 
 .PHONY: all rtl netlists stimuli decks test signoff sim-macro clean
 
-all: rtl netlists stimuli decks
+all: rtl build/plumwell_pw2dn.spice netlists stimuli decks
+
+# the well junction: the kit's diode card less its series resistance, typed out from the kit
+build/plumwell_pw2dn.spice: scripts/well_diode.py
+	mkdir -p build
+	$(PYTHON) scripts/well_diode.py $(KIT_DIODES) $@
 
 rtl: build/plumwell_sequencer.sp
 

@@ -47,7 +47,8 @@ A finding whose part is not built yet says so, and its rule is written into that
      - serious
      - The pull-up is 0.5 um long, chosen at fs, 105 C, 1.98 V.
      - ``standby_leakage_ratio`` row at every corner and both supplies; the standby bench prints
-       ``pullup_share``.
+       ``probe_vdd_share`` (the VDD pin's share of one idle cell's power, both wells at VRBB), and the
+       block deck benches/blocks/bitcell_leakage.sp prints ``pullup_share`` (the pull-up channel's share).
    * - R6
      - At sf, -40 C, 1.62 V the level shifter's weak thick-oxide PMOS is slow, and WL can rise with PWD
        still negative.

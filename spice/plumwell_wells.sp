@@ -10,8 +10,10 @@
 * kit's 3 kOhm per square of isolated p-well and its temperature coefficients (from 30 C).
 R1 TAP WELL 420 tc1=3.531e-3 tc2=7.238e-6
 
-* p-well to deep n-well junction, the drawn area and edge split between the two ends
-XD1 TAP DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=29.1 perim=43
-XD2 WELL DNW sky130_fd_pr__model__parasitic__diode_pw2dn area=29.1 perim=43
+* p-well to deep n-well junction, the drawn area and edge split between the two ends. plumwell_pw2dn is
+* the kit's diode_pw2dn card less its 3e-11 Ohm series resistance, typed out from the kit into build/ by
+* scripts/well_diode.py: that resistance gave about 1 uA of false current a diode in ngspice.
+XD1 TAP DNW plumwell_pw2dn area=29.1 perim=43
+XD2 WELL DNW plumwell_pw2dn area=29.1 perim=43
 
 .ends plumwell_wellload

@@ -220,7 +220,7 @@ def standby_figures(point):
         raise WaveError("an idle power is not positive, so no ratio can be formed")
     figures = {"leakage_ratio": total / baseline, "biased_nw": 1e9 * total, "baseline_nw": 1e9 * baseline,
                "per_bit_biased_pw": 1e12 * total / bits, "per_bit_baseline_pw": 1e12 * baseline / bits,
-               "pullup_share": probe_pullup / probe_total}
+               "probe_vdd_share": probe_pullup / probe_total}
     figures |= {f"{source}_nw": 1e9 * value for source, value in biased.items()}
     figures["rails_share_of_baseline"] = (biased["vfbb"] + biased["vrbb"]) / baseline
     return figures

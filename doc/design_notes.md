@@ -55,21 +55,21 @@ is measured against the local VRBB node.
 
 ## Well load and the simulator
 
-**The kit's p-well to deep n-well diode carries about 1 uA of false current.** Its level-3 model card gives a
-series resistance of 900e-12 Ohm scaled by the area in um2, about 3e-11 Ohm for a well, and ngspice resolves
-the current through it only to about 3 uA per volt at the anode. A lone 29 um2 diode at -0.23 V read
-0.75 uA at its anode and 7.6 pA at its cathode; with the anode at 0 V it read 7.3 pA on both sides. The
-standby bench therefore places the simulator's reference node at the reverse rail, so every idle well sits
-near 0 V. The same false current, about 0.7 uA from each of the 64 well diodes, lifted VRBB inside the macro
-from -0.23 V to about -0.19 V through its 1 kOhm in the first access runs (the idle wells in the access plot
-sat at -0.19 V). Placing the reference at VRBB in the transient benches as well was tried and dropped: with
-the idle wells near 0 V their convergence tolerance shrinks to the absolute 1 uV, and the access bench at
-tt, -40 C ran more than four times as long (over 12 minutes against 3) while the row controller's block deck
-aborted at ss, 105 C under every option set tried. The transient benches therefore keep node 0 at VSS and
-carry this false current. It lifts the idle VRBB inside the macro by about 40 mV, which weakens the standby
-bias the benches see (never the reverse), and it adds about 0.23 V x 45 uA = 10 uW of false power to the
-VRBB share of the power bench. The standby figures come from the operating point with the shifted reference
-and are free of it.
+**The kit's p-well to deep n-well diode carried about 1 uA of false current.** Its level-3 model card gives
+a series resistance of 900e-12 Ohm scaled by the area in um2, about 3e-11 Ohm for a well, and ngspice
+resolves the current through that 3e10 S only to about a microampere. A lone 29 um2 diode at -0.23 V read
+0.95 uA at its anode and 2.03 pA at its cathode (operating point at tt, 27 C, in a scratch deck). In the first
+access runs the same false current, about 0.7 uA from each of the 64 well diodes, lifted VRBB inside the
+macro from -0.23 V to about -0.19 V through its 1 kOhm, and it added about 10 uW of false power to the VRBB
+share of the power bench. Two stand-ins were tried first: placing the simulator's reference node at VRBB
+(kept only in the standby bench, an operating point, where it is harmless) and, in the transient benches,
+living with the false current, because with the idle wells near 0 V their convergence tolerance shrank to the
+absolute 1 uV and the access bench at tt, -40 C ran more than four times as long. The fix is at the cause:
+the well load now uses plumwell_pw2dn, the kit's card with that one line left out, typed out from the
+installed kit into build/ by scripts/well_diode.py. The same scratch deck then reads 2.03 pA at both ends.
+The series resistance was also the largest single cost of the whole-macro transient: over the first 40 ns at
+tt it took 5,596 Newton iterations with the kit's card and 3,252 without it (scratch copies of the macro
+deck, `rusage all`).
 
 **Transients aborted with the kit's isolated p-well resistor.** The access bench stopped with "Timestep too
 small" at ss, 105 C, 1.8 ns after CLK fell, while the wells of the released row swung back to VRBB; the row
