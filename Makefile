@@ -47,8 +47,11 @@ $(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py
 test:
 	$(PYTHON) -m pytest -q tests
 
+# one run needs about 2.6 GB, so the runs at once are limited by memory as well as by cores
+SIGNOFF_CORES ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ {m = int($$2 / 3000000); if (m < 1) m = 1; print (m < n ? m : n)}' /proc/meminfo)
+
 signoff: all
-	signoff run signoff/plumwell.toml
+	signoff run -j $(SIGNOFF_CORES) signoff/plumwell.toml
 
 # the whole macro at the typical corner, the main job
 sim-macro: all

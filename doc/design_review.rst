@@ -59,9 +59,11 @@ A finding whose part is not built yet says so, and its rule is written into that
    * - R7
      - About 180 fC a access lands on VRBB, which needs about 6 pF to hold 30 mV.
      - moderate
-     - Each rail carries four 30 um x 30 um MIM units (about 7.4 pF) inside the macro, and the benches
-       feed both rails through 1 kOhm.
-     - The power bench prints ``vfbb_dip_mv`` and ``vrbb_dip_mv``; ``rail_dip`` rows.
+     - VFBB carries four 30 um x 30 um MIM units (about 7.4 pF) inside the macro and VRBB eight (about
+       14.8 pF), because the controllers' own gate charge brings the charge on VRBB to about 400 fC a
+       access; the benches feed both rails through 1 kOhm.
+     - The power bench prints ``vfbb_dip_mv`` and ``vrbb_dip_mv``; ``forward_rail_dip`` and
+       ``reverse_rail_dip`` rows.
    * - R8
      - The kit's nfet_01v8 has no GIDL, so a deeper VRBB looks free.
      - moderate

@@ -23,7 +23,7 @@ module plumwell_sequencer (
 );
 
   logic gated_raw, gclk, release_tap, dec_en_int;
-  logic latch_open, write_q, write_req;
+  logic latch_open_raw, latch_open, write_q, write_req;
   logic wake;
   logic sense_tap, sense;
   logic we_int;
@@ -37,7 +37,10 @@ module plumwell_sequencer (
   assign dec_en_int = gclk | release_tap;
 
   // Input latches stay closed from the rising CLK edge until DEC_EN has fallen
-  assign latch_open = ~(CLK | dec_en_int);
+  assign latch_open_raw = ~(CLK | dec_en_int);
+
+  // The bare NOR is too slow to open 21 latch gates within the 2.5 ns CLK low time at ss, -40 C
+  sky130_fd_sc_hd__buf_4 u_latch_open_buffer (.A(latch_open_raw), .X(latch_open));
   assign write_req  = ~WEN;
 
   sky130_fd_sc_hd__dlrtp_1 u_latch_wen (.D(write_req), .GATE(latch_open), .RESET_B(RSTN), .Q(write_q));
@@ -53,24 +56,28 @@ module plumwell_sequencer (
   endgenerate
 
   // Wake-up chain. Every stage is ANDed with the gated clock, so the whole chain clears as soon as
-  // CLK falls and a short CLK low time can never leave WL_EN armed for the next access. Four stages cover
-  // the row controller's 1.3 ns at ss, 105 C; TRIM adds a fifth.
+  // CLK falls and a short CLK low time can never leave WL_EN armed for the next access. The stages are
+  // short-channel delay buffers, which are slowest at ss like the row controller; the kit's dlygate4sd3
+  // is half as slow again at sf, -40 C and ran SAE past a 4.5 ns CLK high time. Five stages cover the
+  // controller's wake at ss, 105 C, and TRIM adds a sixth.
   genvar stage;
   generate
-    for (stage = 0; stage < 5; stage++) begin : g_wake
+    for (stage = 0; stage < 6; stage++) begin : g_wake
       logic tap, out;
       if (stage == 0) begin : g_first
-        sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(gclk), .X(tap));
+        sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(gclk), .X(tap));
+      end else if (stage == 4) begin : g_short
+        sky130_fd_sc_hd__clkdlybuf4s15_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
       end else begin : g_next
-        sky130_fd_sc_hd__dlygate4sd3_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
+        sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
       end
       assign out = gclk & tap;
     end
   endgenerate
-  assign wake = TRIM ? g_wake[4].out : g_wake[3].out;
+  assign wake = TRIM ? g_wake[5].out : g_wake[4].out;
 
   // Sense delay from WL_EN, reads only
-  sky130_fd_sc_hd__dlygate4sd3_1 u_sense (.A(wake), .X(sense_tap));
+  sky130_fd_sc_hd__clkdlybuf4s15_1 u_sense (.A(wake), .X(sense_tap));
   assign sense = gclk & sense_tap & ~write_q;
 
   // Write drivers only once the buffered precharge control is off

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from plumwell import stimulus, waves  # noqa: E402
+from plumwell import snm, stimulus, waves  # noqa: E402
 
 
 def access(folder, output, title):
@@ -39,15 +39,15 @@ def access(folder, output, title):
 
 
 def butterfly(folder, output, title):
-    rows = np.loadtxt(Path(folder, "butterfly.txt"), skiprows=1)
+    q_forced, qb_response, q_response, qb_forced = snm.read_curves(Path(folder, "butterfly.txt"))
     figure, axis = plt.subplots(figsize=(4.0, 4.0))
-    axis.plot(rows[:, 1], rows[:, 2], label="QB against forced Q")
-    axis.plot(rows[:, 5], rows[:, 4], label="Q against forced QB")
+    axis.plot(q_forced, qb_response, label="QB against forced Q")
+    axis.plot(q_response, qb_forced, label="Q against forced QB")
     axis.set_xlabel("Q (V)")
     axis.set_ylabel("QB (V)")
     axis.set_aspect("equal")
     axis.legend(fontsize=7)
-    axis.set_title(title, fontsize=9)
+    axis.set_title(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

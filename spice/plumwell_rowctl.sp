@@ -3,7 +3,7 @@
 .subckt plumwell_rowctl RS PWA PWD VFBB VRBB VDD VSS
 
 * select complement
-XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ drives 12 um of thick gate in 0.1 ns
+XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ 0.18 um bin for standby leakage, wider to keep 0.1 ns
 XMI2 RSB RS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the nfet for a balanced edge
 
 * level shifter

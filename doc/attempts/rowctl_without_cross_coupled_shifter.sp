@@ -6,7 +6,7 @@
 .subckt plumwell_rowctl_attempt RS PWA PWD VFBB VRBB VDD VSS
 
 * select complement
-XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.18 um bin, a ninth of the 0.15 um off current
+XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 0.18 um bin, lower off current than 0.15 um
 XMI2 RSB RS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ release starts here, not critical
 
 * access switch gate

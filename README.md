@@ -29,7 +29,48 @@ the schematic (estimated wire loads, well loads from the planned floorplan), non
 and the real-number model is not built yet. The run that made each figure is named beside it; `signoff sim`
 runs leave their logs under build/signoff/.
 
-RESULTS_TABLE
+| Row | Limit | Figure, worst case | Where | Status | Run |
+|---|---|---|---|---|---|
+| standby_leakage_ratio | at most 0.6 at 105 C | 1.759 (tt 1.457) | ss, 1.62 V | missed, pending | `standby --corner C`, every corner |
+| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 1.759 | ss, 1.62 V | missed, gates nothing | as above |
+| hold_snm | at least 300 mV, mean less 3 sigma of 30 | 502.7 mV | sf | met | `hold --corner C`, every corner |
+| read_snm | at least 100 mV, mean less 3 sigma of 30 | 219.5 mV | sf | met | `read --corner C`, every corner |
+| read_access | at most 5 ns | 4.434 ns (105 C: 4.141 ns) | ss, -40 C | met | `access --corner ss` |
+| read_access_stretch | at most 3 ns (stretch) | 4.434 ns | ss, -40 C | missed, gates nothing | `access --corner ss` |
+| write_time | at most 3 ns | 0.455 ns | ss, -40 C | met | `write --corner ss` |
+| average_power | at most 400 uW | 285.5 uW | tt | met | `power --corner tt` |
+| function_typical | 0 errors | 0 | tt | met | `macro --corner tt` |
+| function_corners | 0 errors | 0 | every corner | met | `macro --corner C`, every corner |
+| startup | 0 rows forward | 0 | every corner | met | `powerup --corner C`, every corner |
+| model_read_access | at most 15% | not built | | pending | |
+| sequencer rows (bench, reset, route, setup and hold slack) | | not built | | pending | |
+
+Rows of our own, from the design review:
+
+| Row | Limit | Figure, worst case | Where | Status | Run |
+|---|---|---|---|---|---|
+| wells_in_order | 0 accesses | 0 | ss, both ends | met | `access --corner ss` |
+| driver_well_at_wl10 | at most 30 mV | 0.95 mV | ss, -40 C | met | `access --corner ss` |
+| access_well_at_wl10 | at least 0.25 V | 0.406 V | ss, 105 C | met | `access --corner ss` |
+| bitline_split_at_sae | at least 150 mV | 520 mV | ss, 105 C | met | `access --corner ss` |
+| write_read_back | 0 bits | 0 | ss | met | `write --corner ss` |
+| forward_rail_dip | at most 40 mV | 3.45 mV | tt | met | `power --corner tt` |
+| reverse_rail_dip | at most 40 mV | 25.7 mV | tt | met | `power --corner tt` |
+| read_access_safe_trim | at most 5 ns | 4.887 ns | ss, -40 C | met | `access_safe --corner ss` |
+| function_safe_trim | 0 errors | 0 | tt and ss | met | `macro_safe --corner tt` and `--corner ss` |
+
+Each run is `signoff sim signoff/plumwell.toml BENCH --corner C` on this commit, and every figure in both
+tables is from the schematic. The power bench gives the sequencer 36% of the 285.5 uW, and the access bench
+at ss, 105 C gives the steps of a read from CLK: DEC_EN 0.63 ns, RS 1.08 ns, driver well settled 2.41 ns,
+WL_EN 2.91 ns, WL at 10% 3.24 ns, SAE 3.51 ns and Q 4.14 ns. The standby bench gives 73.4 pW a bit for the
+biased array against 50.4 pW for the grounded-body array at tt, 105 C, 1.62 V.
+
+![Read access at ss, 105 C](doc/access_ss_105.png)
+![Hold butterfly at tt](doc/hold_butterfly_tt.png) ![Read butterfly at tt](doc/read_butterfly_tt.png)
+
+The plots are drawn by scripts/plot_results.py from the tables of `signoff sim signoff/plumwell.toml access
+--corner ss` (105 C) and of `signoff sim signoff/plumwell.toml hold --corner tt --samples 0` and `read
+--corner tt --samples 0` (nominal cell, hold SNM 687.7 mV and read SNM 358.1 mV).
 
 Rows not met or not built yet are listed, with their figures, in signoff/pending, which CI prints.
 
@@ -64,7 +105,7 @@ line rise before the driver well has settled.
 | benches/ | sign-off decks (typed out by scripts/make_benches.py where their node lists are regular), stimuli from python/plumwell/stimulus.py, and short design decks per block in benches/blocks/ |
 | python/plumwell/ | measurement code: butterfly SNM, crossings and step times, the wells' order, bench figures |
 | signoff/ | the sign-off configuration, the locked limits, and the open items |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, the plots of the results, and a controller attempt kept for reference (doc/attempts/) |
 
 ## Running it
 

@@ -50,6 +50,24 @@ cut stays and this variant is kept as a measured attempt. Its findings that fit 
 Longer switch channels do not help: the thick NMOS off current at tt, 105 C falls from 16.1 to 3.2 pA/um
 between 0.5 and 2 um, but its on current at ss, -40 C falls from 13.4 to 2.6 uA/um.
 
+**The select inverter's NMOS leaked 22 pA in standby.** It is the only 1.8 V device that is off while the
+row idles. It moved from the 0.15 um to the 0.18 um bin, 1.2 um wide to keep its 0.1 ns edge, which brought
+the controller from 584 to 555 pW at tt, 105 C, 1.98 V and from 1290 to 1127 pW at ff (block deck
+rowctl_standby.sp). Wake and release moved by at most 0.005 ns at any corner (rowctl_access.sp at all five
+corners, both temperatures and both supplies).
+
+**A series pair for the VFBB switch saved 106 pW a controller but was not taken.** The 20 um switch
+leaks 340 pA from VFBB into the idle access well at tt, 105 C, 1.98 V, about 214 pW with its path on to VRBB.
+A pair of 10 um (VFBB side) over 36 um (well side) brought the controller to 448 pW there and to 1638 pW at
+sf (from 2246). Its extra gate load delayed the driver-well wake by 0.07 ns at ss, -40 C, and the one fix
+that recovered it (a 2.5 um ACG pull-down) raised the driver well's power-up peak by up to 9.5 mV at sf,
+1.98 V. A pair of equal halves raised the access well's power-up peak by 63 to 101 mV instead, because
+during the ramp the well is held down only by the switch's own capacitance. These were block-deck runs
+(rowctl_standby.sp and rowctl_access.sp); the circuits were not kept. Two more restructurings of the
+shifter stack (source of its lower device at VSS with a small helper to VRBB, and a second device in the
+stack) cut the tt figure to 385 to 477 pW but slowed the wake by 0.27 to 0.34 ns at ss, -40 C, or made fs
+leakier and the charge on VRBB 11% larger.
+
 **Release looked like 2 to 4 ns.** That was the rail recovering through 1 kOhm, not the controller. Release
 is measured against the local VRBB node.
 
@@ -89,3 +107,81 @@ array without it.
 **Simulation time step.** A transient whose step argument was 5 ps also took that as its largest step,
 and the sequencer and decoder alone needed 4 minutes for 110 ns. Every macro deck now gives an explicit
 largest step of 100 to 200 ps, and the same run took 24 s with step times within 30 ps.
+
+## Sequencer
+
+**The input latches never reopened at ss and sf, -40 C.** The whole-macro bench read every word as 0 and
+raised only word line 0 (256 wrong bits and 60 word-line errors at ss and at sf, `signoff sim
+signoff/plumwell.toml macro --corner ss`). The latch gate came straight from the NOR3 of CLK and the two halves of
+the internal DEC_EN, and its three-high PMOS stack took 1.3 ns to charge the 21 latch gates. Within the 2.5 ns CLK low time the
+gate reached only 0.97 V of 1.62 V (a scratch copy of benches/blocks/sequencer_timing.sp with the unbuffered
+netlist). A buf_4 now drives the latch gates. The latches open 0.12 ns after DEC_EN falls and AQ0 is
+settled 0.97 ns before the next DEC_EN rises (benches/blocks/sequencer_timing.sp, ss, -40 C, 1.62 V).
+
+**The wake-up chain was half as slow again at sf, -40 C.** With four dlygate4sd3 stages the access bench at
+sf, -40 C raised WL_EN at 3.66 ns and SAE at 4.80 ns, after the 4.5 ns CLK high time had ended, and read in
+5.34 ns (`signoff sim signoff/plumwell.toml access --corner sf`). The macro bench at sf lost 160 bits. The
+dlygate4sd3 cell is built from 0.5 um devices, and one stage took 0.49 ns at ss, 105 C but 0.73 ns at sf,
+-40 C (a scratch deck of four stages, each ANDed with the clock as in the sequencer, not kept). The
+short-channel clkdlybuf4s25 and clkdlybuf4s15 cells are slowest at ss, as the row controller is (0.41 and
+0.33 ns at ss, 105 C, 0.37 and 0.27 ns at sf, -40 C, same deck). The chain is now four clkdlybuf4s25 and
+one clkdlybuf4s15, and the sense delay one clkdlybuf4s15. At sf, -40 C, WL_EN now rises at 2.68 ns and the
+read takes 3.93 ns. At ss the word line reaches 10% 0.84 ns (105 C) and 1.13 ns (-40 C) after the driver
+well has settled, against 0.6 ns before (`signoff sim signoff/plumwell.toml access --corner ss` and
+`--corner sf`).
+
+## Simulation cost
+
+**Each whole-array ngspice run holds about 2.6 GB.** The kit's sky130_fd_pr__nfet_01v8 is a subcircuit
+whose binned model cards depend on instance parameters, so ngspice copies them into every instance. A
+scratch deck of identical nfet_01v8 instances held 30 MB with 10 of them, 119 MB with 100 and 418 MB with
+400, and 330 MB with 400 in the kit's compatibility mode. The largest resident sizes measured by
+`/usr/bin/time -v` around `signoff sim` were 2.58 to 2.61 GB for the power, access, standby and macro
+benches. Nine or ten such runs at once on a 24 GB machine had one of them killed for memory, so CI and
+`make signoff` pass `signoff run -j` a core count limited to one run per 3 GB of available memory.
+
+**The whole-macro deck took 18 minutes at tt.** That was 1068 s of wall time with the default sparse
+solver, with four more macro runs beside it. On 40 ns of the same deck (scratch copies of the deck that
+`signoff sim` writes, with its ngspice set-up) the transient took 88 s with the default solver and 46 s
+with KLU, for 3,252 and 3,175 Newton iterations. The set-up of the circuit took 14 s of that with the ngspice set-up that
+signoff's runs use (the kit's `ng_nomodcheck` and compatibility mode), and 300 s without it. The transient benches of the whole macro now
+set `.option klu`. The operating-point benches keep the default solver, because with KLU the standby bench
+at ff, sf and fs, 1.98 V settled on a false point that drew about 7 mW from VDD, for both arrays.
+
+## Standby leakage ratio
+
+The ratio misses 0.6 at every corner. The table gives its three recorded attempts, each from
+`signoff sim signoff/plumwell.toml standby --corner C` on the schematic at 105 C, as 1.62 V / 1.98 V.
+
+| Corner | 1: kit well diode | 2: well diode without its series resistance | 3: select inverter NMOS at 0.18 um |
+|---|---|---|---|
+| tt | 1.429 / 1.245 | 1.479 / 1.279 | 1.457 / 1.255 |
+| ss | 1.701 / 1.511 | 1.761 / 1.551 | 1.759 / 1.549 |
+| ff | 0.904 / 0.797 | 0.930 / 0.813 | 0.887 / 0.770 |
+| sf | 1.185 / 0.993 | 1.231 / 1.024 | 1.207 / 0.999 |
+| fs | 1.707 / 1.571 | 1.756 / 1.606 | 1.748 / 1.597 |
+
+Attempt 1 read the kit's diode card, whose series resistance gave the solver its false microampere (see
+the well load above), so its figures are not comparable in detail. In attempt 3 at tt, 1.62 V the biased
+array draws 18.79 nW (73.4 pW a bit) against 12.89 nW (50.4 pW a bit) for the grounded-body array. The 16
+controllers account for about 7.7 nW of it by the block deck's 483 pW each, which leaves the cells and
+wells of the biased array near 0.86 of the baseline, not far from finding R9's estimate that junction
+leakage dominates at tt, ss and fs. The biased array draws less than the baseline only at ff (and at sf,
+1.98 V, about equal). The series VFBB pair that was not taken would have brought tt, 1.62 V to about 1.33
+by the same block-deck estimate. The next steps are a controller whose standby path holds no device with gate drive towards VRBB, and
+the VRBB sweep, which is not run yet.
+
+**Run times.** Wall times of `signoff sim signoff/plumwell.toml BENCH --corner C` on the design as it stands,
+measured by `/usr/bin/time -v` on an 8-core machine with up to seven ngspice runs at once, one thread each:
+
+| Bench | Wall time |
+|---|---|
+| macro (whole macro, 64 accesses) | tt 551 s, ss 552 s, ff 507 s, sf 587 s, fs 474 s |
+| macro_safe | tt 508 s, ss 533 s |
+| access, access_safe (two temperatures side by side) | 90 s, 94 s at ss |
+| write, power | 59 s at ss, 132 s at tt |
+| powerup (six supply orders) | 29 to 39 s |
+| standby (two supplies side by side) | 67 to 185 s |
+| hold, read (30 samples over several cores) | 3 to 5 s |
+
+Each whole-macro run peaked at 2.63 GB.
