@@ -126,3 +126,77 @@ def test_standby_point_with_two_rows_fails(tmp_path, capsys):
     (tmp_path / "standby.txt").write_text(text + text.splitlines()[1] + "\n")
     assert benchpost.main(["standby", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def access_table(stuck_access_well_read=None):
+    """Ideal access-bench waveforms; one read can keep its access well at VSS, as with swapped well outputs."""
+    accesses, clocking = stimulus.SEQUENCES["access"], stimulus.CLOCKINGS["access"]
+    time = np.arange(0, stimulus.end_time(accesses, clocking) + 1e-12, 0.01e-9)
+    table = {"time": time, "v(clk)": np.zeros_like(time), "v(vdd)": np.full_like(time, VDD),
+             "v(vfbb)": np.full_like(time, 0.4)}
+    for name in ("dec_en", "wl_en", "sae"):
+        table[f"v(xmacro.{name})"] = np.zeros_like(time)
+    table |= {f"v(q{bit})": np.zeros_like(time) for bit in range(16)}
+    for row in range(16):
+        for name, idle in (("wl", 0.0), ("rs", 0.0), ("xarray.pwa", -0.23), ("xarray.pwd", -0.23)):
+            table[f"v(xmacro.{name}{row})"] = np.full_like(time, idle)
+    for bit in range(16):
+        table[f"v(xmacro.bl{bit})"] = np.full_like(time, VDD)
+        table[f"v(xmacro.blb{bit})"] = np.full_like(time, VDD)
+
+    def high(start, stop):
+        return (time >= start) & (time < stop)
+
+    memory, reads = {}, 0
+    for index, access in enumerate(accesses):
+        edge, row = clocking.edge(index), access.address
+        end = edge + clocking.high
+        table["v(clk)"][high(edge, end)] = VDD
+        table["v(xmacro.dec_en)"][high(edge + 0.6e-9, end + 1e-9)] = VDD
+        table[f"v(xmacro.rs{row})"][high(edge + 1.0e-9, end + 1e-9)] = VDD
+        stuck = access.kind == "read" and reads == stuck_access_well_read
+        table[f"v(xmacro.xarray.pwa{row})"][high(edge + 2.0e-9, end + 1.5e-9)] = 0.0 if stuck else 0.4
+        table[f"v(xmacro.xarray.pwd{row})"][high(edge + 1.8e-9, end + 1.5e-9)] = 0.0
+        table["v(xmacro.wl_en)"][high(edge + 2.8e-9, end)] = VDD
+        table[f"v(xmacro.wl{row})"][high(edge + 3.0e-9, end)] = VDD
+        if access.kind == "write":
+            memory[row] = access.data
+            continue
+        reads += 1
+        table["v(xmacro.sae)"][high(edge + 3.5e-9, end)] = VDD
+        for bit in range(16):
+            table[f"v(xmacro.blb{bit})"][high(edge + 3.2e-9, end)] = VDD - 0.5
+            table[f"v(q{bit})"][time >= edge + 4.0e-9] = VDD * (memory[row] >> bit & 1)
+    return table
+
+
+def test_access_steps_and_wells_of_a_clean_run(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, access_table(), "access", "access.txt")
+    assert code == 0
+    assert figures["read_ns"] == pytest.approx(4.0, abs=0.02)
+    assert figures["step_dec_en_ns"] == pytest.approx(0.6, abs=0.02)
+    assert figures["step_pwd_settled_ns"] == pytest.approx(1.8, abs=0.02)
+    assert figures["step_pwa_settled_ns"] == pytest.approx(2.0, abs=0.02)
+    assert figures["step_wl_10_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["step_sae_ns"] == pytest.approx(3.5, abs=0.02)
+    assert figures["wells_out_of_order"] == 0
+    assert figures["split_at_sae_mv"] == pytest.approx(500, abs=1)
+
+
+def test_access_well_that_never_settles_counts_and_leaves_its_step_out(tmp_path, capsys):
+    # the first toggling read is the second read, whose steps are printed
+    write_table(tmp_path / "access.txt", access_table(stuck_access_well_read=1))
+    code = benchpost.main(["access", str(tmp_path)])
+    printed = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in printed.out.splitlines())
+    assert code == 0
+    assert float(figures["wells_out_of_order"]) == 1
+    assert float(figures["pwa_at_wl10_v"]) == pytest.approx(0.0)
+    assert "step_pwa_settled_ns" not in figures
+    assert "step_pwa_settled_ns not measured" in printed.err
+
+
+def test_access_figures_without_a_place_for_missing_ones_fail(tmp_path):
+    with pytest.raises(benchpost.WaveError, match="step_pwa_settled_ns"):
+        write_table(tmp_path / "access.txt", access_table(stuck_access_well_read=1))
+        benchpost.access_figures(benchpost.load(tmp_path / "access.txt"))

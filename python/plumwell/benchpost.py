@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import stimulus, timing
+from .timing import NoCrossing
 from .waves import WaveError, load, load_point, value_at, vector
 
 ROWS = 16
@@ -96,7 +97,23 @@ def function_figures(waves, name="function"):
     return figures
 
 
-def access_figures(waves):
+def _measure(figures, unmeasured, name, compute):
+    """One figure, or the reason it could not be taken; sign-off fails a row whose figure is missing."""
+    try:
+        figures[name] = compute()
+    except NoCrossing as error:
+        unmeasured[name] = str(error)
+
+
+def access_figures(waves, unmeasured=None):
+    """Read access, the steps of one read, and the wells and bitlines over every access.
+
+    A crossing that never comes (a well that never settles under a fault, say) leaves its figure out and
+    its reason in unmeasured, so that the wells' order is still counted. Without that dictionary it is an
+    error.
+    """
+    own = unmeasured is None
+    unmeasured = {} if own else unmeasured
     accesses, clocking = stimulus.SEQUENCES["access"], stimulus.CLOCKINGS["access"]
     _require_span(waves, stimulus.end_time(accesses, clocking))
     vdd, time = _supply(waves), waves["time"]
@@ -104,9 +121,9 @@ def access_figures(waves):
     figures = {}
 
     # read access over the reads that toggle Q
-    times = [_read_access(waves, clocking, index, previous[2], data, vdd)
-             for previous, (index, _, data) in zip(reads, reads[1:])]
-    figures["read_ns"] = 1e9 * timing.worst(times, max)
+    _measure(figures, unmeasured, "read_ns", lambda: 1e9 * timing.worst(
+        _read_access(waves, clocking, index, previous[2], data, vdd)
+        for previous, (index, _, data) in zip(reads, reads[1:])))
 
     # step times of the first toggling read, from CLK at the pin
     index, row, _ = reads[1]
@@ -117,9 +134,14 @@ def access_figures(waves):
              ("wl_en", "wl_en", vdd / 2, "rise"), ("wl_10", f"wl{row}", 0.1 * vdd, "rise"),
              ("wl_50", f"wl{row}", vdd / 2, "rise"), ("sae", "sae", vdd / 2, "rise")]
     for label, node, level, direction in steps:
-        figures[f"step_{label}_ns"] = 1e9 * (timing.crossing(time, vector(waves, node), level, direction, edge, stop) - edge)
-    rail = value_at(time, vector(waves, "vfbb"), edge + 1e-9 * figures["step_wl_10_ns"])
-    figures["step_pwa_settled_ns"] = 1e9 * (timing.crossing(time, vector(waves, f"pwa{row}"), rail - 0.15, "rise", edge, stop) - edge)
+        _measure(figures, unmeasured, f"step_{label}_ns", lambda node=node, level=level, direction=direction:
+                 1e9 * (timing.crossing(time, vector(waves, node), level, direction, edge, stop) - edge))
+    if "step_wl_10_ns" in figures:
+        rail = value_at(time, vector(waves, "vfbb"), edge + 1e-9 * figures["step_wl_10_ns"])
+        _measure(figures, unmeasured, "step_pwa_settled_ns", lambda: 1e9 * (
+            timing.crossing(time, vector(waves, f"pwa{row}"), rail - 0.15, "rise", edge, stop) - edge))
+    else:
+        unmeasured["step_pwa_settled_ns"] = "the word line never reached 10%, which sets the access well's target"
 
     # wells at WL 10% and the bitline split at SAE, over every access
     states = _well_states(waves, vdd)
@@ -128,12 +150,18 @@ def access_figures(waves):
     figures["pwd_at_wl10_mv"] = 1e3 * timing.worst((abs(state.driver_well) for state in states), max)
     figures["pwa_at_wl10_v"] = timing.worst((state.access_well for state in states), min)
     figures["wells_out_of_order"] = sum(not state.in_order for state in states)
-    splits = []
-    for index, _, _ in reads:
-        fire = timing.crossing(time, vector(waves, "sae"), vdd / 2, "rise", clocking.edge(index), clocking.edge(index + 1))
-        for bit in range(stimulus.BITS):
-            splits.append(abs(value_at(time, vector(waves, f"bl{bit}"), fire) - value_at(time, vector(waves, f"blb{bit}"), fire)))
-    figures["split_at_sae_mv"] = 1e3 * timing.worst(splits, min)
+
+    def smallest_split():
+        splits = []
+        for index, _, _ in reads:
+            fire = timing.crossing(time, vector(waves, "sae"), vdd / 2, "rise", clocking.edge(index), clocking.edge(index + 1))
+            for bit in range(stimulus.BITS):
+                splits.append(abs(value_at(time, vector(waves, f"bl{bit}"), fire) - value_at(time, vector(waves, f"blb{bit}"), fire)))
+        return 1e3 * timing.worst(splits, min)
+    _measure(figures, unmeasured, "split_at_sae_mv", smallest_split)
+
+    if own and unmeasured:
+        raise WaveError("; ".join(f"{name}: {reason}" for name, reason in unmeasured.items()))
     return figures
 
 
@@ -244,13 +272,13 @@ def powerup_figures(folder, orders):
 POWER_UP_RUNS = range(6)
 
 BENCHES = {
-    "macro": lambda folder: function_figures(_relative(load(Path(folder, "macro.txt")))),
-    "macro_safe": lambda folder: function_figures(_relative(load(Path(folder, "macro_safe.txt"))), "function_safe"),
-    "access": lambda folder: access_figures(_relative(load(Path(folder, "access.txt")))),
-    "write": lambda folder: write_figures(_relative(load(Path(folder, "write.txt")))),
-    "power": lambda folder: power_figures(_relative(load(Path(folder, "power.txt")))),
-    "standby": lambda folder: standby_figures(load_point(Path(folder, "standby.txt"))),
-    "powerup": lambda folder: powerup_figures(folder, len(POWER_UP_RUNS)),
+    "macro": lambda folder, unmeasured: function_figures(_relative(load(Path(folder, "macro.txt")))),
+    "macro_safe": lambda folder, unmeasured: function_figures(_relative(load(Path(folder, "macro_safe.txt"))), "function_safe"),
+    "access": lambda folder, unmeasured: access_figures(_relative(load(Path(folder, "access.txt"))), unmeasured),
+    "write": lambda folder, unmeasured: write_figures(_relative(load(Path(folder, "write.txt")))),
+    "power": lambda folder, unmeasured: power_figures(_relative(load(Path(folder, "power.txt")))),
+    "standby": lambda folder, unmeasured: standby_figures(load_point(Path(folder, "standby.txt"))),
+    "powerup": lambda folder, unmeasured: powerup_figures(folder, len(POWER_UP_RUNS)),
 }
 
 
@@ -259,13 +287,17 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder")
     args = parser.parse_args(argv)
+    unmeasured = {}
     try:
-        figures = BENCHES[args.bench](args.folder)
+        figures = BENCHES[args.bench](args.folder, unmeasured)
     except (WaveError, ValueError) as error:
         print(f"benchpost {args.bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # left out, so that sign-off fails the rows that judge them
+    for name, reason in unmeasured.items():
+        print(f"benchpost {args.bench}: {name} not measured: {reason}", file=sys.stderr)
     return 0
 
 

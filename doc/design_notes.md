@@ -185,3 +185,14 @@ measured by `/usr/bin/time -v` on an 8-core machine with up to seven ngspice run
 | hold, read (30 samples over several cores) | 3 to 5 s |
 
 Each whole-macro run peaked at 2.63 GB.
+
+## Measurement
+
+**The planted swap of the well outputs gave no figure instead of a failing one.** With the controller's
+outputs swapped, the access well of an addressed row goes to VSS and never reaches VFBB - 0.15 V, so the
+access post stopped at that step time and the wells_in_order row had no value (the fault run of
+`signoff run signoff/plumwell.toml`). A step that never comes now leaves only its own figure out, with
+the reason on the error output, and the wells are still judged at every word-line edge. On the same
+faulty run tables the post now reads five of five accesses out of order, the access well at 8 mV and the
+driver well at 397 mV when the word line reaches 10%, while the read itself still takes 4.43 ns at ss,
+-40 C. A row whose figure is left out still fails in sign-off.
