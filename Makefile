@@ -11,7 +11,7 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl netlists stimuli decks test signoff sim-macro clean
+.PHONY: all rtl netlists stimuli decks test signoff signoff-cores sim-macro clean
 
 all: rtl build/plumwell_pw2dn.spice netlists stimuli decks
 
@@ -52,6 +52,9 @@ SIGNOFF_CORES ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ {m = int($$2 / 300
 
 signoff: all
 	signoff run -j $(SIGNOFF_CORES) signoff/plumwell.toml
+
+signoff-cores:
+	@echo $(SIGNOFF_CORES)
 
 # the whole macro at the typical corner, the main job
 sim-macro: all
