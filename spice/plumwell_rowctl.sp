@@ -2,39 +2,45 @@
 
 .subckt plumwell_rowctl RS PWA PWD VFBB VRBB VDD VSS
 
+* Every device that is off in standby either has its gate below its source or sits in a
+* stack whose middle node gives it one. A thick NMOS at zero gate drive leaks about
+* 80 pA/um at sf, 105 C, so only the two well-side switches are left at zero drive.
+
 * select complement
-XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 as=0.348 ad=0.348 ps=2.98 pd=2.98 $ 0.18 um bin for standby leakage, wider to keep 0.1 ns
-XMI2 RSB RS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ twice the nfet for a balanced edge
+XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 0.18 um bin for standby leakage
+XMI2 RSB RS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ release edge, not critical
 
 * level shifter
-* Each side pulls up through its own input PMOS and pulls down through a stack that holds a
-* device on that same input, so the two sides never fight (the weak thick PMOS at sf, cold)
-* and the state follows RS as soon as VDD is up. On the standby-high side the cross-coupled
-* device sits on top, where it sees zero gate drive, because RS low still leaves 0.23 V on
-* a device whose source is at VRBB.
-XMP1 SBY RS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ release starts here, 0.5 ns at ss
-XMN2 SBY ACC N1 VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 as=0.58 ad=1.16 ps=4.29 pd=8.58 $ holds 2.2 V in standby, longer for leakage
-XMN1 N1 RS VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 as=1.16 ad=0.58 ps=8.58 pd=4.29 $ matches its upper device
-XMP2 ACC RSB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ first wake stage, 0.3 ns at ss and sf
-XMN3 ACC RSB N2 VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ release only, not critical
-XMN4 N2 SBY VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.29 ps=4.58 pd=2.29 $ matches its upper device
+* ACG is one side of the cross-coupled pair and drives the switches itself. The other side,
+* Z, only has to reach VSS, so its pull-down returns to VSS and sits at -0.23 V of gate
+* drive in standby. Each pull-down stack holds a device on its own side's input, so neither
+* input PMOS fights the pair (the weak thick PMOS at sf, cold).
+XMPA ACG RSB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ wake path, 16 um of switch gate in 0.4 ns at ss
+XMNA ACG Z NA VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ switches off 0.3 ns into release
+XMNA2 NA RSB VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.29 ps=4.58 pd=2.29 $ matches its upper device
+XMPB Z RS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ release only, not critical
+XMNB Z ACG NB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.145 ad=0.29 ps=1.29 pd=2.58 $ holds Z at VSS during an access
+XMNB2 NB RS VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.145 ps=2.58 pd=1.29 $ matches its upper device
 
-* access switch gate
-XMP5 ACG SBY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ 26 um of switch gate in 0.3 ns at ss
-XMN5 ACG SBY VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ access switches off 0.3 ns into release
-
-* standby switch gate
-* The low level is VSS, not VRBB, so that this gate's charge does not land on the reverse
-* rail. The standby switches then sit at 0.23 V of gate drive during an access only.
-XMP6 STG ACC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ wells back to VRBB in 1.5 ns at ss
-XMN6 STG ACC VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ standby switches off before access ones turn on
+* standby switch gate, NOR of RS and ACG
+* RS pulls STG down before ACG rises, and STG rises only once ACG has fallen, so the access
+* and standby switches never conduct together. STG stays in VSS..VDD.
+XMPS1 NS RS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=0.87 ps=12.58 pd=6.29 $ wells back in 1.5 ns at ss
+XMPS2 STG ACG NS VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=0.87 ad=1.74 ps=6.29 pd=12.58 $ matches its upper device
+XMNS1 STG RS NS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.145 ad=0.29 ps=1.29 pd=2.58 $ stacked pair, a tenth of one device's off current
+XMNS1B NS1 RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.145 ps=2.58 pd=1.29 $ matches its upper device
+XMNS2 STG ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds STG low through the access
 
 * access switches
-XMS1 PWA ACG VFBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ wide bin, body effect near VFBB at ss and fs cold
-XMS2 PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ PWD within 30 mV as PWA settles
+* The VFBB switch is split, and its middle node M is held at VSS in standby. Its VFBB half
+* then sits at -0.23 V of gate drive, and the well half has 0.23 V across it instead of 0.63 V.
+XMS1A M ACG VFBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=1.45 ad=2.9 ps=10.29 pd=20.58 $ wide, leaks nothing in standby
+XMS1B PWA ACG M VRBB sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=0.725 ps=10.58 pd=5.29 $ PWA at VFBB - 0.15 V in 0.9 ns at ss, 105 C
+XMS1C M STG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds M only, carries the well half's leakage
+XMS2 PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PWD within 30 mV in 1.0 ns at ss, 105 C
 
 * standby switches
-XMS3 PWA STG VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ discharges 0.63 V of access well
-XMS4 PWD STG VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ driver well moves only 0.23 V
+XMS3 PWA STG VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ discharges 0.63 V of access well
+XMS4 PWD STG VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ driver well moves only 0.23 V
 
 .ends plumwell_rowctl
