@@ -11,7 +11,7 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl netlists stimuli decks test signoff signoff-cores sim-macro clean
+.PHONY: all rtl netlists stimuli decks test signoff signoff-cores sim-macro vrbb-sweep clean
 
 all: rtl build/plumwell_pw2dn.spice netlists stimuli decks
 
@@ -59,6 +59,10 @@ signoff-cores:
 # the whole macro at the typical corner, the main job
 sim-macro: all
 	signoff sim signoff/plumwell.toml macro --corner tt
+
+# the reverse rail from -0.1 V to -0.4 V, standby and access at every corner and both supplies (about an hour)
+vrbb-sweep: all
+	$(PYTHON) scripts/vrbb_sweep.py -j 3 --table build/vrbb_sweep.md
 
 clean:
 	rm -rf build

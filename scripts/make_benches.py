@@ -83,34 +83,60 @@ def power():
             + control("power.txt", saved, "tran 10p 210n 0 200p"))
 
 
+def _cells(instance):
+    return [(f"{instance}.xrow{row}.xcell{bit}") for row in range(ROWS) for bit in range(BITS)]
+
+
 def _nodesets(instance, levels):
     """Every cell of an array holding 0 on Q, so that the operating point finds a stored state."""
     low, high = levels
-    lines = []
-    for row in range(ROWS):
-        cells = [f"v({instance}.xrow{row}.xcell{bit}.q)={low} v({instance}.xrow{row}.xcell{bit}.qb)={high}"
-                 for bit in range(BITS)]
-        lines += [".nodeset " + " ".join(cells[:8]), ".nodeset " + " ".join(cells[8:])]
-    return lines
+    cells = [f"v({cell}.q)={low} v({cell}.qb)={high}" for cell in _cells(instance)]
+    return [".nodeset " + " ".join(cells[start:start + 8]) for start in range(0, len(cells), 8)]
+
+
+# terminals of the bitcell's devices (drain, source, body), for the junction power of a probe cell
+BITCELL_DEVICES = {"xma1": ("nfet", "bl", "q", "pwa"), "xma2": ("nfet", "blb", "qb", "pwa"),
+                   "xmd1": ("nfet", "q", "vss", "pwd"), "xmd2": ("nfet", "qb", "vss", "pwd"),
+                   "xmp1": ("pfet", "q", "vdd", "vdd"), "xmp2": ("pfet", "qb", "vdd", "vdd")}
+
+
+def _junction_power(name, probe, nodes):
+    """A let line: the power of every reverse-biased junction of one probe cell, current times voltage."""
+    terms = []
+    for device, (kind, drain, source, body) in BITCELL_DEVICES.items():
+        model = f"@m.{probe}.{device}.msky130_fd_pr__{kind}_01v8"
+        for current, node in (("ibd", drain), ("ibs", source)):
+            terms.append(f"abs({model}[{current}])*abs(v({nodes[node]})-v({nodes[body]}))")
+    return f"let {name} = " + " + ".join(terms)
 
 
 def standby():
     # VSS sits 0.23 V above the reference node, so a stored 0 is near 0.23 V and a 1 near 1.85 V
     levels = (0.23, 1.85)
-    saved = ("v(vss) v(vdd) v(vfbb_src) v(vrbb_src) v(vddg) v(vddc) v(vblc) v(vwellc) "
-             "i(vvdd) i(vvfbb) i(vvrbb) i(vvddg) i(vvddc) i(vvblc) i(vvwellc)")
+    sources = "vdd vfbb_src vrbb_src vddg vddc vblc vwellc vddk vblk vddr vfbbr vrbbr vddw vrbbw".split()
+    currents = "vdd vfbb vrbb vddg vddc vblc vwellc vddk vblk vddr vfbbr vrbbr vddw vrbbw".split()
+    saved = " ".join(["v(vss)", *(f"v({node})" for node in sources), *(f"i(v{name})" for name in currents),
+                      "probe_q", "probe_qb", "probeg_q", "probeg_qb", "junction_biased", "junction_grounded"])
+    # one table a row of both arrays, to keep each control line short
+    states = [f"wrdata states{row}.txt v(vss) " + " ".join(
+        f"v({instance}.xrow{row}.xcell{bit}.q) v({instance}.xrow{row}.xcell{bit}.qb)"
+        for instance in ("xbiased", "xbaseline") for bit in range(BITS)) for row in range(ROWS)]
+    biased_probe = {"bl": "vblc", "blb": "vblc", "q": "xprobe.q", "qb": "xprobe.qb", "vss": "vss",
+                    "pwa": "vwellc", "pwd": "vwellc", "vdd": "vddc"}
+    grounded_probe = {"bl": "vblk", "blb": "vblk", "q": "xprobeg.q", "qb": "xprobeg.qb", "vss": "vss",
+                      "pwa": "vss", "pwd": "vss", "vdd": "vddk"}
     lines = [
         "Plumwell standby: the biased array with its controllers against the grounded-body array, idle",
         GENERATED,
         ".include ../spice/plumwell_array.sp",
         ".include ../spice/plumwell_baseline.sp",
         ".include ../spice/plumwell_bitcell.sp",
+        ".include ../spice/plumwell_rowctl.sp",
         "",
         ".param vfbb=0.4 vrbb=-0.23",
         "",
-        "* The simulator's reference node sits at the reverse rail, and VSS 0.23 V above it. The kit's well",
-        "* diode has a series resistance of about 3e-11 Ohm in ngspice, whose current is resolved only to about",
-        "* 3 uA per volt of its anode, so the wells must idle near the reference to show picoamperes.",
+        "* The simulator's reference node sits at the reverse rail, and VSS 0.23 V above it, so that the idle",
+        "* wells sit near the reference, where the solver resolves picoamperes.",
         "Vvss vss 0 {-vrbb}",
         "",
         "* biased array, bitlines precharged, every row deselected",
@@ -125,20 +151,46 @@ def standby():
         "Vvddg vddg vss {vdd}",
         f"XBASELINE {each('vddg', 32)} {each('vss')} vddg vss plumwell_baseline",
         "",
-        "* one cell on its own supplies, for the share of the pull-up path",
+        "* The split of the idle power: one cell, one controller and one row's well loads, each on its own",
+        "* sources. A probe cell's channels and junctions are told apart from its device currents.",
+        "",
+        "* one cell, both wells at the reverse rail",
         "Vvddc vddc vss {vdd}",
         "Vvblc vblc vss {vdd}",
         "Vvwellc vwellc vss {vrbb}",
         "XPROBE vblc vblc vss vwellc vwellc vddc vss plumwell_bitcell",
         "",
+        "* one cell with grounded wells",
+        "Vvddk vddk vss {vdd}",
+        "Vvblk vblk vss {vdd}",
+        "XPROBEG vblk vblk vss vss vss vddk vss plumwell_bitcell",
+        "",
+        "* one controller, its row deselected",
+        "Vvddr vddr vss {vdd}",
+        "Vvfbbr vfbbr vss {vfbb}",
+        "Vvrbbr vrbbr vss {vrbb}",
+        "XPROBECTL vss pwar pwdr vfbbr vrbbr vddr vss plumwell_rowctl",
+        "",
+        "* one row's two well loads, tapped at the reverse rail, deep n-well at VDD",
+        "Vvddw vddw vss {vdd}",
+        "Vvrbbw vrbbw vss {vrbb}",
+        "XPROBEWA vrbbw pwaw vddw plumwell_wellload",
+        "XPROBEWD vrbbw pwdw vddw plumwell_wellload",
+        "",
         "* Idle currents come from the operating point: a transient's displacement current through the rail",
         "* capacitors, at the simulator's voltage tolerance, is larger than the array's leakage.",
         *_nodesets("xbiased", levels),
         *_nodesets("xbaseline", levels),
-        f".nodeset v(xprobe.q)={levels[0]} v(xprobe.qb)={levels[1]}",
+        f".nodeset v(xprobe.q)={levels[0]} v(xprobe.qb)={levels[1]} v(xprobeg.q)={levels[0]} v(xprobeg.qb)={levels[1]}",
         "",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-        f"wrdata standby.txt {saved}", ".endc", ".end", ""]
+        _junction_power("junction_biased", "xprobe", biased_probe),
+        _junction_power("junction_grounded", "xprobeg", grounded_probe),
+        "let probe_q = v(xprobe.q)", "let probe_qb = v(xprobe.qb)",
+        "let probeg_q = v(xprobeg.q)", "let probeg_qb = v(xprobeg.qb)",
+        f"wrdata standby.txt {saved}",
+        *states,
+        ".endc", ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -82,18 +84,41 @@ def test_truncated_run_fails(tmp_path, capsys):
     assert code == 1 and figures == {}
 
 
-def write_point(path, biased, baseline, reference=0.0):
-    """An operating point as wrdata writes it: sources at their levels above VSS, itself at the reference."""
+PROBES = (("vddc", 1.8, 20e-12), ("vblc", 1.8, 4e-12), ("vwellc", -0.23, -10e-12), ("vddk", 1.8, 30e-12),
+          ("vblk", 1.8, 5e-12), ("vddr", 1.8, 50e-12), ("vfbbr", 0.4, 100e-12), ("vrbbr", -0.23, -200e-12),
+          ("vddw", 1.8, 10e-12), ("vrbbw", -0.23, -10e-12))
+
+
+def write_standby(folder, biased, baseline, reference=0.0, flip=None, probe_q=0.0, junction=30e-12, drop_row=None):
+    """An operating point as the standby deck writes it: sources at their levels above VSS, VSS at the
+    reference, and one table a row with every cell of both arrays holding 0 (flip names one that lost it)."""
     values = {"v(vss)": reference}
     for source, volts, amps in (("vdd", 1.8, biased[0]), ("vfbb_src", 0.4, biased[1]), ("vrbb_src", -0.23, biased[2]),
-                                ("vddg", 1.8, baseline), ("vddc", 1.8, 1e-12), ("vblc", 1.8, 3e-12), ("vwellc", -0.23, -1e-12)):
+                                ("vddg", 1.8, baseline), *PROBES):
         values[f"v({source})"] = volts + reference
         values[f"i(v{source.removesuffix('_src')})"] = -amps
-    path.write_text(" v(vss) " + " ".join(values) + "\n " + " ".join(f"{value:.9e}" for value in [reference, *values.values()]) + "\n")
+    values |= {"probe_q": reference + probe_q, "probe_qb": reference + 1.8, "probeg_q": reference,
+               "probeg_qb": reference + 1.8, "junction_biased": junction, "junction_grounded": 20e-12}
+    write_row(Path(folder, "standby.txt"), values)
+    for row in range(16):
+        if row == drop_row:
+            continue
+        cells = {"v(vss)": reference}
+        for instance in ("xbiased", "xbaseline"):
+            for bit in range(16):
+                cell = f"{instance}.xrow{row}.xcell{bit}"
+                lost = cell == flip
+                cells[f"v({cell}.q)"] = reference + (1.8 if lost else 0.01)
+                cells[f"v({cell}.qb)"] = reference + (0.01 if lost else 1.79)
+        write_row(Path(folder, f"states{row}.txt"), cells)
 
 
-def run_standby(tmp_path, capsys, *args):
-    write_point(tmp_path / "standby.txt", *args)
+def write_row(path, values):
+    path.write_text(" v(vss) " + " ".join(values) + "\n " + " ".join(f"{value:.9e}" for value in [0.0, *values.values()]) + "\n")
+
+
+def run_standby(tmp_path, capsys, *args, **options):
+    write_standby(tmp_path, *args, **options)
     code = benchpost.main(["standby", str(tmp_path)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     return code, {key: float(value) for key, value in printed.items()}
@@ -109,10 +134,26 @@ def test_standby_ratio_sums_every_source(tmp_path, capsys):
     assert figures["per_bit_baseline_pw"] == pytest.approx(36e3 / 256, rel=1e-4)
 
 
+def test_standby_split_of_the_probes(tmp_path, capsys):
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9)
+    assert code == 0
+    cell = 1.8 * 24e-12 + 0.23 * 10e-12
+    controller = 1.8 * 50e-12 + 0.4 * 100e-12 + 0.23 * 200e-12
+    wells = 1.8 * 10e-12 + 0.23 * 10e-12
+    assert figures["cell_biased_pw"] == pytest.approx(1e12 * cell, rel=1e-4)
+    assert figures["cell_ratio"] == pytest.approx(cell / (1.8 * 35e-12), rel=1e-4)
+    assert figures["cell_junction_share"] == pytest.approx(30e-12 / cell, rel=1e-4)
+    assert figures["controller_pw"] == pytest.approx(1e12 * controller, rel=1e-4)
+    assert figures["controllers_share_of_baseline"] == pytest.approx(16 * controller / 36e-9, rel=1e-4)
+    assert figures["floor_ratio"] == pytest.approx((256 * 30e-12 + 16 * (controller + wells)) / 36e-9, rel=1e-4)
+    assert figures["split_closure"] == pytest.approx((256 * cell + 16 * (controller + wells)) / 18.86e-9, rel=1e-4)
+
+
 def test_standby_power_does_not_depend_on_the_reference_node(tmp_path, capsys):
     _, low = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9)
     _, shifted = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, 0.23)
     assert shifted["biased_nw"] == pytest.approx(low["biased_nw"], rel=1e-9)
+    assert shifted["controller_pw"] == pytest.approx(low["controller_pw"], rel=1e-9)
 
 
 def test_standby_with_a_source_absorbing_power_overall_fails(tmp_path, capsys):
@@ -120,8 +161,40 @@ def test_standby_with_a_source_absorbing_power_overall_fails(tmp_path, capsys):
     assert code == 1
 
 
+@pytest.mark.parametrize("cell", ["xbiased.xrow7.xcell3", "xbaseline.xrow0.xcell15"])
+def test_standby_with_one_cell_lost_fails(tmp_path, capsys, cell):
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, flip=cell)
+    assert code == 1 and figures == {}
+
+
+def test_standby_with_a_lost_probe_cell_fails(tmp_path, capsys):
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, probe_q=0.9)
+    assert code == 1 and figures == {}
+
+
+def test_standby_with_a_missing_state_table_fails(tmp_path, capsys):
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, drop_row=11)
+    assert code == 1 and figures == {}
+
+
+def test_standby_with_a_missing_cell_fails(tmp_path, capsys):
+    write_standby(tmp_path, (10e-9, 1e-9, -2e-9), 20e-9)
+    table = tmp_path / "states4.txt"
+    names, values = (line.split() for line in table.read_text().splitlines())
+    keep = [index for index, name in enumerate(names) if name != "v(xbiased.xrow4.xcell9.qb)"]
+    table.write_text(" ".join(names[index] for index in keep) + "\n" + " ".join(values[index] for index in keep) + "\n")
+    assert benchpost.main(["standby", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("currents", [((3e-6, 1e-9, -2e-9), 20e-9), ((10e-9, 1e-9, -2e-9), 7e-3)])
+def test_standby_at_a_false_point_fails(tmp_path, capsys, currents):
+    code, figures = run_standby(tmp_path, capsys, *currents)
+    assert code == 1 and figures == {}
+
+
 def test_standby_point_with_two_rows_fails(tmp_path, capsys):
-    write_point(tmp_path / "standby.txt", (10e-9, 1e-9, -2e-9), 20e-9)
+    write_standby(tmp_path, (10e-9, 1e-9, -2e-9), 20e-9)
     text = (tmp_path / "standby.txt").read_text()
     (tmp_path / "standby.txt").write_text(text + text.splitlines()[1] + "\n")
     assert benchpost.main(["standby", str(tmp_path)]) == 1

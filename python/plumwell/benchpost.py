@@ -236,22 +236,100 @@ def _point_power(point, source):
     return -(point[node] - point["vss"]) * point[f"i(v{source})"]
 
 
-def standby_figures(point):
-    """Idle power of the biased array with its controllers against the grounded-body array."""
+# A legal idle point of either array draws tens of nanoamperes from a source (the grounded array takes about
+# 35 nA at ff, 105 C, 1.98 V). A false operating point, with cells half on, draws microamperes or more.
+FALSE_POINT_CURRENT = 1e-6
+# a stored 0 must sit within this share of VDD from VSS, and a 1 within it from VDD
+STATE_MARGIN = 0.1
+ARRAY_SOURCES = ("vdd", "vfbb", "vrbb", "vddg")
+
+
+def _holds_zero(low, high, vdd):
+    return low < STATE_MARGIN * vdd and high > (1 - STATE_MARGIN) * vdd
+
+
+def cell_states(tables, vdd):
+    """Cells of both arrays that lost the 0 they were set to hold, from the per-row tables of Q and QB.
+
+    Every cell of both arrays must appear exactly once; a missing one is an error, not a held state.
+    """
+    lost = []
+    for row in range(ROWS):
+        if row not in tables:
+            raise WaveError(f"no state table for row {row}")
+        point = tables[row]
+        for instance in ("xbiased", "xbaseline"):
+            for bit in range(stimulus.BITS):
+                cell = f"{instance}.xrow{row}.xcell{bit}"
+                names = [f"v({cell}.{node})" for node in ("q", "qb")]
+                for name in names + ["v(vss)"]:
+                    if name not in point:
+                        raise WaveError(f"the state table of row {row} has no {name}")
+                low, high = (point[name] - point["v(vss)"] for name in names)
+                if not _holds_zero(low, high, vdd):
+                    lost.append(cell)
+    return lost
+
+
+def standby_figures(point, tables):
+    """Idle power of the biased array with its controllers against the grounded-body array, and its split.
+
+    The split comes from probes on their own sources: one cell with both wells at VRBB and one with grounded
+    wells (each with the power of its reverse-biased junctions), one deselected controller and one row's two
+    well loads. The floor is the ratio that would be left if reverse bias removed every cell's channel leakage.
+    """
+    vdd = point.get("vdd", float("nan")) - point.get("vss", float("nan"))
+    if not vdd > 0:
+        raise WaveError("the operating point has no supply voltage")
+    for source in ARRAY_SOURCES:
+        current = abs(point.get(f"i(v{source})", float("nan")))
+        if not current < FALSE_POINT_CURRENT:
+            raise WaveError(f"V{source} carries {current:.3g} A, a false operating point or a missing current")
+    for probe in ("probe", "probeg"):
+        low, high = (point.get(f"{probe}_{node}", float("nan")) - point["vss"] for node in ("q", "qb"))
+        if not _holds_zero(low, high, vdd):
+            raise WaveError(f"the {probe} cell lost its state (Q {low:.3f} V, QB {high:.3f} V)")
+    lost = cell_states(tables, vdd)
+    if lost:
+        raise WaveError(f"{len(lost)} cells lost their state, first {lost[0]}: not an idle point of the arrays")
+
     biased = {source: _point_power(point, source) for source in ("vdd", "vfbb", "vrbb")}
     baseline = _point_power(point, "vddg")
-    probe_total = sum(_point_power(point, source) for source in ("vddc", "vblc", "vwellc"))
-    probe_pullup = _point_power(point, "vddc")
+    cell = sum(_point_power(point, source) for source in ("vddc", "vblc", "vwellc"))
+    grounded_cell = sum(_point_power(point, source) for source in ("vddk", "vblk"))
+    controller = sum(_point_power(point, source) for source in ("vddr", "vfbbr", "vrbbr"))
+    wells = sum(_point_power(point, source) for source in ("vddw", "vrbbw"))
+    junction = {name: point.get(f"junction_{name}", float("nan")) for name in ("biased", "grounded")}
     total = sum(biased.values())
     bits = ROWS * stimulus.BITS
-    if baseline <= 0 or total <= 0 or probe_total <= 0:
+    if not min(baseline, total, cell, grounded_cell) > 0 or not all(value >= 0 for value in junction.values()):
         raise WaveError("an idle power is not positive, so no ratio can be formed")
+
     figures = {"leakage_ratio": total / baseline, "biased_nw": 1e9 * total, "baseline_nw": 1e9 * baseline,
                "per_bit_biased_pw": 1e12 * total / bits, "per_bit_baseline_pw": 1e12 * baseline / bits,
-               "probe_vdd_share": probe_pullup / probe_total}
+               "probe_vdd_share": _point_power(point, "vddc") / cell}
     figures |= {f"{source}_nw": 1e9 * value for source, value in biased.items()}
     figures["rails_share_of_baseline"] = (biased["vfbb"] + biased["vrbb"]) / baseline
+    figures |= {"cell_biased_pw": 1e12 * cell, "cell_grounded_pw": 1e12 * grounded_cell,
+                "cell_ratio": cell / grounded_cell,
+                "cell_junction_share": junction["biased"] / cell,
+                "cell_junction_share_grounded": junction["grounded"] / grounded_cell,
+                "controller_pw": 1e12 * controller, "row_wells_pw": 1e12 * wells,
+                "controllers_share_of_baseline": ROWS * controller / baseline,
+                "wells_share_of_baseline": ROWS * wells / baseline,
+                "floor_ratio": (bits * junction["biased"] + ROWS * (controller + wells)) / baseline,
+                "split_closure": (bits * cell + ROWS * (controller + wells)) / total}
     return figures
+
+
+def standby_tables(folder):
+    point = load_point(Path(folder, "standby.txt"))
+    tables = {}
+    for row in range(ROWS):
+        path = Path(folder, f"states{row}.txt")
+        if path.is_file():
+            tables[row] = load_point(path, full_names=True)
+    return standby_figures(point, tables)
 
 
 def powerup_figures(folder, orders):
@@ -277,7 +355,7 @@ BENCHES = {
     "access": lambda folder, unmeasured: access_figures(_relative(load(Path(folder, "access.txt"))), unmeasured),
     "write": lambda folder, unmeasured: write_figures(_relative(load(Path(folder, "write.txt")))),
     "power": lambda folder, unmeasured: power_figures(_relative(load(Path(folder, "power.txt")))),
-    "standby": lambda folder, unmeasured: standby_figures(load_point(Path(folder, "standby.txt"))),
+    "standby": lambda folder, unmeasured: standby_tables(folder),
     "powerup": lambda folder, unmeasured: powerup_figures(folder, len(POWER_UP_RUNS)),
 }
 

@@ -42,17 +42,20 @@ def load(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def load_point(path):
-    """{name: value} from the one row that wrdata writes after an operating point; its first column is the plot's scale."""
+def load_point(path, full_names=False):
+    """{name: value} from the one row that wrdata writes after an operating point; its first column is the plot's scale.
+
+    Names are short (as load gives them) unless full_names is set, for tables whose nodes share a last part.
+    """
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such operating-point file")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) < 2:
         raise WaveError(f"{path}: not one header and one row of equal length")
-    names = [short_name(name) for name in lines[0][1:]]
+    names = [name.lower() if full_names else short_name(name) for name in lines[0][1:]]
     if len(set(names)) != len(names):
-        raise WaveError(f"{path}: two vectors share a short name")
+        raise WaveError(f"{path}: two vectors share a name")
     try:
         values = [float(word) for word in lines[1][1:]]
     except ValueError as error:
