@@ -71,6 +71,45 @@ leakier and the charge on VRBB 11% larger.
 **Release looked like 2 to 4 ns.** That was the rail recovering through 1 kOhm, not the controller. Release
 is measured against the local VRBB node.
 
+**The controllers drew about half of the baseline array at ff and sf.** The leakage was channel current of
+thick NMOS devices at zero gate drive, which at 105 C is about 80 pA/um at sf. In the first controller the
+20 um VFBB switch passed 1.6 nA from VFBB into the idle access well at sf, 1.62 V, the shifter's standby-high
+side leaked 410 pA from VDD to VRBB through its cross-coupled device, and the PWD switch another 500 pA
+(operating points of the controller alone, scratch decks). The controller was redesigned so that every device
+that is off in standby has its gate below its source, or sits in a stack that gives it one:
+
+- ACG is now one side of the cross-coupled shifter and is pulled up straight from RSB, which removes a
+  thick stage from the wake path. The other side, Z, only has to reach VSS, so its pull-down returns to VSS
+  and sits at -0.23 V of gate drive in standby.
+- STG is a NOR of RS and ACG swinging VSS..VDD, so RS turns the standby switches off before ACG rises and
+  they turn on again only after ACG has fallen.
+- The VFBB switch is split, and its middle node is held at VSS in standby by a 1 um device on STG. The
+  VFBB half then sits at -0.23 V of gate drive, and the well half has 0.23 V across it instead of 0.63 V.
+- The faster wake let the switches shrink (PWD switch 6 to 2 um, well half of the VFBB switch 5 um).
+
+| Corner, 105 C, 1.98 V | Old controller | New controller |
+|---|---|---|
+| tt | 555 pW | 122 pW |
+| ss | 295 pW | 82 pW |
+| ff | 1103 pW | 219 pW |
+| sf | 2246 pW | 315 pW |
+| fs | 329 pW | 138 pW |
+
+The wells now wake faster too. The slower well settles 0.85 ns after RS at ss, -40 C (1.15 ns before), 0.98
+ns at ss, 105 C (1.26 ns), 0.69 ns at sf, -40 C and 0.73 ns at fs, -40 C, and the charge an access puts on
+VRBB fell from about 300 fC to 140 fC. The figures are from the block decks benches/blocks/rowctl_standby.sp
+and rowctl_access.sp run at each corner (schematic, stand-in cell bodies), the old ones with the previous
+netlist. Release got slower (wells back at VRBB 1.86 ns after RS falls at ss, 105 C, against 1.70 ns), which
+no row judges and which ends long before the next access of the same row.
+
+**The wells of the new controller rise higher while VDD ramps.** In the power-up deck (rowctl_standby.sp, VDD
+first) the access well peaks at 0.57 V and the driver well at 0.27 V at ss, against 0.37 V and 0.25 V with the
+old controller. Below about 1 V of VDD no thick device conducts, and the junctions that tie the wells to VDD
+(the cells' drains, the deep n-well) carry them up until the n+ junctions at VSS clamp them. The old
+controller's wide switches held the wells down through their subthreshold current, which is the same current
+that made it leak in standby. Widening the NOR's pull-up from 6 um to 12 um changed neither peak. Every well
+is back at VRBB once VDD passes about 1 V, before the rails are up.
+
 ## Well load and the simulator
 
 **The kit's p-well to deep n-well diode carried about 1 uA of false current.** Its level-3 model card gives
