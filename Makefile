@@ -11,7 +11,7 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl netlists stimuli decks test signoff signoff-cores sim-macro clean
+.PHONY: all rtl netlists stimuli decks test signoff signoff-cores sim-macro crossings clean
 
 all: rtl build/plumwell_pw2dn.spice netlists stimuli decks
 
@@ -59,6 +59,11 @@ signoff-cores:
 # the whole macro at the typical corner, the main job
 sim-macro: all
 	signoff sim signoff/plumwell.toml macro --corner tt
+
+# every block's shortest bench at the crossings of the supply, temperature and R and C ranges, two ngspice
+# runs at once; not part of CI, and its table goes to build/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -4,17 +4,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../../spice/plumwell_column.sp
 .include ../../spice/plumwell_sense.sp
+.include ../../spice/plumwell_bitcell.sp
 .csparam supply={vdd}
-
-* stand-in 6T cell, access devices forward biased
-.subckt test_cell BL BLB WL PWA PWD VDD VSS
-XA1 BL WL Q PWA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
-XA2 BLB WL QB PWA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
-XD1 Q QB VSS PWD sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.087 ad=0.087 ps=0.89 pd=0.89
-XD2 QB Q VSS PWD sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 as=0.087 ad=0.087 ps=0.89 pd=0.89
-XU1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
-XU2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.0609 ad=0.0609 ps=0.71 pd=0.71
-.ends test_cell
 
 * access junctions of the 15 idle cells on one bitline, wells at VRBB
 .subckt idle_cells BL VRBB
@@ -57,7 +48,7 @@ CWBL BL 0 30f
 CWBLB BLB 0 30f
 XIBL BL VRBB idle_cells
 XIBLB BLB VRBB idle_cells
-XCELL BL BLB WL PWA 0 VDD 0 test_cell
+XCELL BL BLB WL PWA 0 VDD 0 plumwell_bitcell
 XSA BL BLB 0 SQ VDD 0 plumwell_sense
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
@@ -79,15 +70,29 @@ meas tran t_bl_up2 when v(bl)=top rise=1 td=8n
 meas tran q_after_write0 find v(xcell.q) at=3n
 meas tran q_after_write1 find v(xcell.q) at=8n
 meas tran bl_min min v(bl) from=1.5n to=3n
-let write_bl = t_bl_low - t_we1
-let write_blb = t_blb_low - t_we2
-let precharge_bl = t_bl_up - t_pch1
-let precharge_blb = t_blb_up - t_pch2
+
+* write time: word line at 50% to the rising storage node at 90% of its final level
+meas tran t_wl1 when v(wl)=half rise=1
+meas tran t_wl2 when v(wl)=half rise=2
+meas tran qb_final find v(xcell.qb) at=3n
+meas tran q_final find v(xcell.q) at=8n
+let qb_mark = 0.9*qb_final
+let q_mark = 0.9*q_final
+meas tran t_qb_written when v(xcell.qb)=$&qb_mark rise=1 td=1.3n
+meas tran t_q_written when v(xcell.q)=$&q_mark rise=1 td=6.3n
+let write0 = 1e9*(t_qb_written - t_wl1)
+let write1 = 1e9*(t_q_written - t_wl2)
+let write_bl = 1e9*(t_bl_low - t_we1)
+let write_blb = 1e9*(t_blb_low - t_we2)
+let precharge_bl = 1e9*(t_bl_up - t_pch1)
+let precharge_blb = 1e9*(t_blb_up - t_pch2)
 echo "write_bl_ns = $&write_bl"
 echo "write_blb_ns = $&write_blb"
 echo "precharge_bl_ns = $&precharge_bl"
 echo "precharge_blb_ns = $&precharge_blb"
 echo "cell_q_after_write0_v = $&q_after_write0"
 echo "cell_q_after_write1_v = $&q_after_write1"
+echo "cell_write0_ns = $&write0"
+echo "cell_write1_ns = $&write1"
 .endc
 .end

@@ -6,6 +6,7 @@
 * Gear, a 1e15 Ohm shunt, a 10 pA current tolerance and a 10 ps step cap keep the well load
 * from stalling the time step.
 .option method=gear rshunt=1e15 abstol=1e-11
+.include ../../build/plumwell_pw2dn.spice
 .include ../../spice/plumwell_wells.sp
 .include ../../spice/plumwell_rowctl.sp
 

@@ -40,9 +40,9 @@ meas tran bl_kick min v(bl) from=1n to=2.5n
 meas tran q_sae_low find v(q) at=2.9n
 meas tran q_sae integ i(vsae) from=0.95n to=1.9n
 let c_sae = -1e15*q_sae/supply
-let resolve_one = t_q1 - t_sae1
-let resolve_zero = t_q0 - t_sae2
-let resolve_again = t_q3 - t_sae3
+let resolve_one = 1e9*(t_q1 - t_sae1)
+let resolve_zero = 1e9*(t_q0 - t_sae2)
+let resolve_again = 1e9*(t_q3 - t_sae3)
 echo "resolve_q1_ns = $&resolve_one"
 echo "resolve_q0_ns = $&resolve_zero"
 echo "resolve_q1_second_ns = $&resolve_again"

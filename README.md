@@ -122,6 +122,10 @@ The tests of the measurement code:
 make test
 ```
 
+`make crossings` runs each block's shortest bench (the decks in benches/blocks/ and the bitcell's hold and read
+benches) at the crossings of the supply, temperature and R and C ranges, two ngspice runs at once, and writes
+build/crossings.md. It is not part of CI and takes about 15 minutes; its last table is in the design notes.
+
 `make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` tool, ngspice, Yosys
 with read_slang and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
 signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
