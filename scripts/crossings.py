@@ -249,23 +249,22 @@ def run(bench, crossing, out):
         (folder / "run.sp").write_text(crossing_deck(ROOT / bench.deck, crossing))
         (folder / ".spiceinit").write_text(SPICEINIT)
         command = ["ngspice", "-b", "run.sp"]
-        log = folder / "run.log"
     else:
         command = ["signoff", "sim", str(ROOT / "signoff/plumwell.toml"), bench.name, "--corner", crossing.process,
                    "--samples", "0", "--at", f"temp={crossing.temp}", "--at", f"vdd={crossing.vdd}",
                    "--out", str(folder / "signoff"), "-j", "1"]
-        log = None
-    with open(folder / "command.log", "w") as output:
+    log = folder / "run.log"
+    with open(log, "w") as output:
         result = subprocess.run(command, cwd=folder if bench.deck else ROOT, stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise FigureError(f"{' '.join(command[:2])} exited with {result.returncode}, see {folder / 'command.log'}")
-    if log is None:
+        raise FigureError(f"{' '.join(command[:2])} exited with {result.returncode}, see {log}")
+
+    # signoff sim leaves the figures of its post in the run folder that it made
+    if not bench.deck:
         posts = sorted((folder / "signoff/spec" / bench.name).glob("*/post.log"))
         if len(posts) != 1:
             raise FigureError(f"{len(posts)} post logs from signoff sim, not one")
         log = posts[0]
-    else:
-        log.write_text((folder / "command.log").read_text(errors="replace"))
     return read(log.read_text(errors="replace"), bench.figures)
 
 

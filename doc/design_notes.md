@@ -196,3 +196,142 @@ the reason on the error output, and the wells are still judged at every word-lin
 faulty run tables the post now reads five of five accesses out of order, the access well at 8 mV and the
 driver well at 397 mV when the word line reaches 10%, while the read itself still takes 4.43 ns at ss,
 -40 C. A row whose figure is left out still fails in sign-off.
+
+## Crossing runs
+
+Before the corners count as closed, each block's shortest bench runs once at the crossings that the
+specification's ranges allow. `make crossings` (scripts/crossings.py) does this outside CI, two ngspice
+runs at once, and writes build/crossings.md. The block decks in benches/blocks/ get the crossing's
+temperature, supply and models. The kit's .lib sections pair corner transistors with nominal R and C
+only, so the script builds each model header from the same kit files with the crossing's R and C. The
+bitcell's hold and read benches run through `signoff sim signoff/plumwell.toml hold --corner C --samples 0
+--at temp=T --at vdd=V` (nominal cell), at the sign-off corner with the same transistors. They hold no
+kit resistor or capacitor, so the R and C of that corner do not reach them.
+
+| Crossing | Transistors | Temperature | Supply | R and C | Crosses |
+|---|---|---|---|---|---|
+| ss_cold_low | ss | -40 C | 1.62 V | high | slow and cold, low supply; the sign-off ss corner |
+| ss_cold_high | ss | -40 C | 1.98 V | high | slow and cold, high supply |
+| ff_hot_low | ff | 105 C | 1.62 V | low | fast and hot, low supply |
+| ff_rc_high | ff | 105 C | 1.98 V | high | fast transistors against high R and C |
+| ss_rc_low | ss | -40 C | 1.62 V | low | slow transistors against low R and C |
+
+The table below is from `make crossings` on commit 18778c9. Every figure is from the schematic with
+nominal devices, except the offset deck's 30 amplifiers, which carry fixed-seed mismatch (seed 11). A figure in parentheses
+has no limit there. An "over" marks a budget line or a block target from the architecture that is
+exceeded while the total it feeds holds. The access sequence rows add block figures of the same crossing
+(for example, the wake margin is DEC_EN to WL_EN plus WL_EN to WL at 10%, less DEC_EN to RS and the
+controller's wake), so they are estimates and assume a 150 mV bitline split at SAE.
+
+| Block | Figure | Limit | Serves | ss_cold_low | ss_cold_high | ff_hot_low | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|---|
+| bitcell | hold SNM, nominal cell (mV) | >= 300 | hold_snm (its mean less 3 sigma) | 642.5 | 766.8 | 613.3 | 686 | 642.5 |
+| bitcell | read SNM, nominal cell (mV) | >= 100 | read_snm (its mean less 3 sigma) | 366.4 | 449.8 | 274.3 | 307.4 | 366.4 |
+| row controller | wake, driver well (ns) | <= 1.6 | row_wake | 0.8484 | 0.5005 | 0.6496 | 0.4763 | 0.8485 |
+| row controller | wake, access well (ns) | <= 1.6 | row_wake | 0.8234 | 0.4102 | 0.5456 | 0.3609 | 0.8235 |
+| row controller | release, driver well (ns) |  |  | (1.573) | (0.9905) | (1.3) | (0.9806) | (1.573) |
+| row controller | release, access well (ns) |  |  | (1.62) | (1.012) | (1.325) | (0.9878) | (1.622) |
+| row controller | power-up peak, access well (V) | <= 0.4 | no junction forward biased beyond 0.4 V during power-up | **0.6599 miss** | **0.6693 miss** | **0.4424 miss** | **0.4529 miss** | **0.6599 miss** |
+| row controller | power-up peak, driver well (V) | <= 0.4 | no junction forward biased beyond 0.4 V during power-up | 0.3214 | 0.3262 | 0.2146 | 0.2196 | 0.3214 |
+| row controller | access well after power-up (V) | -0.26 to -0.2 | startup (VRBB within 30 mV) | -0.23 | -0.23 | -0.23 | -0.23 | -0.23 |
+| row controller | driver well after power-up (V) | -0.26 to -0.2 | startup (VRBB within 30 mV) | -0.23 | -0.23 | -0.23 | -0.23 | -0.23 |
+| row controller | standby power (pW) | <= 125 | 5% of a baseline row, given at ff, 105 C, 1.62 V | (0.06139) | (0.07632) | 182.5 over | (219.3) | (0.0614) |
+| decoder | predecode from AQ (ns) |  |  | (0.2067) | (0.1467) | (0.1466) | (0.1163) | (0.2067) |
+| decoder | DEC_EN to RS (ns) | <= 0.3 | read budget, decoder to RS | 0.4534 over | 0.3023 over | 0.3227 over | 0.2504 | 0.4534 over |
+| decoder | DEC_EN fall to RS fall (ns) |  |  | (0.4062) | (0.2942) | (0.3083) | (0.2471) | (0.4062) |
+| decoder | WL_EN to WL at 10% (ns) |  |  | (0.3789) | (0.2456) | (0.2626) | (0.1971) | (0.3789) |
+| decoder | WL 10 to 90% (ns) | <= 0.3 | block target | 0.2061 | 0.1415 | 0.1496 | 0.1245 | 0.2061 |
+| decoder | WL_EN fall to WL below 10% (ns) |  |  | (0.4795) | (0.3491) | (0.3724) | (0.2985) | (0.4795) |
+| decoder | idle word line peak (share of VDD) | <= 0.1 | no idle word line above 10% | 0.0005084 | 0.0005876 | 0.00102 | 0.001347 | 0.0005084 |
+| column | write driver, BL below 0.1 V (ns) | <= 0.5 | block target | 0.2167 | 0.1735 | 0.2221 | 0.1888 | 0.2167 |
+| column | write driver, BLB below 0.1 V (ns) | <= 0.5 | block target | 0.2174 | 0.1739 | 0.2227 | 0.1894 | 0.2174 |
+| column | precharge, BL (ns) | <= 1.5 | block target | 0.6378 | 0.4571 | 0.4256 | 0.3573 | 0.6378 |
+| column | precharge, BLB (ns) | <= 1.5 | block target | 0.6383 | 0.4572 | 0.4258 | 0.3574 | 0.6383 |
+| column | cell Q after writing 0 (V) | <= 0.1 x VDD | written, 10% of VDD | 3.113e-05 | 9.715e-05 | 0.0003119 | 0.0003322 | 3.113e-05 |
+| column | cell Q after writing 1 (V) | >= 0.9 x VDD | written, 90% of VDD | 1.579 | 1.915 | 1.501 | 1.86 | 1.579 |
+| column | write 0, WL to 90% (ns) | <= 3 | write_time | 0.7853 | 0.999 | 1.22 | 1.244 | 0.7853 |
+| column | write 1, WL to 90% (ns) | <= 3 | write_time | 0.8075 | 1.025 | 1.253 | 1.263 | 0.8075 |
+| sense amplifier | 150 mV to Q rising (ns) | <= 0.6 | block target | 0.4708 | 0.2947 | 0.3789 | 0.2694 | 0.4708 |
+| sense amplifier | 150 mV to Q falling (ns) | <= 0.6 | block target | 0.5075 | 0.3305 | 0.4124 | 0.3001 | 0.5075 |
+| sense amplifier | 150 mV to Q rising again (ns) | <= 0.6 | block target | 0.4667 | 0.2917 | 0.3749 | 0.2668 | 0.4667 |
+| sense amplifier | Q held high (V) | >= 0.9 x VDD | Q held | 1.62 | 1.98 | 1.62 | 1.98 | 1.62 |
+| sense amplifier | Q held low (V) | <= 0.1 x VDD | Q held | -4.226e-08 | 9.962e-10 | 1.411e-08 | 1.339e-08 | -4.226e-08 |
+| sense amplifier | Q held high at the end (V) | >= 0.9 x VDD | Q held | 1.62 | 1.98 | 1.62 | 1.98 | 1.62 |
+| sense amplifier | offset sigma, 30 samples (mV) | <= 15 | block target | 9.297 | 10.01 | 11.75 | 12.35 | 9.297 |
+| sense amplifier | offset, worst of 30 (mV) |  |  | (25.23) | (18.87) | (24.97) | (26.64) | (25.23) |
+| sequencer | CLK to DEC_EN (ns) | <= 0.45 | read budget, clock gate and buffer | 0.5907 over | 0.3792 | 0.3973 | 0.3357 | 0.5907 over |
+| sequencer | DEC_EN to WL_EN (ns) |  |  | (2.496) | (1.381) | (1.493) | (0.9558) | (2.496) |
+| sequencer | PCH_N up to WE up (ns) | >= 0 | write drivers never on with precharge | 0.9215 | 0.4823 | 0.4731 | 0.3409 | 0.9215 |
+| sequencer | WE down to PCH_N down (ns) | >= 0 | write drivers never on with precharge | 0.4771 | 0.3784 | 0.5032 | 0.3906 | 0.4771 |
+| sequencer | WL_EN fall to DEC_EN fall (ns) |  |  | (0.6406) | (0.4152) | (0.6113) | (0.4129) | (0.6406) |
+| sequencer | DEC_EN fall to latches open (ns) | >= 0 | latches closed until DEC_EN falls | 0.1055 | 0.03761 | 0.05578 | 0.03854 | 0.1055 |
+| sequencer | latch gate peak (share of VDD) | >= 0.9 | latches open fully | 1 | 1.008 | 1.006 | 1.012 | 1 |
+| sequencer | SAE in writes (share of VDD) | <= 0.1 | no SAE in a write | 1.127e-05 | 8.002e-06 | 9.977e-06 | 1.051e-05 | 1.127e-05 |
+| sequencer | CLK to SAE (ns) |  |  | (4.214) | (2.371) | (2.5) | (1.738) | (4.214) |
+| access sequence | wells to WL 10%, driver well (ns) | >= 0 | wells settled before WL reaches 10% | 1.573 | 0.8244 | 0.7836 | 0.4262 | 1.573 |
+| access sequence | wells to WL 10%, access well (ns) | >= 0 | wells settled before WL reaches 10% | 1.598 | 0.9147 | 0.8876 | 0.5417 | 1.598 |
+| access sequence | WL below 10% to RS fall (ns) | >= 0 | WL below 10% before RS falls | 0.5672 | 0.3603 | 0.5472 | 0.3615 | 0.5672 |
+| access sequence | WL below 10% to PCH_N fall (ns) | >= 0 | WL below 10% before precharge | 0.3978 | 0.243 | 0.4389 | 0.2772 | 0.3978 |
+| access sequence | predecode settled to DEC_EN (ns) | >= 0 | address settled before DEC_EN | 0.8344 | 0.8787 | 0.972 | 1.002 | 0.8344 |
+| access sequence | read access, Q rising (ns) | <= 5 | read_access, 150 mV split assumed | 4.684 | 2.666 | 2.879 | 2.007 | 4.684 |
+| access sequence | read access, Q falling (ns) | <= 5 | read_access, 150 mV split assumed | 4.721 | 2.702 | 2.913 | 2.038 | 4.721 |
+| access sequence | SAE high after Q rising (ns) | >= 0 | Q resolved before SAE falls | 0.6171 | 2.396 | 2.203 | 2.967 | 0.6171 |
+| access sequence | SAE high after Q falling (ns) | >= 0 | Q resolved before SAE falls | 0.5804 | 2.361 | 2.17 | 2.936 | 0.5804 |
+
+The R and C crossings move almost nothing, because the only kit passives in these decks are the MIM
+capacitors on the bias rails. The well resistor, the word-line wire and the bitline wire are plain
+elements at their estimates. The well resistor is 420 Ohm from 3 kOhm per square, while the kit's
+res_iso_pw gives about 560 Ohm for the same stripes at nominal and about 710 Ohm at high resistance
+(3816 and 4850 Ohm per square, its 0.52 um end correction and its body term with the deep n-well at
+VDD). With 711 Ohm the controller's wake grew by 15 ps at ss_cold_low (0.863 ns) and by 19 ps at
+ff_rc_high (0.495 ns), from copies of the crossing decks of rowctl_access.sp with only that resistor
+changed. The well's RC is about 70 ps against a wake near 1 ns, so the resistor's corner does not matter.
+
+The hold and read rows take the mean less 3 sigma of 30 samples, which the nominal cell above does not
+give. Those were run at the two crossings that no sign-off corner covers, with
+`signoff sim signoff/plumwell.toml hold --corner ff --at temp=105 --at vdd=1.62` and the like: hold SNM
+554.8 mV and read SNM 193.4 mV at ff, 105 C, 1.62 V, and 705.1 mV and 374.2 mV at ss, -40 C, 1.98 V
+(schematic).
+
+Not run at the crossings: the bitline split at SAE and every whole-macro figure (function, access, write,
+power and power-up of the whole array), which need runs of 2.6 GB; the sf and fs corners, which are
+sign-off corners; power-up orders other than VDD first; and an address that changes while CLK is high,
+which belongs to the sequencer's own bench.
+
+**The access well rises to 0.66 V while VDD ramps.** The row controller's power-up deck
+(benches/blocks/rowctl_standby.sp, VDD first, then VFBB, then VRBB, 100 ns each) peaks at 0.660 V at
+ss_cold_low, 0.669 V at ss_cold_high, 0.442 V at ff_hot_low and 0.453 V at ff_rc_high. The Plumwell design
+review, among its cases worked through, has no junction forward biased by more than 0.4 V in any power-up
+order, and the crossing table holds both wells to that. The wells are
+held only by the standby switches, whose gate STG comes from a NOR of thick-oxide PMOS. STG stays low until
+VDD passes about 1.2 V at ss, -40 C, and until then the access well follows VDD through its junctions (0.54 V
+at VDD = 0.98 V, then back to 0 V once STG rises at 1.31 V; a copy of the ss_cold_low deck that wrote
+these nodes out). The controller before the last redesign had a 20 um VFBB switch and a 6 um standby
+switch on the access well, whose larger drain capacitance held it to 0.463 V at ss_cold_low and 0.289 V
+at ff_hot_low in the same decks. The deck leaves the well load out, so it lacks the deep n-well junction.
+With the well loads added between the outputs and the cell bodies, the access well reached 1.058 V and
+the driver well 0.774 V at ss_cold_low (0.932 V and 0.772 V with the earlier controller); the real cells
+would clamp the wells earlier through their n+ diffusions at VSS, with forward current into them. The
+controller file is being drawn, so it is not changed here, and the case is listed in signoff/pending.
+The sign-off power-up bench reads the wells only at the end of each ramp, so it does not see this peak.
+
+**The controller's standby power is over its budget at ff, 105 C, 1.62 V.** It draws 182.5 pW against the
+125 pW (5% of a baseline row) that the architecture gives one controller there, and 219.3 pW at
+ff_rc_high (rowctl_standby.sp in `make crossings`). The earlier controller drew 951 pW at ff_hot_low in the
+same deck, so the redesign cut it by a factor of five.
+
+**Two budget lines of the read path are over at ss, -40 C, 1.62 V.** DEC_EN to RS takes 0.453 ns against
+0.3 ns, because DEC_EN passes two local buffers, the row NAND and the RS inverter, and CLK to DEC_EN takes
+0.591 ns against 0.45 ns. DEC_EN to RS is also just over at ss_cold_high (0.302 ns) and ff_hot_low
+(0.323 ns), and CLK to DEC_EN holds at the other crossings. The read access that they feed comes to
+4.72 ns by the block estimate (Q falling) against 5 ns. They were left as they are, because the total
+holds and a faster row select moves every whole-macro figure.
+
+**Four block decks gave wrong or no figures.** rowctl_access.sp stopped with "unknown subckt" for the
+well diode, because it had not been given build/plumwell_pw2dn.spice when the diode was typed out from
+the kit; it now includes it. column_timing.sp and sense_timing.sp printed times in seconds under names
+ending in _ns, so a 0.47 ns resolve read as 4.7e-10; they now print nanoseconds, and the crossing script
+refuses an _ns figure below 1 fs. sequencer_timing.sp took its figures from .meas lines, which ngspice
+evaluates a second time after the .control block, and every param measure failed on that second pass;
+its measures now run inside the .control block. The column deck also now carries the real bitcell instead
+of a stand-in, so it gives the write time.
