@@ -41,8 +41,8 @@ $(STIMULI) &: python/plumwell/stimulus.py
 
 decks: $(DECKS)
 
-$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py
-	$(PYTHON) scripts/make_benches.py benches
+$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_sequencer.sp build/plumwell_pw2dn.spice $(wildcard spice/*.sp)
+	$(PYTHON) scripts/make_benches.py benches $(KIT_SPICE)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
 """Types out the Plumwell macro, access, write, power, standby and power-up decks, whose node lists are regular."""
 
+import functools
+import os
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from plumwell import devices  # noqa: E402
 
 ROWS = 16
 BITS = 16
@@ -16,10 +22,58 @@ def each(pattern, count=16):
     return " ".join(pattern.format(index) for index in range(count))
 
 
-def control(table, saved, analysis, written=None, extra=()):
+def control(table, saved, analysis, written=None, extra=(), nodes=(), raw=None):
+    """The control block; with nodes, their voltages go to a binary table at the simulator's own time points."""
     written = written or saved
-    return "\n".join([".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}",
-                      analysis, "linearize", *extra, f"wrdata {table} {written}", ".endc", ".end", ""])
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}", *save_lines(nodes),
+             analysis]
+    if raw:
+        # Only the table's vectors are linearized: a copy of every node at the table's step would cost 150 MB.
+        lines += ["set filetype=binary", f"write {raw}", f"linearize {saved}"]
+    else:
+        lines.append("linearize")
+    return "\n".join([*lines, *extra, f"wrdata {table} {written}", ".endc", ".end", ""])
+
+
+# signoff supplies the leaf cells, the kit's standard cells and the [spice] includes to a deck, so the node lists are
+# made from the same files
+WELL_DIODE = ROOT / "build" / "plumwell_pw2dn.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+# The drawn row is simulated from its extraction, whose inner nets are flat (xcell3_q), so both names are saved.
+# ngspice ignores a saved name that does not exist, and the post fails on any device net that was not saved.
+DRAWN_LEAVES = ("plumwell_row",)
+
+
+@functools.cache
+def _cells():
+    library = devices.Netlist()
+    for path in [*sorted((ROOT / "spice").glob("*.sp")), WELL_DIODE, KIT_CELLS]:
+        library.add_library(path)
+    return library.subcircuits
+
+
+def _flat_names(net, instances):
+    parts = net.split(".")
+    for cut in range(len(parts) - 2, 0, -1):
+        if instances.get(".".join(parts[:cut])) in DRAWN_LEAVES:
+            return [".".join(parts[:cut]) + "." + "_".join(parts[cut:])]
+    return []
+
+
+def device_nets(text):
+    """Every net on a drain, gate or source of a thin-oxide device of the deck, as ngspice names it."""
+    netlist = devices.Netlist()
+    netlist.read_text(text.split("\n", 1)[1], ROOT / "benches")
+    for name, subcircuit in _cells().items():
+        netlist.subcircuits.setdefault(name, subcircuit)
+    names = []
+    for net in devices.nets(netlist.thin_devices()):
+        names += [net, *_flat_names(net, netlist.instances)]
+    return names
+
+
+def save_lines(nets, per_line=12):
+    return [f"save {' '.join(f'v({net})' for net in nets[start:start + per_line])}" for start in range(0, len(nets), per_line)]
 
 
 def macro_deck(title, stimulus):
@@ -37,7 +91,7 @@ SAFE_TRIM = "* TRIM high: one more wake-up delay cell\n.param trim=1\n"
 
 
 def macro(stimulus="function", table="macro.txt", title="Plumwell macro: checkerboard and inverse written to and read from every word"):
-    saved = f"v(clk) v(vdd) v(vfbb) {OUTPUTS} {WORD_LINES} {ACCESS_WELLS} {DRIVER_WELLS}"
+    saved = f"v(clk) v(vdd) v(vfbb) v(vrbb) {OUTPUTS} {WORD_LINES} {ACCESS_WELLS} {DRIVER_WELLS}"
     end = stimulus_end(stimulus)
     trim = SAFE_TRIM if stimulus.endswith("_safe") else ""
     return macro_deck(title, stimulus) + trim + control(table, saved, f"tran 20p {end:g}n 0 200p")
@@ -52,7 +106,8 @@ def access(trim=""):
     saved = (f"v(clk) v(vdd) v(vfbb) v(xmacro.dec_en) v(xmacro.wl_en) v(xmacro.sae) {OUTPUTS} {WORD_LINES} "
              f"{each('v(xmacro.rs{})')} {ACCESS_WELLS} {DRIVER_WELLS} {each('v(xmacro.bl{})')} {each('v(xmacro.blb{})')}")
     title = "Plumwell read access" + (" with TRIM high" if trim else "") + ": CLK at the pin to Q, with the wells waking"
-    return macro_deck(title, "access") + trim + control("access.txt", saved, "tran 10p 110n 0 100p")
+    text = macro_deck(title, "access") + trim
+    return text + control("access.txt", saved, "tran 10p 110n 0 100p", nodes=device_nets(text), raw="access_nodes.raw")
 
 
 def access_safe():
@@ -61,7 +116,6 @@ def access_safe():
 
 def stimulus_end(name):
     """The end of a stimulus sequence in ns, from the generator that wrote it."""
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
     from plumwell import stimulus
     return stimulus.end_time(stimulus.SEQUENCES[name], stimulus.CLOCKINGS[name]) * 1e9
 
@@ -146,38 +200,51 @@ POWER_UP_ORDERS = [("vdd", "fbb", "rbb"), ("vdd", "rbb", "fbb"), ("fbb", "vdd", 
                    ("fbb", "rbb", "vdd"), ("rbb", "vdd", "fbb"), ("rbb", "fbb", "vdd")]
 
 
+# CLK rises once every supply is up, with RSTN still low, and the run ends after it has been high a while
+POWER_UP_CLOCK_NS = 600
+POWER_UP_END_NS = 900
+HELD_LOW = ["RSTN", "CEN", "WEN", "TRIM", *[f"A{bit}" for bit in range(4)], *[f"D{bit}" for bit in range(BITS)]]
+
+
 def powerup():
-    saved = f"v(vdd) v(vrbb) {each('v(xarray.pwa{})')} {each('v(xarray.pwd{})')} {each('v(wl{})')}"
-    runs = []
-    for number, order in enumerate(POWER_UP_ORDERS, 1):
-        starts = {name: 10 + 200 * position for position, name in enumerate(order)}
-        runs += [f"* order {number}: {', '.join(order)}",
-                 f"alterparam t_vdd={starts['vdd']}n", f"alterparam t_fbb={starts['fbb']}n",
-                 f"alterparam t_rbb={starts['rbb']}n", "reset", "tran 1n 900n 0 10n",
-                 f"wrdata powerup{number}.txt {saved}", "destroy all", ""]
+    saved = f"v(vdd) v(vfbb) v(vrbb) v(clk) {WORD_LINES} {ACCESS_WELLS} {DRIVER_WELLS}"
     lines = [
-        "Plumwell power-up: VDD and both bias rails ramped in each of the six orders",
+        "Plumwell power-up: VDD and both bias rails ramped in each of the six orders, the sequencer held in reset",
         GENERATED,
         KLU,
-        ".include ../spice/plumwell_array.sp",
-        ".include ../spice/plumwell_decoder.sp",
+        ".include ../spice/plumwell_macro.sp",
         "",
         ".param vfbb=0.4 vrbb=-0.23 t_vdd=10n t_fbb=210n t_rbb=410n",
         "",
-        "* each supply ramps in 100 ns, one after the other",
+        "* each supply ramps in 100 ns, one after the other; the sequencer's VDDL comes up with VDD",
         "Vvdd vdd 0 PWL(0 0 {t_vdd} 0 {t_vdd+100n} {vdd})",
         "Vvfbb vfbb_src 0 PWL(0 0 {t_fbb} 0 {t_fbb+100n} {vfbb})",
         "Rvfbb vfbb_src vfbb 1k",
         "Vvrbb vrbb_src 0 PWL(0 0 {t_rbb} 0 {t_rbb+100n} {vrbb})",
         "Rvrbb vrbb_src vrbb 1k",
         "",
-        "* sequencer held in reset: address, DEC_EN and WL_EN low through their drivers",
-        *[f"Rreset{index} {name} 0 500" for index, name in enumerate(["AQ0", "AQ1", "AQ2", "AQ3", "DEC_EN", "WL_EN"])],
+        "* The host holds RSTN low through the whole ramp and raises CLK once the supplies are up. CEN and WEN",
+        "* low ask for a write, so only the reset keeps the word lines and the wells idle.",
+        f"Vclk clk_drive 0 PWL(0 0 {POWER_UP_CLOCK_NS}n 0 {POWER_UP_CLOCK_NS}.1n {{vdd}})",
+        "Rclk clk_drive CLK 500",
+        *[f"R{pin.lower()} {pin} 0 500" for pin in HELD_LOW],
         "",
-        f"XDEC AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN {each('RS{}')} {each('WL{}')} vdd 0 plumwell_decoder",
-        f"XARRAY {each('vdd', 32)} {each('WL{}')} {each('RS{}')} vfbb vrbb vdd 0 plumwell_array",
+        f"XMACRO CLK RSTN CEN WEN TRIM {each('A{}', 4)} {each('D{}')} {each('Q{}')} vfbb vrbb vdd vdd 0 plumwell_macro",
         "",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "", *runs, ".endc", ".end", ""]
+        "* next stage on every Q",
+        *[f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)],
+        "",
+    ]
+    nodes = device_nets("\n".join(lines))
+    runs = []
+    for number, order in enumerate(POWER_UP_ORDERS, 1):
+        starts = {name: 10 + 200 * position for position, name in enumerate(order)}
+        runs += [f"* order {number}: {', '.join(order)}",
+                 f"alterparam t_vdd={starts['vdd']}n", f"alterparam t_fbb={starts['fbb']}n",
+                 f"alterparam t_rbb={starts['rbb']}n", "reset", f"tran 1n {POWER_UP_END_NS}n 0 10n",
+                 f"write powerup{number}_nodes.raw", f"wrdata powerup{number}.txt {saved}", "destroy all", ""]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set filetype=binary",
+              f"save {saved}", *save_lines(nodes), "", *runs, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -186,7 +253,10 @@ DECKS = {"macro.sp": macro, "macro_safe.sp": macro_safe, "access.sp": access, "a
 
 
 def main(argv=None):
+    global KIT_CELLS
     folder = Path(argv[0] if argv else "benches")
+    if argv and len(argv) > 1:
+        KIT_CELLS = Path(argv[1])
     for name, make in DECKS.items():
         (folder / name).write_text(make())
     return 0

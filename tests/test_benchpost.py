@@ -1,17 +1,28 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from plumwell import benchpost, stimulus
+from raw_tables import write_raw
 
 VDD = 1.8
+CASES = Path(__file__).parent / "cases"
 
 
-def function_table(flip_bit=None, late_driver_row=None):
-    """Ideal macro waveforms for the function sequence: each read's data on Q, each row's word line and wells."""
+def function_table(flip_bit=None, late_driver_row=None, rail_bumps=()):
+    """Ideal macro waveforms for the function sequence: each read's data on Q, each row's word line and wells.
+
+    rail_bumps: (rail, access index, volts) moves of a bias rail during one access.
+    """
     accesses, clocking = stimulus.SEQUENCES["function"], stimulus.CLOCKINGS["function"]
     time = np.arange(0, stimulus.end_time(accesses, clocking) + 1e-12, 0.05e-9)
     table = {"time": time, "v(clk)": np.zeros_like(time), "v(vdd)": np.full_like(time, VDD),
-             "v(vfbb)": np.full_like(time, 0.4)}
+             "v(vfbb)": np.full_like(time, 0.4), "v(vrbb)": np.full_like(time, -0.23)}
+    for rail, index, volts in rail_bumps:
+        edge = clocking.edge(index)
+        table[f"v({rail})"] = table[f"v({rail})"] + np.interp(time, [edge, edge + 1e-9, edge + 3e-9], [0, volts, 0])
     table |= {f"v(q{bit})": np.zeros_like(time) for bit in range(16)}
     for row in range(16):
         table[f"v(xmacro.wl{row})"] = np.zeros_like(time)
@@ -71,6 +82,29 @@ def test_driver_well_below_ground_counts_every_access_of_the_row(tmp_path, capsy
     assert figures["worst_pwd_at_wl10_mv"] == pytest.approx(100)
 
 
+def test_rail_dips_of_a_quiet_run_are_zero(tmp_path, capsys):
+    _, figures = run(tmp_path, capsys, function_table())
+    assert figures["vfbb_dip_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["vrbb_dip_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.025, 0.012), (0.012, 0.025)])
+def test_rail_dip_is_the_largest_move_either_way(tmp_path, capsys, first, second):
+    # VRBB pulled up by the controllers' charge, VFBB pulled down, in two accesses of unequal size
+    bumps = [("vrbb", 3, first), ("vrbb", 40, second), ("vfbb", 7, -0.006)]
+    _, figures = run(tmp_path, capsys, function_table(rail_bumps=bumps))
+    assert figures["vrbb_dip_mv"] == pytest.approx(25, abs=0.05)
+    assert figures["vfbb_dip_mv"] == pytest.approx(6, abs=0.05)
+    assert figures["errors"] == 0
+
+
+def test_macro_run_without_the_reverse_rail_fails(tmp_path, capsys):
+    table = function_table()
+    del table["v(vrbb)"]
+    code, figures = run(tmp_path, capsys, table)
+    assert code == 1 and figures == {}
+
+
 def test_missing_table_fails(tmp_path, capsys):
     assert benchpost.main(["macro", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
@@ -128,7 +162,19 @@ def test_standby_point_with_two_rows_fails(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def access_table(stuck_access_well_read=None):
+def write_device_run(folder, drain_peak=1.8):
+    """A deck and its node table as the access and power-up benches leave them, with one drain peaking at drain_peak."""
+    shutil.copy(CASES / "devices_small.sp", folder / "run.sp")
+    shutil.copy(CASES / "devices_small_cells.sp", folder / "devices_small_cells.sp")
+    time = np.linspace(0, 1e-9, 5)
+    nodes = {"in": 0.0, "out": 0.0, "vdd": 1.8, "vpwr_global": 1.8, "xtop.mid": 1.8,
+             "xtop.x1.a_27_47#": 0.0, "xtop.x2.a_27_47#": 0.0}
+    vectors = {"time": time} | {f"v({name})": np.full_like(time, level) for name, level in nodes.items()}
+    vectors["v(out)"] = np.array([0, 0, drain_peak, 0, 0])
+    return vectors
+
+
+def access_table(stuck_access_well_read=None, idle_spike=None, addressed_spike=None):
     """Ideal access-bench waveforms; one read can keep its access well at VSS, as with swapped well outputs."""
     accesses, clocking = stimulus.SEQUENCES["access"], stimulus.CLOCKINGS["access"]
     time = np.arange(0, stimulus.end_time(accesses, clocking) + 1e-12, 0.01e-9)
@@ -156,6 +202,10 @@ def access_table(stuck_access_well_read=None):
         table[f"v(xmacro.rs{row})"][high(edge + 1.0e-9, end + 1e-9)] = VDD
         stuck = access.kind == "read" and reads == stuck_access_well_read
         table[f"v(xmacro.xarray.pwa{row})"][high(edge + 2.0e-9, end + 1.5e-9)] = 0.0 if stuck else 0.4
+        if addressed_spike and addressed_spike[0] == index:
+            table[f"v(xmacro.xarray.pwa{row})"][high(edge + 3.0e-9, edge + 3.2e-9)] = addressed_spike[1]
+        if idle_spike and idle_spike[0] == index:
+            table[f"v(xmacro.xarray.pwd{idle_spike[2]})"][high(edge + 3.0e-9, edge + 3.2e-9)] = idle_spike[1]
         table[f"v(xmacro.xarray.pwd{row})"][high(edge + 1.8e-9, end + 1.5e-9)] = 0.0
         table["v(xmacro.wl_en)"][high(edge + 2.8e-9, end)] = VDD
         table[f"v(xmacro.wl{row})"][high(edge + 3.0e-9, end)] = VDD
@@ -170,8 +220,13 @@ def access_table(stuck_access_well_read=None):
     return table
 
 
+def run_access(tmp_path, capsys, table, drain_peak=1.8):
+    write_raw(tmp_path / "access_nodes.raw", write_device_run(tmp_path, drain_peak))
+    return run(tmp_path, capsys, table, "access", "access.txt")
+
+
 def test_access_steps_and_wells_of_a_clean_run(tmp_path, capsys):
-    code, figures = run(tmp_path, capsys, access_table(), "access", "access.txt")
+    code, figures = run_access(tmp_path, capsys, access_table())
     assert code == 0
     assert figures["read_ns"] == pytest.approx(4.0, abs=0.02)
     assert figures["step_dec_en_ns"] == pytest.approx(0.6, abs=0.02)
@@ -181,11 +236,47 @@ def test_access_steps_and_wells_of_a_clean_run(tmp_path, capsys):
     assert figures["step_sae_ns"] == pytest.approx(3.5, abs=0.02)
     assert figures["wells_out_of_order"] == 0
     assert figures["split_at_sae_mv"] == pytest.approx(500, abs=1)
+    assert figures["pwa_peak_v"] == pytest.approx(0.4)
+    assert figures["pwd_peak_v"] == pytest.approx(0.0)
+    assert figures["idle_pwa_peak_v"] == pytest.approx(-0.23)
+    assert figures["well_peak_v"] == pytest.approx(0.4)
+    assert figures["device_voltage_v"] == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("addressed, idle", [(0.47, 0.43), (0.43, 0.47)])
+def test_well_peak_is_the_highest_well_addressed_or_idle(tmp_path, capsys, addressed, idle):
+    # access 2 reads row 3, so row 7 is idle then
+    table = access_table(addressed_spike=(2, addressed), idle_spike=(2, idle, 7))
+    _, figures = run_access(tmp_path, capsys, table)
+    assert figures["pwa_peak_v"] == pytest.approx(addressed)
+    assert figures["idle_pwd_peak_v"] == pytest.approx(idle)
+    assert figures["well_peak_v"] == pytest.approx(max(addressed, idle))
+
+
+def test_access_device_voltage_reads_the_deck_that_ran(tmp_path, capsys):
+    _, figures = run_access(tmp_path, capsys, access_table(), drain_peak=2.05)
+    assert figures["device_vds_v"] == pytest.approx(2.05)
+    assert figures["device_voltage_v"] == pytest.approx(2.05)
+
+
+def test_access_without_its_node_table_fails(tmp_path, capsys):
+    write_device_run(tmp_path)
+    code, figures = run(tmp_path, capsys, access_table(), "access", "access.txt")
+    assert code == 1 and figures == {}
+
+
+def test_access_with_a_device_net_not_saved_fails(tmp_path, capsys):
+    vectors = write_device_run(tmp_path)
+    del vectors["v(xtop.mid)"]
+    write_raw(tmp_path / "access_nodes.raw", vectors)
+    code, figures = run(tmp_path, capsys, access_table(), "access", "access.txt")
+    assert code == 1 and figures == {}
 
 
 def test_access_well_that_never_settles_counts_and_leaves_its_step_out(tmp_path, capsys):
     # the first toggling read is the second read, whose steps are printed
     write_table(tmp_path / "access.txt", access_table(stuck_access_well_read=1))
+    write_raw(tmp_path / "access_nodes.raw", write_device_run(tmp_path))
     code = benchpost.main(["access", str(tmp_path)])
     printed = capsys.readouterr()
     figures = dict(line.split(" = ") for line in printed.out.splitlines())
@@ -200,3 +291,129 @@ def test_access_figures_without_a_place_for_missing_ones_fail(tmp_path):
     with pytest.raises(benchpost.WaveError, match="step_pwa_settled_ns"):
         write_table(tmp_path / "access.txt", access_table(stuck_access_well_read=1))
         benchpost.access_figures(benchpost.load(tmp_path / "access.txt"))
+
+
+def write_powerup(folder, peaks=(), forward_row=None):
+    """Six supply orders: rails and VDD up by 600 ns, every well at VRBB at the end unless forward_row is given.
+
+    peaks: (order, vector, row, volts) short excursions during the ramp.
+    """
+    time = np.linspace(0, 900e-9, 901)
+    for order in range(1, 7):
+        table = {"time": time, "v(vdd)": np.interp(time, [10e-9, 110e-9], [0, VDD]),
+                 "v(vfbb)": np.interp(time, [210e-9, 310e-9], [0, 0.4]),
+                 "v(vrbb)": np.interp(time, [410e-9, 510e-9], [0, -0.23]), "v(clk)": np.where(time > 600e-9, VDD, 0)}
+        for row in range(16):
+            table[f"v(xmacro.wl{row})"] = np.zeros_like(time)
+            for well in ("pwa", "pwd"):
+                table[f"v(xmacro.xarray.{well}{row})"] = table["v(vrbb)"].copy()
+        if forward_row is not None and order == 4:
+            table[f"v(xmacro.xarray.pwa{forward_row})"][time > 700e-9] = 0.4
+        for which, name, row, volts in peaks:
+            if which == order:
+                key = f"v(xmacro.{name}{row})" if name == "wl" else f"v(xmacro.xarray.{name}{row})"
+                table[key] = table[key] + np.interp(time, [50e-9, 60e-9, 70e-9], [0, volts, 0])
+        write_table(folder / f"powerup{order}.txt", table)
+        write_raw(folder / f"powerup{order}_nodes.raw", write_device_run(folder, 1.9 if order == 5 else 1.8))
+
+
+def run_powerup(tmp_path, capsys, **options):
+    write_powerup(tmp_path, **options)
+    code = benchpost.main(["powerup", str(tmp_path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return code, {key: float(value) for key, value in printed.items()}
+
+
+def test_powerup_of_a_quiet_ramp(tmp_path, capsys):
+    code, figures = run_powerup(tmp_path, capsys)
+    assert code == 0
+    assert figures["rows_forward"] == 0
+    # the wells start at 0 V and never rise, so no forward bias
+    assert figures["pwa_peak_v"] == pytest.approx(0, abs=1e-9)
+    assert figures["pwd_peak_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["word_line_peak_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["device_voltage_v"] == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("orders", [(2, 5), (5, 2)])
+def test_powerup_peaks_are_the_worst_of_every_order(tmp_path, capsys, orders):
+    peaks = [(orders[0], "pwa", 3, 0.55), (orders[1], "pwa", 9, 0.31), (orders[0], "pwd", 1, 0.012),
+             (orders[1], "pwd", 2, 0.045), (6, "wl", 15, 0.27)]
+    _, figures = run_powerup(tmp_path, capsys, peaks=peaks)
+    assert figures["pwa_peak_v"] == pytest.approx(0.55, abs=1e-3)
+    assert figures["pwd_peak_mv"] == pytest.approx(45, abs=1)
+    # 0.27 V of a final 1.8 V
+    assert figures["word_line_peak_pct"] == pytest.approx(15, abs=0.1)
+    assert figures["rows_forward"] == 0
+
+
+def test_powerup_counts_a_row_left_forward(tmp_path, capsys):
+    _, figures = run_powerup(tmp_path, capsys, forward_row=6)
+    assert figures["rows_forward"] == 1
+    assert figures["pwa_peak_v"] == pytest.approx(0.4)
+
+
+def test_powerup_with_an_order_missing_fails(tmp_path, capsys):
+    write_powerup(tmp_path)
+    (tmp_path / "powerup6.txt").unlink()
+    assert benchpost.main(["powerup", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_powerup_with_a_node_table_missing_fails(tmp_path, capsys):
+    write_powerup(tmp_path)
+    (tmp_path / "powerup3_nodes.raw").unlink()
+    assert benchpost.main(["powerup", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def write_mismatch_table(first=(1, 0.4e-9), second=(0, 0.6e-9)):
+    """Two writes of one cell, each (data, time from WL 50% to the rising node at 90%); a time of None never flips."""
+    time = np.arange(0, 20e-9, 5e-12)
+    table = {"time": time, "v(vdd)": np.full_like(time, 1.62), "v(dq)": np.zeros_like(time),
+             "v(wl0)": np.zeros_like(time)}
+    q = np.zeros_like(time)
+    for start, (data, delay) in ((7.8e-9, first), (14.8e-9, second)):
+        table["v(dq)"][time > start - 3e-9] = 1.62 * data
+        table["v(wl0)"] += np.interp(time, [start, start + 0.2e-9, start + 2.0e-9, start + 2.2e-9], [0, 1.62, 1.62, 0], left=0, right=0)
+        if delay is None:
+            continue
+        # WL crosses 50% 0.1 ns after it starts, and the rising node reaches 90% delay later
+        middle = start + 0.1e-9
+        level = np.clip((time - middle) / (delay / 0.9), 0, 1) * 1.62
+        q = np.where(time >= middle, level if data else 1.62 - level, q)
+    table["v(xcell.q)"] = q
+    table["v(xcell.qb)"] = 1.62 - q
+    return table
+
+
+def run_write_mismatch(tmp_path, capsys, table):
+    return run(tmp_path, capsys, table, "write_mismatch", "write_mismatch.txt")
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-9, 0.9e-9), (0.9e-9, 0.4e-9)])
+def test_write_mismatch_time_is_the_slower_write(tmp_path, capsys, first, second):
+    code, figures = run_write_mismatch(tmp_path, capsys, write_mismatch_table((1, first), (0, second)))
+    assert code == 0
+    assert figures["unwritten"] == 0
+    assert figures["time_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_write_mismatch_without_a_flip_gives_no_time(tmp_path, capsys):
+    code, figures = run_write_mismatch(tmp_path, capsys, write_mismatch_table(second=(0, None)))
+    assert code == 0
+    assert figures == {"unwritten": 1}
+
+
+def test_write_mismatch_with_one_pulse_fails(tmp_path, capsys):
+    table = write_mismatch_table()
+    table["v(wl0)"][table["time"] > 12e-9] = 0
+    code, figures = run_write_mismatch(tmp_path, capsys, table)
+    assert code == 1 and figures == {}
+
+
+def test_write_mismatch_without_the_cell_fails(tmp_path, capsys):
+    table = write_mismatch_table()
+    del table["v(xcell.qb)"]
+    code, figures = run_write_mismatch(tmp_path, capsys, table)
+    assert code == 1 and figures == {}

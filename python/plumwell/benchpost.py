@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import stimulus, timing
+from . import devices, stimulus, timing
 from .timing import NoCrossing
 from .waves import WaveError, load, load_point, value_at, vector
 
@@ -79,6 +79,19 @@ def _read_access(waves, clocking, index, previous, data, vdd):
     return max(times)
 
 
+def rail_dips(waves, start, stop):
+    """Largest move of each bias rail inside the macro over the window, from its idle level just before it."""
+    time, dips = waves["time"], {}
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise WaveError(f"the window {start:.4g} to {stop:.4g} s holds fewer than two samples")
+    for rail in ("vfbb", "vrbb"):
+        values = vector(waves, rail)
+        idle = value_at(time, values, start - 0.5e-9)
+        dips[f"{rail}_dip_mv"] = 1e3 * float(np.max(np.abs(values[inside] - idle)))
+    return dips
+
+
 def function_figures(waves, name="function"):
     accesses, clocking = stimulus.SEQUENCES[name], stimulus.CLOCKINGS[name]
     _require_span(waves, stimulus.end_time(accesses, clocking))
@@ -91,6 +104,7 @@ def function_figures(waves, name="function"):
     word_lines = _word_line_errors(states, accesses, clocking)
     figures = {"wrong_bits": wrong, "wells_out_of_order": out_of_order, "word_line_errors": word_lines,
                "errors": wrong + out_of_order + word_lines}
+    figures |= rail_dips(waves, clocking.edge(0), clocking.edge(len(accesses)))
     if states:
         figures["worst_pwd_at_wl10_mv"] = 1e3 * timing.worst((abs(state.driver_well) for state in states), max)
         figures["least_pwa_at_wl10_v"] = timing.worst((state.access_well for state in states), min)
@@ -150,6 +164,7 @@ def access_figures(waves, unmeasured=None):
     figures["pwd_at_wl10_mv"] = 1e3 * timing.worst((abs(state.driver_well) for state in states), max)
     figures["pwa_at_wl10_v"] = timing.worst((state.access_well for state in states), min)
     figures["wells_out_of_order"] = sum(not state.in_order for state in states)
+    figures |= well_peaks(waves, accesses, clocking)
 
     def smallest_split():
         splits = []
@@ -162,6 +177,23 @@ def access_figures(waves, unmeasured=None):
 
     if own and unmeasured:
         raise WaveError("; ".join(f"{name}: {reason}" for name, reason in unmeasured.items()))
+    return figures
+
+
+def well_peaks(waves, accesses, clocking):
+    """Highest level of each well over every access, for the addressed row and for the rows left idle."""
+    time = waves["time"]
+    peaks = {"pwa_peak_v": [], "pwd_peak_v": [], "idle_pwa_peak_v": [], "idle_pwd_peak_v": []}
+    for index, access in enumerate(accesses):
+        inside = (time >= clocking.edge(index)) & (time < clocking.edge(index + 1))
+        if inside.sum() < 2:
+            raise WaveError(f"access {index} holds fewer than two samples")
+        for row in range(ROWS):
+            prefix = "" if row == access.address else "idle_"
+            for well in ("pwa", "pwd"):
+                peaks[f"{prefix}{well}_peak_v"].append(float(np.max(vector(waves, f"{well}{row}")[inside])))
+    figures = {name: timing.worst(values, max) for name, values in peaks.items()}
+    figures["well_peak_v"] = max(figures.values())
     return figures
 
 
@@ -187,6 +219,33 @@ def write_figures(waves):
     figures = {"time_ns": 1e9 * timing.worst(times, max)}
     read_index, _, data = stimulus.expected_reads(accesses)[-1]
     figures["read_back_wrong_bits"] = bin(_read_bits(waves, _sample_time(clocking, read_index, time[-1]), vdd) ^ data).count("1")
+    return figures
+
+
+def write_mismatch_figures(waves):
+    """Word line at 50% to 90% of the rising storage node's final level, for each write of the one cell.
+
+    The data written is DQ's level when the word line rises, and the cell must end each access holding it.
+    A write that does not flip the cell gives no time, only the count of unwritten accesses.
+    """
+    time, vdd = waves["time"], _supply(waves)
+    word_line, data = vector(waves, "wl0"), vector(waves, "dq")
+    rises = timing.crossings(time, word_line, vdd / 2, "rise")
+    if len(rises) < 2:
+        raise WaveError(f"{len(rises)} word-line pulses, not the two writes of the bench")
+    times, unwritten = [], 0
+    for index, rise in enumerate(rises):
+        stop = rises[index + 1] - 0.2e-9 if index + 1 < len(rises) else time[-1]
+        node = "q" if value_at(time, data, rise) > vdd / 2 else "qb"
+        values = vector(waves, node)
+        final = value_at(time, values, stop)
+        if final < vdd / 2:
+            unwritten += 1
+            continue
+        times.append(timing.crossing(time, values, 0.9 * final, "rise", rise, stop) - rise)
+    figures = {"unwritten": unwritten}
+    if not unwritten:
+        figures["time_ns"] = 1e9 * timing.worst(times, max)
     return figures
 
 
@@ -216,11 +275,7 @@ def power_figures(waves):
     figures = {"average_uw": 1e6 * total, "sequencer_share": shares["vddl"] / total}
     figures |= {f"{source}_uw": 1e6 * value for source, value in shares.items()}
     time = waves["time"]
-    for rail in ("vfbb", "vrbb"):
-        values = vector(waves, f"{rail}")
-        idle = value_at(time, values, start - 0.5e-9)
-        inside = (time >= start) & (time <= stop)
-        figures[f"{rail}_dip_mv"] = 1e3 * float(np.max(np.abs(values[inside] - idle)))
+    figures |= rail_dips(waves, start, stop)
     reads = stimulus.expected_reads(accesses)
     figures["wrong_bits"] = sum(bin(_read_bits(waves, _sample_time(clocking, index, time[-1]), _supply(waves)) ^ data).count("1")
                                 for index, _, data in reads)
@@ -255,17 +310,26 @@ def standby_figures(point):
 
 
 def powerup_figures(folder, orders):
-    forward = 0
+    """Rows left forward after each supply order, and the wells' and word lines' peaks over every ramp.
+
+    Forward bias is counted from VSS and never below zero, because a well below VSS is reverse biased and a
+    run whose wells never rise should read 0, not a small negative number.
+    """
+    forward, access_peak, driver_peak, word_line_peak = 0, 0.0, 0.0, 0.0
     for order in range(1, orders + 1):
         waves = _relative(load(Path(folder, f"powerup{order}.txt")))
         time = waves["time"]
         rail = value_at(time, vector(waves, "vrbb"), time[-1])
+        vdd = value_at(time, vector(waves, "vdd"), time[-1])
         for row in range(ROWS):
             wells = [value_at(time, vector(waves, f"{well}{row}"), time[-1]) for well in ("pwa", "pwd")]
             word_line = value_at(time, vector(waves, f"wl{row}"), time[-1])
-            vdd = value_at(time, vector(waves, "vdd"), time[-1])
             forward += int(any(abs(well - rail) > STANDBY_TOLERANCE for well in wells) or word_line > 0.1 * vdd)
-    return {"rows_forward": forward}
+            access_peak = max(access_peak, float(np.max(vector(waves, f"pwa{row}"))))
+            driver_peak = max(driver_peak, float(np.max(vector(waves, f"pwd{row}"))))
+            word_line_peak = max(word_line_peak, float(np.max(vector(waves, f"wl{row}"))) / vdd)
+    return {"rows_forward": forward, "pwa_peak_v": access_peak, "pwd_peak_mv": 1e3 * driver_peak,
+            "word_line_peak_pct": 100 * word_line_peak}
 
 
 # the six orders in which VDD, VFBB and VRBB can come up
@@ -274,11 +338,14 @@ POWER_UP_RUNS = range(6)
 BENCHES = {
     "macro": lambda folder, unmeasured: function_figures(_relative(load(Path(folder, "macro.txt")))),
     "macro_safe": lambda folder, unmeasured: function_figures(_relative(load(Path(folder, "macro_safe.txt"))), "function_safe"),
-    "access": lambda folder, unmeasured: access_figures(_relative(load(Path(folder, "access.txt"))), unmeasured),
+    "access": lambda folder, unmeasured: access_figures(_relative(load(Path(folder, "access.txt"))), unmeasured)
+    | devices.folder_figures(folder, ["access_nodes.raw"]),
     "write": lambda folder, unmeasured: write_figures(_relative(load(Path(folder, "write.txt")))),
+    "write_mismatch": lambda folder, unmeasured: write_mismatch_figures(load(Path(folder, "write_mismatch.txt"))),
     "power": lambda folder, unmeasured: power_figures(_relative(load(Path(folder, "power.txt")))),
     "standby": lambda folder, unmeasured: standby_figures(load_point(Path(folder, "standby.txt"))),
-    "powerup": lambda folder, unmeasured: powerup_figures(folder, len(POWER_UP_RUNS)),
+    "powerup": lambda folder, unmeasured: powerup_figures(folder, len(POWER_UP_RUNS))
+    | devices.folder_figures(folder, [f"powerup{order}_nodes.raw" for order in range(1, len(POWER_UP_RUNS) + 1)]),
 }
 
 

@@ -74,3 +74,41 @@ def value_at(time, values, when):
     if not time[0] <= when <= time[-1] or math.isnan(when):
         raise WaveError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
     return float(np.interp(when, time, values))
+
+
+def load_raw(path):
+    """{name: array} from a binary table that ngspice's write command made, under its full lower-case names (v(x1.n))."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such table")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveError(f"{path}: not a binary table (no 'Binary:' line)")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    for number, line in enumerate(header):
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip().lower(), (value.strip(), number))
+    try:
+        flags = fields["flags"][0].lower().split()
+        count = int(fields["no. variables"][0])
+        points = int(fields["no. points"][0])
+        start = fields["variables"][1] + 1
+    except (KeyError, ValueError):
+        raise WaveError(f"{path}: the header lacks flags, variable and point counts or the variable list") from None
+    if "real" not in flags or "complex" in flags:
+        raise WaveError(f"{path}: only real tables are read, not {' '.join(flags)}")
+    entries = [line.split() for line in header[start:start + count]]
+    if len(entries) != count or any(len(entry) < 3 or entry[0] != str(number) for number, entry in enumerate(entries)):
+        raise WaveError(f"{path}: the variable list does not hold {count} numbered entries")
+    names = [entry[1].lower() for entry in entries]
+    if len(set(names)) != count:
+        raise WaveError(f"{path}: two variables share a name")
+    body = data[marker + len(b"Binary:\n"):]
+    if count < 1 or points < 1 or len(body) != 8 * count * points:
+        raise WaveError(f"{path}: {len(body)} bytes of values for {points} points of {count} variables")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise WaveError(f"{path}: a value is not finite")
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
