@@ -3,7 +3,8 @@ Plumwell design review
 
 The plan was reviewed twice before the circuits were built, by readers who had only the specification and
 the plan. Each finding below is a concrete failing case with the fix we adopted and the bench, row or
-record that covers it. Identifiers R1 to R9 come from the first review and S1 to S4 from the second.
+record that covers it. Identifiers R1 to R9 come from the first review and S1 to S4 from the second. Those starting with L
+come from the review of the first landed macro, which read the netlists and benches after they were built.
 A finding whose part is not built yet says so, and its rule is written into that part's description.
 
 .. list-table::
@@ -107,3 +108,47 @@ A finding whose part is not built yet says so, and its rule is written into that
      - The sequencer will be typed out from the routed netlist with its extracted wire loads, and the
        delay cells kept from optimisation in the flow.
      - Not built yet (the flow comes with the sequencer's bench); listed as pending.
+   * - L4
+     - The sense amplifier's offset and the write were held under mismatch only in block decks.
+     - moderate
+     - A sign-off bench of one amplifier on its column, ramped up and down through its trip point under
+       30 fixed-seed samples at ss and fs, and a bench that writes one cell both ways through its column at
+       sf, -40 C under 30 samples.
+     - ``sense_offset_high`` and ``sense_offset_low`` rows (within a third of the 150 mV split at SAE);
+       ``write_mismatch`` row.
+   * - L5
+     - At ss, 105 C the access well overshoots towards 0.45 V when the word line rises.
+     - moderate
+     - The access bench prints the peak of each well, addressed and idle. It reads 0.462 V at ss, -40 C, so
+       the row is open until the controller, the drawn row or the rail level takes the overshoot.
+     - ``well_peak`` and ``well_peak_fs_cold`` rows (open, listed as pending).
+   * - L7
+     - Retention at 1.98 V puts 2.21 V or more across thin-oxide junctions, and no bench reports device
+       voltages.
+     - moderate
+     - The access and power-up benches save every net of every thin-oxide device of the netlist that ran and
+       print the largest gate-source, gate-drain and drain-source voltage; a net not saved fails the post.
+       Floating stack nodes of the standard cells and the decoder exceed 1.98 V, so the rows are open.
+     - ``access_device_voltage``, ``access_device_voltage_fs_cold`` and ``powerup_device_voltage`` rows
+       (open, listed as pending); the standby bench is to print the same figure.
+   * - L8
+     - At the fastest cycle the reverse rail was estimated to dip by 50 mV at tt and 68 mV at ff.
+     - moderate
+     - The macro bench, which runs the fastest cycle, prints both rails' dips. VRBB moves by 27.2 mV at tt
+       and 29.4 mV at ff.
+     - ``forward_rail_dip_fastest`` and ``reverse_rail_dip_fastest`` rows at tt and ff.
+   * - L9
+     - The power-up bench tied the sequencer's outputs low and read only the final state.
+     - serious
+     - The synthesised sequencer sits on the ramp with RSTN low and CLK low and then high, and the post
+       judges the wells' and word lines' peaks over every ramp. The wells follow VDD up to 0.6 to 0.96 V
+       before the controller can hold them, so the peak rows are open.
+     - ``startup`` row; ``powerup_access_well_peak``, ``powerup_driver_well_peak`` and
+       ``powerup_word_line_peak`` rows (open, listed as pending).
+   * - L10
+     - The VFBB switch's sizing case, fs at -40 C, had no figure.
+     - moderate
+     - The access bench also runs at fs, -40 C. The wells are in order there and the access well reads
+       0.387 V at WL 10%.
+     - ``wells_in_order_fs_cold``, ``driver_well_at_wl10_fs_cold``, ``access_well_at_wl10_fs_cold`` and
+       ``well_peak_fs_cold`` rows.

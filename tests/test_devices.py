@@ -212,3 +212,29 @@ def test_reader_fails_on_a_value_that_is_not_finite(tmp_path):
 def test_reader_fails_on_a_missing_file(tmp_path):
     with pytest.raises(waves.WaveError, match="no such table"):
         waves.load_raw(tmp_path / "absent.raw")
+
+
+def test_folder_figures_on_an_operating_point(tmp_path, capsys):
+    # the standby bench writes one point with no time, and every node of the deck
+    shutil.copy(CASES / "devices_small.sp", tmp_path / "run.sp")
+    shutil.copy(CASES / "devices_small_cells.sp", tmp_path / "devices_small_cells.sp")
+    nets = {net for terminals in EXPECTED.values() for net in terminals} - {"0"}
+    point = {f"v({net})": [1.8 if net in ("vdd", "vpwr_global", "xtop.mid") else 0.0] for net in nets}
+    point |= {"v(m.xtop.x1.x0.msky130_fd_pr__pfet_01v8_hvt#body)": [1.8], "i(vdd)": [-1e-9]}
+    write_raw(tmp_path / "standby_nodes.raw", point, "Operating Point")
+    assert devices.main([str(tmp_path), "standby_nodes.raw"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["device_voltage_v"]) == pytest.approx(1.8)
+
+
+def test_a_cell_written_twice_alike_is_read_once(tmp_path):
+    cell = ".subckt pair a b\nX1 a b a 0 sky130_fd_pr__nfet_01v8\n.ends\n"
+    devices_found = devices.deck_devices(deck(tmp_path, cell + cell + "X1 n1 n2 pair"))
+    assert [device.name for device in devices_found] == ["x1.x1"]
+
+
+def test_a_cell_written_twice_differently_fails(tmp_path):
+    body = (".subckt pair a b\nX1 a b a 0 sky130_fd_pr__nfet_01v8\n.ends\n"
+            ".subckt pair a b\nX1 b a b 0 sky130_fd_pr__nfet_01v8\n.ends\nX1 n1 n2 pair")
+    with pytest.raises(devices.NetlistError, match="defined twice, differently"):
+        devices.deck_devices(deck(tmp_path, body))

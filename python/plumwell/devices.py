@@ -119,9 +119,12 @@ class Netlist:
             elif keyword == ".ends":
                 if current is None:
                     raise NetlistError(f"{where}: .ends without .subckt")
-                if current.name in self.subcircuits:
-                    raise NetlistError(f"{where}: subcircuit {current.name} is defined twice")
-                self.subcircuits[current.name] = current
+                # signoff may write a cell twice when a deck uses it at two levels; only a second,
+                # different definition leaves it unclear which one ran
+                known = self.subcircuits.get(current.name)
+                if known is not None and (known.ports, known.lines) != (current.ports, current.lines):
+                    raise NetlistError(f"{where}: subcircuit {current.name} is defined twice, differently")
+                self.subcircuits.setdefault(current.name, current)
                 current = None
             elif keyword == ".global":
                 self.globals.update(word.lower() for word in words[1:])

@@ -58,6 +58,31 @@ Rows of our own, from the design review:
 | reverse_rail_dip | at most 40 mV | 25.7 mV | tt | met | `power --corner tt` |
 | read_access_safe_trim | at most 5 ns | 4.887 ns | ss, -40 C | met | `access_safe --corner ss` |
 | function_safe_trim | 0 errors | 0 | tt and ss | met | `macro_safe --corner tt` and `--corner ss` |
+| sense_offset_high | at most 50 mV, mean plus 3 sigma of 30 | 27.8 mV (ss 27.3 mV) | fs | met | `sense_offset --corner ss` and `--corner fs` |
+| sense_offset_low | at least -50 mV, mean less 3 sigma of 30 | -29.2 mV (fs -28.2 mV) | ss | met | as above |
+| write_mismatch | at most 3 ns, each of 30 cells | 0.463 ns | sf, -40 C | met | `write_mismatch --corner sf` |
+| well_peak | at most 0.45 V | 0.462 V (105 C: 0.460 V) | ss, -40 C | missed, pending | `access --corner ss` |
+| well_peak_fs_cold | at most 0.45 V | 0.457 V | fs, -40 C | missed, pending | `access --corner fs --at temp=-40` |
+| wells_in_order_fs_cold | 0 accesses | 0 | fs, -40 C | met | as above |
+| driver_well_at_wl10_fs_cold | at most 30 mV | 0.21 mV | fs, -40 C | met | as above |
+| access_well_at_wl10_fs_cold | at least 0.25 V | 0.387 V | fs, -40 C | met | as above |
+| access_device_voltage | at most 1.98 V | 2.408 V (105 C: 2.209 V) | ss, -40 C | missed, pending | `access --corner ss` |
+| access_device_voltage_fs_cold | at most 1.98 V | 2.113 V | fs, -40 C | missed, pending | `access --corner fs --at temp=-40` |
+| standby_device_voltage | at most 1.98 V | not wired yet | | pending | |
+| powerup_device_voltage | at most 1.98 V | 2.290 V | ff | missed, pending | `powerup --corner C`, every corner |
+| powerup_access_well_peak | at most 0.4 V (VFBB) | 0.957 V | ss | missed, pending | as above |
+| powerup_driver_well_peak | at most 30 mV | 727 mV | ss | missed, pending | as above |
+| powerup_word_line_peak | at most 10% of VDD | 22.4% | ss | missed, pending | as above |
+| forward_rail_dip_fastest | at most 40 mV | 5.68 mV (ff 5.12 mV) | tt | met | `macro --corner tt` and `--corner ff` |
+| reverse_rail_dip_fastest | at most 40 mV | 29.4 mV (tt 27.2 mV) | ff | met | as above |
+
+The sense offset is measured on one amplifier on its column, with the differential ramped up and back down
+through the trip point, so the two rows bound the offset of either sign and include the amplifier's memory
+of its last decision (about 6 mV at ss). The device-voltage rows take every nfet_01v8 and pfet_01v8 flavour
+in the netlist that ran, the standard cells of the sequencer included, and fail if any of their nets was not
+saved. The power-up bench holds the synthesised sequencer in reset on the ramp (RSTN low, CLK low and then
+high), and its peaks are judged over the whole ramp. The figures that miss their rows, and why, are in
+doc/design_notes.md.
 
 Each run is `signoff sim signoff/plumwell.toml BENCH --corner C` on this commit, and every figure in both
 tables is from the schematic. The power bench gives the sequencer 36% of the 285.5 uW, and the access bench

@@ -177,10 +177,14 @@ measured by `/usr/bin/time -v` on an 8-core machine with up to seven ngspice run
 | Bench | Wall time |
 |---|---|
 | macro (whole macro, 64 accesses) | tt 551 s, ss 552 s, ff 507 s, sf 587 s, fs 474 s |
+| macro with both rails saved, tt and ff side by side | 583 s |
 | macro_safe | tt 508 s, ss 533 s |
 | access, access_safe (two temperatures side by side) | 90 s, 94 s at ss |
+| access with its table of device nets (two temperatures side by side) | 122 s at ss; fs, -40 C alone 125 s |
+| sense_offset (one amplifier, 30 samples a corner) | about 20 s a sample; 612 s for ss and fs on two cores |
+| write_mismatch (30 samples at sf) | about 10 s a sample; 298 s on one core |
 | write, power | 59 s at ss, 132 s at tt |
-| powerup (six supply orders) | 29 to 39 s |
+| powerup (whole macro with the sequencer in reset, six supply orders) | tt 111 s, ss 137 s, ff 99 s, sf 150 s, fs 99 s |
 | standby (two supplies side by side) | 67 to 185 s |
 | hold, read (30 samples over several cores) | 3 to 5 s |
 
@@ -196,3 +200,58 @@ the reason on the error output, and the wells are still judged at every word-lin
 faulty run tables the post now reads five of five accesses out of order, the access well at 8 mV and the
 driver well at 397 mV when the word line reaches 10%, while the read itself still takes 4.43 ns at ss,
 -40 C. A row whose figure is left out still fails in sign-off.
+
+## Rows from the review of the first landed macro
+
+**The access well passes 0.45 V as the word line rises.** The well_peak rows read 0.462 V at ss, -40 C,
+0.460 V at ss, 105 C and 0.457 V at fs, -40 C against 0.45 V (`signoff sim signoff/plumwell.toml access
+--corner ss` and `--corner fs --at temp=-40`, schematic). The addressed row's PWA sits at VFBB (0.397 V inside
+the macro) and jumps by about 65 mV within 0.1 ns of the word line passing 50%, then falls back in 0.3 ns. The
+word line's edge couples through the gate-to-body capacitance of the row's 32 access devices, and the well's
+way back to VFBB (420 Ohm of well and the VFBB switch) is too slow to hold it. Idle wells stay below -0.19 V and
+the driver well below 27 mV. The fix lies in the row controller (a wider VFBB switch), the drawn row (more
+well taps), the rail level, or a slower word-line edge, which costs read access. None is made here, and the
+rows stay open.
+
+**Thin-oxide devices see more than 1.98 V across floating stack nodes.** The device-voltage rows read
+2.408 V at ss, -40 C, 2.209 V at ss, 105 C and 2.113 V at fs, -40 C on the access bench, and 2.290 V at ff on
+the power-up bench (same runs, and `signoff sim signoff/plumwell.toml powerup --corner ff`). No node that a
+driven gate sets leaves the rails by more than a few tens of millivolts. Three things add up on the inner
+nodes of series stacks whose devices are both off:
+- The kit's standard-cell netlists give no junction areas, so those nodes carry neither junction capacitance
+  nor a junction diode. The gate overlap capacitance bootstraps them. In a scratch copy of the access deck at
+  ss, -40 C with `.option chgtol=1e-16`, the PMOS stack of sky130_fd_sc_hd__nor3b_1 reached 2.12 V and the
+  NMOS stack of sky130_fd_sc_hd__and3_1 -0.48 V, with VDD at 1.62 V. At ff the latches' clock inverters
+  overshoot VDD by 0.19 V when CLK rises.
+- Our own predecoder NAND2, whose stack node has its junction, is pulled to -0.39 V by its inputs' edges at
+  ss, -40 C, which puts 2.01 V across its upper device.
+- With the default charge tolerance (1e-14 C) the time step is not limited on nodes of a few femtofarads, and
+  the trapezoidal rule overshoots there. The row-0 match NAND's stack node jumped from 0.52 V to 2.22 V in
+  one 100 ps step and then floated at 2.24 V, because both of its devices were off.
+
+The device list is taken from the netlist that ran, so a standard-cell netlist with junction areas (the
+routed sequencer with its extraction) will remove the first part. The rows stay open.
+
+**The access bench's timing depends on the charge tolerance.** The same scratch copy with
+`.option chgtol=1e-16` read in 4.05 ns instead of 4.46 ns at ss, -40 C (WL_EN 2.74 ns after CLK instead of
+3.09 ns), and took 3 min 57 s instead of 2 min 2 s. With `.option method=gear` it read in 4.22 ns in the same
+time as the default. The delay cells' inner nodes are the ones that the default tolerance leaves unchecked.
+The sign-off decks keep the default, which reads slow, so read_access is not flattered.
+
+**During power-up the wells follow VDD until the controller can hold them.** With every supply ramped in
+100 ns, the power-up bench reads an access-well peak of 0.776 V at tt, 0.957 V at ss, 0.603 V at ff and
+0.890 V at sf, and a driver-well peak of 584, 727, 412 and 670 mV (`signoff sim signoff/plumwell.toml
+powerup --corner C`, schematic). The peaks come while VDD is below about 1 V, in the orders where VDD comes up
+before VRBB. Each p-well is coupled to its deep n-well, which is VDD, by about 100 fF of junction, and until
+VDD gives the controller's thick-oxide switches enough gate drive, nothing holds the well but junction
+leakage of a few picoamperes. A slower ramp does not help much. A scratch copy of the tt deck with 10 us ramps
+(order 1 only) still read 0.587 V and 435 mV at VDD = 0.76 V, and a block deck of one controller, its well
+loads and a row with VDD ramped in 10 us showed the access well at 0.86 of VDD at 45 mV and 0.77 of VDD at
+0.76 V, while at a fixed VDD of 0.5 V the same wells sit within 0.2 mV of VSS. The fix belongs in the row
+controller: a well clamp that conducts while VDD is low, since a thick-oxide switch cannot. The rows stay open.
+
+**The word lines float at low VDD.** The same runs read word-line peaks of 13.9% (tt), 22.4% (ss), 9.6% (ff)
+and 17.7% (sf) of the final VDD, each while VDD was between 0.45 and 0.9 V, with RSTN low. Below the devices'
+thresholds the decoder's NAND outputs do not hold, so the word-line driver's PMOS is not fully off. No data is
+held before the first power-up, so this is a limit of the row rather than a hazard to data, but the row is not
+eased and stays open.
