@@ -417,3 +417,11 @@ def test_write_mismatch_without_the_cell_fails(tmp_path, capsys):
     del table["v(xcell.qb)"]
     code, figures = run_write_mismatch(tmp_path, capsys, table)
     assert code == 1 and figures == {}
+
+
+def test_access_without_an_idle_well_fails(tmp_path, capsys):
+    table = access_table()
+    del table["v(xmacro.xarray.pwd9)"]
+    write_raw(tmp_path / "access_nodes.raw", write_device_run(tmp_path))
+    code, figures = run(tmp_path, capsys, table, "access", "access.txt")
+    assert code == 1 and figures == {}
