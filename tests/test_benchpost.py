@@ -143,6 +143,8 @@ def write_standby(folder, biased, baseline, reference=0.0, flip=None, probe_q=0.
                 cells[f"v({cell}.q)"] = reference + (1.8 if lost else 0.01)
                 cells[f"v({cell}.qb)"] = reference + (0.01 if lost else 1.79)
         write_row(Path(folder, f"states{row}.txt"), cells)
+    point = {name: values[:1] for name, values in write_device_run(Path(folder)).items() if name != "time"}
+    write_raw(Path(folder, "standby_nodes.raw"), point, plot="Operating Point")
 
 
 def write_row(path, values):
