@@ -7,18 +7,35 @@ KIT_DIODES := $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_diodes.sp
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plumwell_macro.sp
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl netlists stimuli decks test signoff signoff-cores sim-macro clean
+.PHONY: all rtl layout netlists stimuli decks test signoff signoff-cores sim-macro plot-layout clean
 
-all: rtl build/plumwell_pw2dn.spice netlists stimuli decks
+all: rtl build/plumwell_pw2dn.spice layout netlists stimuli decks
 
 # the well junction: the kit's diode card less its series resistance, typed out from the kit
 build/plumwell_pw2dn.spice: scripts/well_diode.py
 	mkdir -p build
 	$(PYTHON) scripts/well_diode.py $(KIT_DIODES) $@
+
+# the drawn row leaf, and the well loads measured from it
+layout: build/gds/plumwell_row.gds build/plumwell_wells.sp
+
+build/gds/plumwell_row.gds: layout/plumwell_row.tcl
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/plumwell_row.tcl > build/gds/plumwell_row.log 2>&1 < /dev/null
+	test -s $@
+
+build/plumwell_wells.sp: build/gds/plumwell_row.gds python/plumwell/wellload.py
+	$(PYTHON) -m plumwell.wellload $< plumwell_row $@
+
+# the picture of the drawn row in doc/, from the built layout
+plot-layout: build/gds/plumwell_row.gds
+	$(PYTHON) scripts/plot_layout.py $< plumwell_row doc/plumwell_row.png
 
 rtl: build/plumwell_sequencer.sp
 
