@@ -35,6 +35,11 @@ OUTPUTS = each("v(q{})")
 
 SAFE_TRIM = "* TRIM high: one more wake-up delay cell\n.param trim=1\n"
 
+# The row leaf is simulated from its extraction, which is flat: a cell's storage node is xcell5_q there,
+# not xcell5.q as in the schematic.
+def drawn_node(row_path, bit, node):
+    return f"{row_path}.xcell{bit}_{node}"
+
 
 def macro(stimulus="function", table="macro.txt", title="Plumwell macro: checkerboard and inverse written to and read from every word"):
     saved = f"v(clk) v(vdd) v(vfbb) {OUTPUTS} {WORD_LINES} {ACCESS_WELLS} {DRIVER_WELLS}"
@@ -67,9 +72,10 @@ def stimulus_end(name):
 
 
 def write():
-    cells = " ".join(f"v(xmacro.xarray.xrow5.xcell{bit}.q) v(xmacro.xarray.xrow5.xcell{bit}.qb)" for bit in range(BITS))
+    row = "xmacro.xarray.xrow5"
+    cells = " ".join(f"v({drawn_node(row, bit, 'q')}) v({drawn_node(row, bit, 'qb')})" for bit in range(BITS))
     names = " ".join(f"q_{bit} qb_{bit}" for bit in range(BITS))
-    lets = [f"let q_{bit} = v(xmacro.xarray.xrow5.xcell{bit}.q)\nlet qb_{bit} = v(xmacro.xarray.xrow5.xcell{bit}.qb)"
+    lets = [f"let q_{bit} = v({drawn_node(row, bit, 'q')})\nlet qb_{bit} = v({drawn_node(row, bit, 'qb')})"
             for bit in range(BITS)]
     return (macro_deck("Plumwell write: word line at 50% to 90% of each flipped cell's final level", "write")
             + control("write.txt", f"v(clk) v(vdd) {OUTPUTS} v(xmacro.wl5) {cells}", "tran 5p 70n 0 100p",
@@ -83,14 +89,20 @@ def power():
             + control("power.txt", saved, "tran 10p 210n 0 200p"))
 
 
-def _nodesets(instance, levels):
-    """Every cell of an array holding 0 on Q, so that the operating point finds a stored state."""
+def _nodesets(instance, levels, drawn=False):
+    """Every cell of an array holding 0 on Q, so that the operating point finds a stored state. The drawn
+    array gets both forms of each name, so that it holds in a schematic run too; ngspice skips the
+    form that does not exist, with a warning."""
     low, high = levels
     lines = []
     for row in range(ROWS):
-        cells = [f"v({instance}.xrow{row}.xcell{bit}.q)={low} v({instance}.xrow{row}.xcell{bit}.qb)={high}"
-                 for bit in range(BITS)]
-        lines += [".nodeset " + " ".join(cells[:8]), ".nodeset " + " ".join(cells[8:])]
+        forms = [f"{instance}.xrow{row}.xcell{{bit}}.{{node}}"]
+        if drawn:
+            forms.append(drawn_node(f"{instance}.xrow{row}", "{bit}", "{node}"))
+        for form in forms:
+            cells = [f"v({form.format(bit=bit, node='q')})={low} v({form.format(bit=bit, node='qb')})={high}"
+                     for bit in range(BITS)]
+            lines += [".nodeset " + " ".join(cells[:8]), ".nodeset " + " ".join(cells[8:])]
     return lines
 
 
@@ -133,7 +145,7 @@ def standby():
         "",
         "* Idle currents come from the operating point: a transient's displacement current through the rail",
         "* capacitors, at the simulator's voltage tolerance, is larger than the array's leakage.",
-        *_nodesets("xbiased", levels),
+        *_nodesets("xbiased", levels, drawn=True),
         *_nodesets("xbaseline", levels),
         f".nodeset v(xprobe.q)={levels[0]} v(xprobe.qb)={levels[1]}",
         "",
