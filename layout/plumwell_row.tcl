@@ -1,7 +1,4 @@
-# Plumwell row leaf: sixteen 6T cells on one word line and their well controller, drawn from the
-# kit's device generators. Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/plumwell_row.tcl
-# Writes build/gds/plumwell_row.gds. Units are um, y = 0 is the driver row.
+# Plumwell row leaf from the kit's device generators (make layout); um, y = 0 on the driver row
 
 set output build/gds/plumwell_row.gds
 cellname create plumwell_row
@@ -53,7 +50,7 @@ proc via2_at {x y} {
 proc polycon_at {x y poly_along li_along} {
     r pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     foreach {layer along} [list poly $poly_along li $li_along] {
-        set long [expr {$layer eq "poly" ? 0.165 : 0.165}]
+        set long 0.165
         set short [expr {$layer eq "poly" ? 0.135 : 0.085}]
         if {$along eq "x"} {
             r $layer [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
@@ -264,7 +261,7 @@ proc mos {model x_left w l contacts gates {gate_via {}}} {
     return [expr {$x_left + $fingers * $pitch + 0.29}]
 }
 
-# a tap strip of $width x (diff_top - height .. diff_top), contacted along its length, with its pin
+# a tap strip 0.29 um wide and $height tall under diff_top, contacted along its length, with its pin
 proc tap {diff contact net x_left height} {
     global diff_top y_sd
     set x [expr {$x_left + 0.145}]
@@ -314,6 +311,8 @@ mcon_at [expr {$dnw_left + 0.315}] -1.4
 r m1 [expr {$dnw_left + 0.17}] -1.515 [expr {$xs + 0.115}] -1.285
 r m1 [expr {$xs - 0.115}] -1.515 [expr {$xs + 0.115}] [expr {$diff_top - 3.0}]
 
+# The cross-coupled pair is drawn mirrored about the gap between its two stacks: XMNB2 and XMNB on
+# the left, XMNA and XMNA2 on the right, each output facing the other.
 set x [tap mvpsd mvpsc VRBB [expr {$dnw_left + 1.86}] 2.0]
 set x [expr {$x + 0.37}]
 set x [mos nfet_g5v0d10v5 $x 1.0 0.5 {VSS -} {RS}]
@@ -328,7 +327,6 @@ set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {VRBB PWAT VRBB} {STG STG}]
 set x [tap mvpsd mvpsc VRBB [expr {$x + 0.39}] 2.0]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.39}] 1.5 0.5 {VRBB PWDT VRBB} {STG STG}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {PWDT VSS} {ACG}]
-puts "CONTROLLER END $x"
 
 # m3 tracks, each from its first to its last terminal
 dict for {net xs} $pins {

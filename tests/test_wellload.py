@@ -22,7 +22,7 @@ def strap_with_taps(cell, layout, name, y_well, y_strap, taps):
     cell.shapes(layout.layer(68, 5)).insert(db.Text(name, int(taps[0] * NM), int(y_strap * NM)))
 
 
-def drawn_row(path, pwa_taps=(0, 4, 8, 12), pwd_taps=(0, 5, 10), label_pwd=True):
+def drawn_row(path, pwa_taps=(0, 4, 8, 12), pwd_taps=(0, 5, 10), label_pwd=True, stripe=(1, 4, 14, 5)):
     """Deep n-well 0..20 x 0..10 with an n-well frame 1 um wide, a stripe at y 4..5 and a wall at x 14..15:
     PWA is 1..14 x 5..9, PWD 1..14 x 1..4, the controller's well 15..19 x 1..9."""
     layout = db.Layout()
@@ -30,7 +30,7 @@ def drawn_row(path, pwa_taps=(0, 4, 8, 12), pwd_taps=(0, 5, 10), label_pwd=True)
     cell = layout.create_cell("row")
     box(cell, layout, wellload.DNWELL, 0, 0, 20, 10)
     for frame in ((-0.4, -0.4, 20.4, 1), (-0.4, 9, 20.4, 10.4), (-0.4, -0.4, 1, 10.4), (19, -0.4, 20.4, 10.4),
-                  (1, 4, 14, 5), (14, 1, 15, 9)):
+                  stripe, (14, 1, 15, 9)):
         box(cell, layout, wellload.NWELL, *frame)
     strap_with_taps(cell, layout, "PWA", 7, 8.5, [x + 1.5 for x in pwa_taps])
     strap_with_taps(cell, layout, "PWD" if label_pwd else "VSS", 2.5, 1.5, [x + 1.5 for x in pwd_taps])
@@ -65,6 +65,11 @@ def test_netlist_halves_the_junction_at_each_end(tmp_path):
 def test_a_missing_strap_label_fails(tmp_path):
     with pytest.raises(ValueError, match="PWD"):
         wellload.measure(drawn_row(tmp_path / "row.gds", label_pwd=False), "row")
+
+
+def test_wells_run_into_each_other_fails(tmp_path):
+    with pytest.raises(ValueError, match="same isolated p-well"):
+        wellload.measure(drawn_row(tmp_path / "row.gds", stripe=(3, 4, 14, 5)), "row")
 
 
 def test_a_single_tap_fails(tmp_path):

@@ -91,6 +91,8 @@ def measure(path, name):
         tap_list = sorted(polygon.bbox().center().x * scale for polygon in taps.each())
         if len(tap_list) < 2:
             raise ValueError(f"{strap_name} has {len(tap_list)} tap, at least two are needed for a spacing")
+        if not (well & used).is_empty():
+            raise ValueError(f"the taps of {strap_name} lie in the same isolated p-well as those of PWA")
         box = well.bbox()
         found[strap_name] = Well(strap_name, well.area() * scale ** 2, well.perimeter() * scale, box.width() * scale, tap_list)
         used += well
