@@ -68,7 +68,8 @@ test:
 SIGNOFF_CORES ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ {m = int($$2 / 3000000); if (m < 1) m = 1; print (m < n ? m : n)}' /proc/meminfo)
 
 signoff: all
-	signoff run -j $(SIGNOFF_CORES) signoff/plumwell.toml
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run -j $(SIGNOFF_CORES) $$config || status=1; done; exit $$status
 
 signoff-cores:
 	@echo $(SIGNOFF_CORES)

@@ -95,13 +95,23 @@ set num_threads=1
 save v(rs) v(pwa) v(pwd) v(pwat) v(pwdt) v(vfbb) v(vrbb)
 tran 5p 12n 0 20p
 
-* A measure that fails leaves its vector at -1, and then nothing is printed.
+* Each crossing is measured only where its wave starts below the level and reaches it, so that a well
+* that never wakes leaves its time at -1 and nothing is printed, rather than an ngspice error.
 let t_rs = -1
 let t_pwd = -1
 let t_pwa = -1
-meas tran t_rs when v(rs)=$&rs_half rise=1
-meas tran t_pwd when v(pwd)=-0.03 rise=1
-meas tran t_pwa when v(pwa)=$&pwa_awake rise=1
+let start_rs = v(rs)[0]
+let start_pwd = v(pwd)[0]
+let start_pwa = v(pwa)[0]
+if start_rs < $&rs_half & vecmax(v(rs)) > $&rs_half
+  meas tran t_rs when v(rs)=$&rs_half rise=1
+end
+if start_pwd < -0.03 & vecmax(v(pwd)) > -0.03
+  meas tran t_pwd when v(pwd)=-0.03 rise=1
+end
+if start_pwa < $&pwa_awake & vecmax(v(pwa)) > $&pwa_awake
+  meas tran t_pwa when v(pwa)=$&pwa_awake rise=1
+end
 if t_rs > 0
   if t_pwd > t_rs
     let wake_pwd_ns = (t_pwd - t_rs) * 1e9

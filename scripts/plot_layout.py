@@ -74,7 +74,7 @@ def main(argv):
             axis.set_title(title, fontsize=7)
             axis.axis("off")
         figure.tight_layout()
-        figure.savefig(output, dpi=150)
+        figure.savefig(output, dpi=110)
     return 0
 
 

@@ -2,7 +2,8 @@
 * The extraction of a row gives neither the well junction nor the well resistance, so every
 * well carries this load between its controller output (TAP) and the cells' bodies (WELL).
 * Floorplan: 16 cells of 2.6 um on a 1.4 um well stripe (41.6 um x 1.4 um, 58.2 um2,
-* 86 um of edge), taps every two cells.
+* 86 um of edge), taps every two cells. The array now takes the loads measured from the drawn
+* row (build/plumwell_wells.sp); this estimate stays for the controller's block decks.
 
 .subckt plumwell_wellload TAP WELL DNW
 

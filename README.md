@@ -23,11 +23,12 @@ fallen.
 
 ## Status and results
 
-This is the first cut: every block is a hand-written transistor schematic, the sequencer is synthesised to
-the kit's standard cells and simulated as transistors, and nothing is drawn yet. Every figure below is from
-the schematic (estimated wire loads, well loads from the planned floorplan), none from an extracted layout,
-and the real-number model is not built yet. The run that made each figure is named beside it; `signoff sim`
-runs leave their logs under build/signoff/.
+Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
+controller), which is drawn, and the sequencer, which is synthesised to the kit's standard cells and
+simulated as transistors. The real-number model is not built yet. The figures in the two tables below are
+from the schematic (estimated wire loads, well loads from the planned floorplan), taken before the row was
+drawn. Those measured on the extracted row follow them under "Drawn row". The run that made each figure is
+named beside it; `signoff sim` runs leave their logs under build/signoff/.
 
 | Row | Limit | Figure, worst case | Where | Status | Run |
 |---|---|---|---|---|---|
@@ -74,6 +75,47 @@ The plots are drawn by scripts/plot_results.py from the tables of `signoff sim s
 
 Rows not met or not built yet are listed, with their figures, in signoff/pending, which CI prints.
 
+### Drawn row
+
+The row leaf is 82.3 um x 6.8 um. Its sixteen cells sit in one deep n-well with the access well (PWA) above
+and the driver well (PWD) below the pull-ups' n-well stripe, with p-taps every two cells (4.88 um). The
+controller's thick NMOS have their own p-well at VRBB in the same deep n-well, its thick PMOS an n-well of
+their own 4.5 um outside it, and its thin NMOS sit on the substrate between the two. Both DRC decks (the
+kit's KLayout deck and Magic's full rules) find no error, LVS matches 115 devices and 42 ports, and every
+bench of the macro simulates the extracted leaf with the well loads measured from the drawn wells:
+
+| Well | Area | Edge | Width | Resistance at tt, 30 C |
+|---|---|---|---|---|
+| PWA | 59.04 um2 | 83.79 um | 1.46 um | 399 Ohm |
+| PWD | 61.46 um2 | 83.91 um | 1.52 um | 383 Ohm |
+| controller (VRBB) | 93.66 um2 | 56.25 um | | junction only |
+
+| Row | Limit | Figure | Where | Status | Run |
+|---|---|---|---|---|---|
+| row_wake | at most 1.6 ns | 1.530 ns (ss, -40 C: 1.318 ns) | ss, 105 C | met | `signoff run signoff/plumwell_row.toml` |
+| read_access | at most 5 ns | 4.565 ns (105 C: 4.133 ns) | ss, -40 C | met | `access --corner ss` |
+| wells_in_order | 0 accesses | 0 | ss, both ends | met | `access --corner ss` |
+| driver_well_at_wl10 | at most 30 mV | 8.04 mV | ss, 105 C | met | `access --corner ss` |
+| bitline_split_at_sae | at least 150 mV | 201.8 mV | ss, 105 C | met | `access --corner ss` |
+| write_time | at most 3 ns | 0.616 ns | ss | met | `write --corner ss` |
+| standby_leakage_ratio | at most 0.6 at 105 C | 1.553 (ff 0.634, sf 0.653) | fs, 1.62 V | missed, pending | `standby --corner C`, every corner |
+
+The wake from RS at 50% to the slower well at its access level, at each corner of the row's limits:
+
+| Corner | -40 C | 105 C |
+|---|---|---|
+| tt, 1.80 V | 0.809 ns | 1.048 ns |
+| ss, 1.62 V | 1.318 ns | 1.530 ns |
+| ff, 1.98 V | 0.547 ns | 0.755 ns |
+| sf, 1.62 V | 1.099 ns | 1.132 ns |
+| fs, 1.62 V | 1.121 ns | 1.443 ns |
+
+The driver well is the slower one everywhere but at fs, -40 C, where the access well takes 1.121 ns against 1.113 ns. The split at
+SAE fell from 520 mV to 202 mV at ss, 105 C, because each drawn row adds about 1.05 fF of bitline wiring
+where the schematic had 6 fF for the whole column.
+
+![Drawn row](doc/plumwell_row.png)
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -100,6 +142,7 @@ line rise before the driver well has settled.
 
 | Folder | Contents |
 |---|---|
+| layout/ | the drawn row leaf, one Magic Tcl script on the kit's device generators; `make layout` writes build/gds/plumwell_row.gds and the well loads measured from it (build/plumwell_wells.sp by python/plumwell/wellload.py) |
 | spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier), the well load, and the array, baseline and macro levels typed out by scripts/make_netlists.py |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | sign-off decks (typed out by scripts/make_benches.py where their node lists are regular), stimuli from python/plumwell/stimulus.py, and short design decks per block in benches/blocks/ |
@@ -116,12 +159,20 @@ make all
 make sim-macro
 ```
 
+`make all` also draws the row leaf with Magic and measures its wells. The drawn row's own sign-off (DRC,
+LVS, extraction, the wake bench and its planted layout fault) takes under a minute, and `make plot-layout`
+redraws doc/plumwell_row.png from the built GDS:
+
+```
+signoff run signoff/plumwell_row.toml
+```
+
 The tests of the measurement code:
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` tool, ngspice, Yosys
+`make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` tool, ngspice, Magic, KLayout's Python module, Yosys
 with read_slang and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
 signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

@@ -108,6 +108,51 @@ array without it.
 and the sequencer and decoder alone needed 4 minutes for 110 ns. Every macro deck now gives an explicit
 largest step of 100 to 200 ps, and the same run took 24 s with step times within 30 ps.
 
+## Drawn row
+
+The row leaf (sixteen cells and their controller) is drawn by layout/plumwell_row.tcl from the kit's device
+generators. Each entry below was met while bringing it to zero errors in both DRC decks and a clean LVS
+(`signoff run signoff/plumwell_row.toml`, and Magic's full rules and the kit's KLayout deck run by hand on
+the flattened GDS while iterating).
+
+**The generator's pull-up carried its own n-well.** The kit's pfet generator paints an n-well 0.31 um beyond
+each device, which stuck out of the 0.88 um pull-up stripe into the driver and access wells: 128 N-diffusion
+to n-well and 16 n-well spacing errors in Magic's full rules. The pull-ups and every PMOS of the controller
+are now drawn with `dev_sub_type {}`, and the script draws the wells itself.
+
+**The cross-coupling contacts were too close to their neighbours.** With the 0.33 um li and poly pads that
+the generator draws around a poly contact, the contact between the driver and pull-up rows came 0.10 um from
+the driver's contact li and 0.20 um from the other gate's poly (192 li and 48 poly spacing errors). Each
+cross-coupling contact now takes its 0.08 um surround in poly along the gate and in li across it.
+
+**Magic's own rules passed, the kit's deck did not.** The KLayout deck found 176 nsdm.2 and psdm.2 (implant
+width) errors. Magic generates the implants, bridges gaps under 0.38 um between like implants and then cuts
+the bridge back where the other implant lies, which left slivers 0.025 um wide between the tap column's
+n-well tap and the pull-up diffusion. The p-taps were shortened so that their implant stays 0.465 um from
+the pull-up's, and the cells moved 0.02 um further from the tap column (1.37 um from it, 4.88 um a pair), so
+that no two like implants come within 0.38 um unless they merge.
+
+**An MV tap counts as MV diffusion.** The VRBB p-taps of the controller (mvpsd) must stay 0.825 um from the
+LV n-well, as the thick diffusions must (hvi.5), and the tap that first sat beside the well wall failed it.
+The second VRBB tap now sits between the two well-side standby switches, 0.39 um from each so that their
+HVNTM implants keep 0.7 um apart.
+
+**Two thin NMOS of different widths could not share a contact.** The select inverter's NMOS (1.5 um) and
+the NOR stack (1.0 um) first shared their VSS contact, but the generator spreads its contacts over each
+device's own width, so the two arrays of cuts overlapped out of step (licon and mcon spacing). They are
+now separate diffusions.
+
+**The write bench lost its probes on the extracted row.** The extraction is flat, so a cell's storage node
+is xcell5_q inside the row, not xcell5.q, and the write bench stopped with `no such vector q_0` (`signoff
+sim signoff/plumwell.toml write --corner ss`). The standby bench kept running, but ngspice ignored all
+512 of its nodesets on the biased array with a warning. scripts/make_benches.py now names the extracted
+nodes in the write bench and gives the biased array's nodesets in both forms. The same write run then gave
+0.616 ns and no wrong bit at ss.
+
+The kit's isolated p-well sheet resistance is sw_pw_rs, 3816 Ohm per square at the typical corner (4850 and
+2800 at its high and low resistor corners), not the 3 kOhm per square that the floorplan load assumed. The
+well load measured from the layout uses the kit's parameter, so it follows the resistor corner.
+
 ## Sequencer
 
 **The input latches never reopened at ss and sf, -40 C.** The whole-macro bench read every word as 0 and
@@ -170,6 +215,27 @@ leakage dominates at tt, ss and fs. The biased array draws less than the baselin
 1.98 V, about equal). The series VFBB pair that was not taken would have brought tt, 1.62 V to about 1.33
 by the same block-deck estimate. The next steps are a controller whose standby path holds no device with gate drive towards VRBB, and
 the VRBB sweep, which is not run yet.
+
+**The drawn row's junctions.** The bitcell's junctions are now those of its extraction: the bitline contact
+carries a whole terminal (ad 0.1218 um2, pd 1.42 um, from 0.0609 and 0.71), because each row's access well is
+its own and the mirrored row above cannot share it, and the pull-up's VDD side half of a shared contact
+(as 0.0609 um2, ps 0.71 um, from 0.1218 and 1.42). Driver and access storage-node terminals are as before.
+The table gives the ratio with these junctions in the baseline and the extracted row in the biased array,
+together with the controller redesigned since attempt 3 and the well loads measured from the layout
+(`signoff sim signoff/plumwell.toml standby --corner C`, 105 C, 1.62 V / 1.98 V).
+
+| Corner | Drawn row, extracted | Biased / baseline power a bit at 1.62 V |
+|---|---|---|
+| tt | 1.068 / 0.971 | 57.2 / 53.5 pW |
+| ss | 1.431 / 1.315 | 47.4 / 33.1 pW |
+| ff | 0.634 / 0.588 | 101.7 / 160.5 pW |
+| sf | 0.653 / 0.597 | 114.2 / 174.9 pW |
+| fs | 1.553 / 1.451 | 53.5 / 34.4 pW |
+
+At tt the same bench on the schematic row (`--schematic`) gives 1.016 / 0.928 with the old junctions and
+1.024 / 0.937 with the drawn ones, so the unshared bitline contact costs about 0.8 nW in each array and
+moves the ratio up by 0.01, and the extracted row adds 0.6 nW more to the biased array. The drawn junctions
+therefore do not help the ratio. The ratio is met only at ff and sf at 1.98 V.
 
 **Run times.** Wall times of `signoff sim signoff/plumwell.toml BENCH --corner C` on the design as it stands,
 measured by `/usr/bin/time -v` on an 8-core machine with up to seven ngspice runs at once, one thread each:
