@@ -90,9 +90,11 @@ A finding whose part is not built yet says so, and its rule is written into that
      - A drawn leaf of 16 cells alone leaves the controller and its p-well at VRBB undrawn, and adding
        the controller later makes the wells internal nets.
      - serious
-     - The drawn leaf will hold the row and its controller, with the controller outputs and the well
-       taps on separate ports so that the well load still sits between them.
-     - Not built yet; listed as pending.
+     - The drawn leaf holds the row and its controller, with the controller outputs (PWAT, PWDT) and
+       the well taps (PWA, PWD) on separate ports, and the array puts the well loads measured from the
+       drawn wells between them.
+     - LVS of plumwell_row and the ``row_wake`` row in signoff/plumwell_row.toml; the planted fault
+       ``row_well_wall_missing``.
    * - S3
      - The fast trim setting lets WL rise before PWD settles at ss, and the safe setting runs SAE past
        the end of a 4.5 ns CLK high phase.
