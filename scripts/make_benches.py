@@ -89,6 +89,11 @@ OUTPUTS = each("v(q{})")
 
 SAFE_TRIM = "* TRIM high: one more wake-up delay cell\n.param trim=1\n"
 
+# The row leaf is simulated from its extraction, which is flat: a cell's storage node is xcell5_q there,
+# not xcell5.q as in the schematic.
+def drawn_node(row_path, bit, node):
+    return f"{row_path}.xcell{bit}_{node}"
+
 
 def macro(stimulus="function", table="macro.txt", title="Plumwell macro: checkerboard and inverse written to and read from every word"):
     saved = f"v(clk) v(vdd) v(vfbb) v(vrbb) {OUTPUTS} {WORD_LINES} {ACCESS_WELLS} {DRIVER_WELLS}"
@@ -121,9 +126,10 @@ def stimulus_end(name):
 
 
 def write():
-    cells = " ".join(f"v(xmacro.xarray.xrow5.xcell{bit}.q) v(xmacro.xarray.xrow5.xcell{bit}.qb)" for bit in range(BITS))
+    row = "xmacro.xarray.xrow5"
+    cells = " ".join(f"v({drawn_node(row, bit, 'q')}) v({drawn_node(row, bit, 'qb')})" for bit in range(BITS))
     names = " ".join(f"q_{bit} qb_{bit}" for bit in range(BITS))
-    lets = [f"let q_{bit} = v(xmacro.xarray.xrow5.xcell{bit}.q)\nlet qb_{bit} = v(xmacro.xarray.xrow5.xcell{bit}.qb)"
+    lets = [f"let q_{bit} = v({drawn_node(row, bit, 'q')})\nlet qb_{bit} = v({drawn_node(row, bit, 'qb')})"
             for bit in range(BITS)]
     return (macro_deck("Plumwell write: word line at 50% to 90% of each flipped cell's final level", "write")
             + control("write.txt", f"v(clk) v(vdd) {OUTPUTS} v(xmacro.wl5) {cells}", "tran 5p 70n 0 100p",
@@ -137,15 +143,21 @@ def power():
             + control("power.txt", saved, "tran 10p 210n 0 200p"))
 
 
-def _array_cells(instance):
-    return [(f"{instance}.xrow{row}.xcell{bit}") for row in range(ROWS) for bit in range(BITS)]
-
-
-def _nodesets(instance, levels):
-    """Every cell of an array holding 0 on Q, so that the operating point finds a stored state."""
+def _nodesets(instance, levels, drawn=False):
+    """Every cell of an array holding 0 on Q, so that the operating point finds a stored state. The drawn
+    array gets both forms of each name, so that it holds in a schematic run too; ngspice skips the
+    form that does not exist, with a warning."""
     low, high = levels
-    cells = [f"v({cell}.q)={low} v({cell}.qb)={high}" for cell in _array_cells(instance)]
-    return [".nodeset " + " ".join(cells[start:start + 8]) for start in range(0, len(cells), 8)]
+    lines = []
+    for row in range(ROWS):
+        forms = [f"{instance}.xrow{row}.xcell{{bit}}.{{node}}"]
+        if drawn:
+            forms.append(drawn_node(f"{instance}.xrow{row}", "{bit}", "{node}"))
+        for form in forms:
+            cells = [f"v({form.format(bit=bit, node='q')})={low} v({form.format(bit=bit, node='qb')})={high}"
+                     for bit in range(BITS)]
+            lines += [".nodeset " + " ".join(cells[:8]), ".nodeset " + " ".join(cells[8:])]
+    return lines
 
 
 # terminals of the bitcell's devices (drain, source, body), for the junction power of a probe cell
@@ -171,10 +183,6 @@ def standby():
     currents = "vdd vfbb vrbb vddg vddc vblc vwellc vddk vblk vddr vfbbr vrbbr vddw vrbbw".split()
     saved = " ".join(["v(vss)", *(f"v({node})" for node in sources), *(f"i(v{name})" for name in currents),
                       "probe_q", "probe_qb", "probeg_q", "probeg_qb", "junction_biased", "junction_grounded"])
-    # one table a row of both arrays, to keep each control line short
-    states = [f"wrdata states{row}.txt v(vss) " + " ".join(
-        f"v({instance}.xrow{row}.xcell{bit}.q) v({instance}.xrow{row}.xcell{bit}.qb)"
-        for instance in ("xbiased", "xbaseline") for bit in range(BITS)) for row in range(ROWS)]
     biased_probe = {"bl": "vblc", "blb": "vblc", "q": "xprobe.q", "qb": "xprobe.qb", "vss": "vss",
                     "pwa": "vwellc", "pwd": "vwellc", "vdd": "vddc"}
     grounded_probe = {"bl": "vblk", "blb": "vblk", "q": "xprobeg.q", "qb": "xprobeg.qb", "vss": "vss",
@@ -233,7 +241,7 @@ def standby():
         "",
         "* Idle currents come from the operating point: a transient's displacement current through the rail",
         "* capacitors, at the simulator's voltage tolerance, is larger than the array's leakage.",
-        *_nodesets("xbiased", levels),
+        *_nodesets("xbiased", levels, drawn=True),
         *_nodesets("xbaseline", levels),
         f".nodeset v(xprobe.q)={levels[0]} v(xprobe.qb)={levels[1]} v(xprobeg.q)={levels[0]} v(xprobeg.qb)={levels[1]}",
         "",
@@ -244,7 +252,6 @@ def standby():
         "let probe_q = v(xprobe.q)", "let probe_qb = v(xprobe.qb)",
         "let probeg_q = v(xprobeg.q)", "let probeg_qb = v(xprobeg.qb)",
         f"wrdata standby.txt {saved}",
-        *states,
         ".endc", ".end", ""]
     return "\n".join(lines)
 

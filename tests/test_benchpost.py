@@ -121,9 +121,11 @@ PROBES = (("vddc", 1.8, 20e-12), ("vblc", 1.8, 4e-12), ("vwellc", -0.23, -10e-12
           ("vddw", 1.8, 10e-12), ("vrbbw", -0.23, -10e-12))
 
 
-def write_standby(folder, biased, baseline, reference=0.0, flip=None, probe_q=0.0, junction=30e-12, drop_row=None):
+def write_standby(folder, biased, baseline, reference=0.0, flip=None, probe_q=0.0, junction=30e-12, drop=None,
+                  joint="_", both_forms_of=None):
     """An operating point as the standby deck writes it: sources at their levels above VSS, VSS at the
-    reference, and one table a row with every cell of both arrays holding 0 (flip names one that lost it)."""
+    reference, and the node table with every cell of both arrays holding 0 (flip names one that lost it).
+    The biased array's storage nodes take the extracted form (xcell3_q) unless joint is '.'."""
     values = {"v(vss)": reference}
     for source, volts, amps in (("vdd", 1.8, biased[0]), ("vfbb_src", 0.4, biased[1]), ("vrbb_src", -0.23, biased[2]),
                                 ("vddg", 1.8, baseline), *PROBES):
@@ -132,19 +134,20 @@ def write_standby(folder, biased, baseline, reference=0.0, flip=None, probe_q=0.
     values |= {"probe_q": reference + probe_q, "probe_qb": reference + 1.8, "probeg_q": reference,
                "probeg_qb": reference + 1.8, "junction_biased": junction, "junction_grounded": 20e-12}
     write_row(Path(folder, "standby.txt"), values)
-    for row in range(16):
-        if row == drop_row:
-            continue
-        cells = {"v(vss)": reference}
-        for instance in ("xbiased", "xbaseline"):
+    nodes = {name: values[:1] for name, values in write_device_run(Path(folder)).items() if name != "time"}
+    nodes["v(vss)"] = np.array([reference])
+    for instance, form in (("xbiased", joint), ("xbaseline", ".")):
+        for row in range(16):
             for bit in range(16):
                 cell = f"{instance}.xrow{row}.xcell{bit}"
                 lost = cell == flip
-                cells[f"v({cell}.q)"] = reference + (1.8 if lost else 0.01)
-                cells[f"v({cell}.qb)"] = reference + (0.01 if lost else 1.79)
-        write_row(Path(folder, f"states{row}.txt"), cells)
-    point = {name: values[:1] for name, values in write_device_run(Path(folder)).items() if name != "time"}
-    write_raw(Path(folder, "standby_nodes.raw"), point, plot="Operating Point")
+                for node, level in (("q", 1.8 if lost else 0.01), ("qb", 0.01 if lost else 1.79)):
+                    forms = (form, "." if form == "_" else "_") if cell == both_forms_of else (form,)
+                    for joint_form in forms:
+                        name = f"v({cell}{joint_form}{node})"
+                        if name != drop:
+                            nodes[name] = np.array([reference + level])
+    write_raw(Path(folder, "standby_nodes.raw"), nodes, plot="Operating Point")
 
 
 def write_row(path, values):
@@ -206,19 +209,19 @@ def test_standby_with_a_lost_probe_cell_fails(tmp_path, capsys):
     assert code == 1 and figures == {}
 
 
-def test_standby_with_a_missing_state_table_fails(tmp_path, capsys):
-    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, drop_row=11)
-    assert code == 1 and figures == {}
+def test_standby_reads_a_schematic_array_too(tmp_path, capsys):
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, joint=".")
+    assert code == 0 and figures["leakage_ratio"] == pytest.approx(18.86 / 36.0, rel=1e-4)
 
 
 def test_standby_with_a_missing_cell_fails(tmp_path, capsys):
-    write_standby(tmp_path, (10e-9, 1e-9, -2e-9), 20e-9)
-    table = tmp_path / "states4.txt"
-    names, values = (line.split() for line in table.read_text().splitlines())
-    keep = [index for index, name in enumerate(names) if name != "v(xbiased.xrow4.xcell9.qb)"]
-    table.write_text(" ".join(names[index] for index in keep) + "\n" + " ".join(values[index] for index in keep) + "\n")
-    assert benchpost.main(["standby", str(tmp_path)]) == 1
-    assert capsys.readouterr().out == ""
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, drop="v(xbiased.xrow4.xcell9_qb)")
+    assert code == 1 and figures == {}
+
+
+def test_standby_with_a_cell_under_both_names_fails(tmp_path, capsys):
+    code, figures = run_standby(tmp_path, capsys, (10e-9, 1e-9, -2e-9), 20e-9, both_forms_of="xbiased.xrow2.xcell5")
+    assert code == 1 and figures == {}
 
 
 @pytest.mark.parametrize("currents", [((3e-6, 1e-9, -2e-9), 20e-9), ((10e-9, 1e-9, -2e-9), 7e-3)])

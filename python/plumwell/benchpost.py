@@ -8,7 +8,7 @@ import numpy as np
 
 from . import devices, stimulus, timing
 from .timing import NoCrossing
-from .waves import WaveError, load, load_point, value_at, vector
+from .waves import WaveError, load, load_point, load_raw, value_at, vector
 
 ROWS = 16
 # the standby bias must be within this of the reverse rail after power-up
@@ -303,30 +303,30 @@ def _holds_zero(low, high, vdd):
     return low < STATE_MARGIN * vdd and high > (1 - STATE_MARGIN) * vdd
 
 
-def cell_states(tables, vdd):
-    """Cells of both arrays that lost the 0 they were set to hold, from the per-row tables of Q and QB.
+def cell_states(nodes, vdd):
+    """Cells of both arrays that lost the 0 they were set to hold, from the operating point's node table.
 
-    Every cell of both arrays must appear exactly once; a missing one is an error, not a held state.
+    A cell's storage nodes are x.q and x.qb in a schematic row and x_q and x_qb in the extracted one. Every
+    cell of both arrays must appear under exactly one of the two forms; a missing one is an error.
     """
+    if "v(vss)" not in nodes:
+        raise WaveError("the node table has no v(vss)")
     lost = []
-    for row in range(ROWS):
-        if row not in tables:
-            raise WaveError(f"no state table for row {row}")
-        point = tables[row]
-        for instance in ("xbiased", "xbaseline"):
+    for instance in ("xbiased", "xbaseline"):
+        for row in range(ROWS):
             for bit in range(stimulus.BITS):
                 cell = f"{instance}.xrow{row}.xcell{bit}"
-                names = [f"v({cell}.{node})" for node in ("q", "qb")]
-                for name in names + ["v(vss)"]:
-                    if name not in point:
-                        raise WaveError(f"the state table of row {row} has no {name}")
-                low, high = (point[name] - point["v(vss)"] for name in names)
+                forms = [[f"v({cell}{joint}{node})" for node in ("q", "qb")] for joint in (".", "_")]
+                found = [names for names in forms if all(name in nodes for name in names)]
+                if len(found) != 1 or any(name in nodes for names in forms if names not in found for name in names):
+                    raise WaveError(f"the node table holds the storage nodes of {cell} {len(found)} times, not once")
+                low, high = (float(nodes[name][0]) - float(nodes["v(vss)"][0]) for name in found[0])
                 if not _holds_zero(low, high, vdd):
                     lost.append(cell)
     return lost
 
 
-def standby_figures(point, tables):
+def standby_figures(point, nodes):
     """Idle power of the biased array with its controllers against the grounded-body array, and its split.
 
     The split comes from probes on their own sources: one cell with both wells at VRBB and one with grounded
@@ -344,7 +344,7 @@ def standby_figures(point, tables):
         low, high = (point.get(f"{probe}_{node}", float("nan")) - point["vss"] for node in ("q", "qb"))
         if not _holds_zero(low, high, vdd):
             raise WaveError(f"the {probe} cell lost its state (Q {low:.3f} V, QB {high:.3f} V)")
-    lost = cell_states(tables, vdd)
+    lost = cell_states(nodes, vdd)
     if lost:
         raise WaveError(f"{len(lost)} cells lost their state, first {lost[0]}: not an idle point of the arrays")
 
@@ -378,13 +378,7 @@ def standby_figures(point, tables):
 
 
 def standby_tables(folder):
-    point = load_point(Path(folder, "standby.txt"))
-    tables = {}
-    for row in range(ROWS):
-        path = Path(folder, f"states{row}.txt")
-        if path.is_file():
-            tables[row] = load_point(path, full_names=True)
-    return standby_figures(point, tables)
+    return standby_figures(load_point(Path(folder, "standby.txt")), load_raw(Path(folder, "standby_nodes.raw")))
 
 
 def powerup_figures(folder, orders):
