@@ -1,5 +1,5 @@
 Plumwell write under mismatch: one cell of row 0 written to 1 and back to 0 through its column at the fastest cycle
-.include ../spice/plumwell_wells.sp
+.include ../build/plumwell_wells.sp
 .param vfbb=0.4 vrbb=-0.23
 
 * We judge the write time, not only whether the cell flipped: a cell that flips late is as much a failure at
@@ -48,8 +48,8 @@ XDEC AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 R
 
 * row 0: its controller, both well loads, the cell written and its fifteen neighbours on the word line
 XCTL RS0 PWAT PWDT vfbb vrbb vdd 0 plumwell_rowctl
-XWELLA PWAT PWA vdd plumwell_wellload
-XWELLD PWDT PWD vdd plumwell_wellload
+XWELLA PWAT PWA vdd plumwell_wellload_pwa
+XWELLD PWDT PWD vdd plumwell_wellload_pwd
 XCELL BL BLB WL0 PWA PWD vdd 0 plumwell_bitcell
 CWL WL0 0 8f
 

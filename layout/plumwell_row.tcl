@@ -297,7 +297,7 @@ r m1 [expr {$ns_left - 0.115}] -1.225 [expr {$ns_left + 4 * 0.79 + 0.115}] -0.99
 
 # NOR stack and select inverter NMOS on the substrate
 set x [expr {$hv_right + 0.6}]
-set x [mos nfet_01v8 $x 1.0 0.18 {STG - VSS} {RS RS}]
+set x [mos nfet_01v8 $x 2.0 0.18 {STG - VSS} {RS RS}]
 set x [mos nfet_01v8 [expr {$x + 0.27}] 1.5 0.18 {VSS RSB} {RS} {0.75}]
 set x [tap psd psc VSS [expr {$x + 0.625}] 1.5]
 
@@ -322,11 +322,11 @@ set x [mos nfet_g5v0d10v5 [expr {$x - 1.08 + 0.79}] 2.0 0.5 {- VRBB} {RSB}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 1.0 0.5 {STG VSS} {ACG}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 1.0 0.5 {VSS M} {STG}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {VFBB M VFBB M VFBB M} {ACG ACG ACG ACG ACG}]
-set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 1.25 0.5 {PWAT M PWAT M PWAT} {ACG ACG ACG ACG}]
+set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {PWAT M PWAT} {ACG ACG}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {VRBB PWAT VRBB} {STG STG}]
 set x [tap mvpsd mvpsc VRBB [expr {$x + 0.39}] 2.0]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.39}] 1.5 0.5 {VRBB PWDT VRBB} {STG STG}]
-set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {PWDT VSS} {ACG}]
+set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {PWDT VSS PWDT} {ACG ACG}]
 
 # m3 tracks, each from its first to its last terminal
 dict for {net xs} $pins {

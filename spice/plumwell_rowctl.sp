@@ -27,17 +27,19 @@ XMNB2 NB RS VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.145 ps=
 * and standby switches never conduct together. STG stays in VSS..VDD.
 XMPS1 NS RS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=1.74 ad=0.87 ps=12.58 pd=6.29 $ wells back in 1.5 ns at ss
 XMPS2 STG ACG NS VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 as=0.87 ad=1.74 ps=6.29 pd=12.58 $ matches its upper device
-XMNS1 STG RS NS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.145 ad=0.29 ps=1.29 pd=2.58 $ stacked pair, a tenth of one device's off current
-XMNS1B NS1 RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 as=0.29 ad=0.145 ps=2.58 pd=1.29 $ matches its upper device
+XMNS1 STG RS NS1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ stacked pair, a tenth of one device's off current; STG off before ACG rises
+XMNS1B NS1 RS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.58 ad=0.29 ps=4.58 pd=2.29 $ matches its upper device
 XMNS2 STG ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds STG low through the access
 
 * access switches
 * The VFBB switch is split, and its middle node M is held at VSS in standby. Its VFBB half
 * then sits at -0.23 V of gate drive, and the well half has 0.23 V across it instead of 0.63 V.
 XMS1A M ACG VFBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=1.45 ad=2.9 ps=10.29 pd=20.58 $ wide, leaks nothing in standby
-XMS1B PWA ACG M VRBB sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=0.725 ps=10.58 pd=5.29 $ PWA at VFBB - 0.15 V in 0.9 ns at ss, 105 C
+XMS1B1 PWA ACG M VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ 2 um fingers, the widest the well allows; narrower ones leak more per um
+XMS1B2 PWA ACG M VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ matches its twin, as drawn
 XMS1C M STG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds M only, carries the well half's leakage
-XMS2 PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ PWD within 30 mV in 1.0 ns at ss, 105 C
+XMS2A PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ two 2 um fingers, PWD within 30 mV in 1.2 ns at ss, 105 C
+XMS2B PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ matches its twin, as drawn
 
 * standby switches
 XMS3 PWA STG VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ discharges 0.63 V of access well
