@@ -1,6 +1,6 @@
 * Plumwell hold SNM, one bitcell in standby bias
 .include ../spice/plumwell_bitcell.sp
-.param vfbb=0.4 vrbb=-0.23
+.include common/rails.sp
 
 * supplies and pins
 * The rails get 1 Ohm, not the 100 Ohm of the pins, because the forcing source's current

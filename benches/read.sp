@@ -1,6 +1,6 @@
 * Plumwell read SNM, one bitcell with the word line on and the access well forward biased
 .include ../spice/plumwell_bitcell.sp
-.param vfbb=0.4 vrbb=-0.23
+.include common/rails.sp
 
 * supplies and pins
 * The rails get 1 Ohm, not the 100 Ohm of the pins, because the forcing source's current

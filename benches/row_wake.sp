@@ -1,7 +1,7 @@
 Plumwell row wake: RS at 50% to both wells of the drawn row at their access levels, at the cell bodies
 .include ../build/plumwell_wells.sp
 
-.param vfbb=0.4 vrbb=-0.23
+.include common/rails.sp
 .csparam rs_half={vdd/2}
 .csparam pwa_awake={vfbb-0.15}
 

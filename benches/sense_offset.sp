@@ -1,5 +1,5 @@
 Plumwell sense amplifier offset: one amplifier on its column, a slow differential ramp up and back down
-.param vrbb=-0.23
+.include common/rails.sp
 
 * supplies; the idle cells' wells sit on the reverse rail through its 1 kOhm
 Vvdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 Plumwell write under mismatch: one cell of row 0 written to 1 and back to 0 through its column at the fastest cycle
 .include ../build/plumwell_wells.sp
-.param vfbb=0.4 vrbb=-0.23
+.include common/rails.sp
 
 * We judge the write time, not only whether the cell flipped: a cell that flips late is as much a failure at
 * 4.5 ns of CLK high as one that never flips, and a cell that never flips gives no time, so its sample fails.

@@ -77,7 +77,8 @@ def save_lines(nets, per_line=12):
 
 
 def macro_deck(title, stimulus):
-    return "\n".join([title, GENERATED, KLU, ".include ../spice/plumwell_macro.sp", ".include common/macro_supplies.sp",
+    return "\n".join([title, GENERATED, KLU, ".include ../spice/plumwell_macro.sp", ".include common/rails.sp",
+                      ".include common/macro_supplies.sp",
                       f".include stimulus/{stimulus}.sp", ""])
 
 
@@ -195,7 +196,7 @@ def standby():
         ".include ../spice/plumwell_bitcell.sp",
         ".include ../spice/plumwell_rowctl.sp",
         "",
-        ".param vfbb=0.4 vrbb=-0.23",
+        ".include common/rails.sp",
         "",
         "* The simulator's reference node sits at the reverse rail, and VSS 0.23 V above it, so that the idle",
         "* wells sit near the reference, where the solver resolves picoamperes.",
@@ -275,7 +276,8 @@ def powerup():
         KLU,
         ".include ../spice/plumwell_macro.sp",
         "",
-        ".param vfbb=0.4 vrbb=-0.23 t_vdd=10n t_fbb=210n t_rbb=410n",
+        ".include common/rails.sp",
+        ".param t_vdd=10n t_fbb=210n t_rbb=410n",
         "",
         "* each supply ramps in 100 ns, one after the other; the sequencer's VDDL comes up with VDD",
         "Vvdd vdd 0 PWL(0 0 {t_vdd} 0 {t_vdd+100n} {vdd})",

@@ -2,7 +2,7 @@
 .param vdd=1.62
 .temp -40
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.param vfbb=0.4 vrbb=-0.23
+.include ../common/rails.sp
 .include ../../build/plumwell_pw2dn.spice
 .include ../../spice/plumwell_decoder.sp
 .include ../../spice/plumwell_rowctl.sp

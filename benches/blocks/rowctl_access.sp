@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp -40
 .param vdd=1.62
-.param vfbb=0.4 vrbb=-0.23
+.include ../common/rails.sp
 * Gear, a 1e15 Ohm shunt, a 10 pA current tolerance and a 10 ps step cap keep the well load
 * from stalling the time step.
 .option method=gear rshunt=1e15 abstol=1e-11

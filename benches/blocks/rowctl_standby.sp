@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 105
 .param vdd=1.98
-.param vfbb=0.4 vrbb=-0.23
+.include ../common/rails.sp
 .param tvdd=10n tfbb=210n trbb=410n ramp=100n
 .option method=gear gmin=1e-15
 .include ../../spice/plumwell_rowctl.sp

@@ -1,6 +1,6 @@
 * Plumwell macro supplies, bias rails through 1 kOhm, trim, and the Q loads
 
-.param vfbb=0.4 vrbb=-0.23 trim=0
+.param trim=0
 
 Vvdd vdd 0 {vdd}
 Vvddl vddl 0 {vdd}
