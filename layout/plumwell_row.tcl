@@ -194,8 +194,9 @@ for {set column 0} {$column < $columns} {incr column} {
 # row controller
 
 # Every controller device has its diffusion top at y = 2.15, its gate comb contacted at y = 2.47
-# and its source and drain via1 at y = 1.5. Each terminal rises or falls in m2 to its net's m3
-# track; no track sits within 0.35 um of those two rows of via1 pads.
+# and its source and drain via1 at y = 1.5, except the two turned switches (mos_along). Each
+# terminal rises or falls in m2 to its net's m3 track; no track sits within 0.35 um of those two
+# rows of via1 pads.
 set diff_top 2.15
 set y_gate 2.47
 set y_sd 1.5
@@ -261,6 +262,26 @@ proc mos {model x_left w l contacts gates {gate_via {}}} {
     return [expr {$x_left + $fingers * $pitch + 0.29}]
 }
 
+# One finger turned so that its width runs along the row, for a width that no finger under diff_top
+# (at most about 2.1 um tall) can take. The generator centres the cell on its gate poly, which runs
+# 0.13 um past the diffusion on the left and 0.44 um to the gate contact on the right. The next
+# diffusion must keep 0.55 um from the right edge returned, to clear that contact and its m2.
+proc mos_along {model x_left w l bottom top gate} {
+    global diff_top
+    set y [expr {$diff_top - ($l + 0.58) / 2.0}]
+    set xm [expr {$x_left + $w / 2.0}]
+    device $model [expr {$xm + 0.155}] $y 90 w $w l $l nf 1 guard 0 topc 1 botc 0 \
+        viasrc 100 viadrn 100 viagate 0
+    pin $bottom [expr {$xm - 0.5}] [expr {$y - ($l + 0.29) / 2.0}]
+    pin $top [expr {$xm + 0.5}] [expr {$y + ($l + 0.29) / 2.0}]
+
+    set xg [expr {$x_left + $w + 0.275}]
+    mcon_at $xg $y
+    r m1 [expr {$xg - 0.145}] [expr {$y - 0.115}] [expr {$xg + 0.145}] [expr {$y + 0.115}]
+    pin $gate $xg $y
+    return [expr {$x_left + $w}]
+}
+
 # a tap strip 0.29 um wide and $height tall under diff_top, contacted along its length, with its pin
 proc tap {diff contact net x_left height} {
     global diff_top y_sd
@@ -276,8 +297,8 @@ proc tap {diff contact net x_left height} {
 
 # deep n-well edge, and the controller from the left: thick PMOS in their own n-well outside the
 # deep n-well, the thin NMOS on the substrate, the thin PMOS in the ring, thick NMOS in the VRBB well
-set dnw_left -27.25
-set hv_right [expr {$dnw_left - 4.5}]
+set dnw_left -30.65
+set hv_right [expr {$dnw_left - 4.97}]
 set x [expr {$hv_right - 0.33 - 9.14}]
 set hv_left [expr {$x - 0.33}]
 set x [tap mvnsd mvnsc VDD $x 3.0]
@@ -295,10 +316,10 @@ foreach contact {0 2 4} {
 }
 r m1 [expr {$ns_left - 0.115}] -1.225 [expr {$ns_left + 4 * 0.79 + 0.115}] -0.995
 
-# NOR stack and select inverter NMOS on the substrate
+# NOR stack and the select inverter's stacked NMOS on the substrate
 set x [expr {$hv_right + 0.6}]
 set x [mos nfet_01v8 $x 2.0 0.18 {STG - VSS} {RS RS}]
-set x [mos nfet_01v8 [expr {$x + 0.27}] 1.5 0.18 {VSS RSB} {RS} {0.75}]
+set x [mos nfet_01v8 [expr {$x + 0.27}] 3.0 0.18 {VSS - RSB} {RS RS} {0.985}]
 set x [tap psd psc VSS [expr {$x + 0.625}] 1.5]
 
 # select inverter PMOS in the ring, with a ring tap strapped to its source
@@ -322,11 +343,11 @@ set x [mos nfet_g5v0d10v5 [expr {$x - 1.08 + 0.79}] 2.0 0.5 {- VRBB} {RSB}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 1.0 0.5 {STG VSS} {ACG}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 1.0 0.5 {VSS M} {STG}]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {VFBB M VFBB M VFBB M} {ACG ACG ACG ACG ACG}]
-set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {PWAT M PWAT} {ACG ACG}]
-set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {VRBB PWAT VRBB} {STG STG}]
+set x [mos_along nfet_g5v0d10v5 [expr {$x + 0.3}] 4.0 0.5 M PWAT ACG]
+set x [mos nfet_g5v0d10v5 [expr {$x + 0.55}] 2.0 0.5 {VRBB PWAT VRBB} {STG STG}]
 set x [tap mvpsd mvpsc VRBB [expr {$x + 0.39}] 2.0]
 set x [mos nfet_g5v0d10v5 [expr {$x + 0.39}] 1.5 0.5 {VRBB PWDT VRBB} {STG STG}]
-set x [mos nfet_g5v0d10v5 [expr {$x + 0.3}] 2.0 0.5 {PWDT VSS PWDT} {ACG ACG}]
+set x [mos_along nfet_g5v0d10v5 [expr {$x + 0.3}] 4.0 0.5 VSS PWDT ACG]
 
 # m3 tracks, each from its first to its last terminal
 dict for {net xs} $pins {

@@ -31,7 +31,7 @@ LAYERS = [
 ]
 
 # detail view in um: the thick NMOS row, the well wall and cells 0 and 1
-ZOOMS = [(-24.0, -2.6, 4.6, 4.9)]
+ZOOMS = [(-29.2, -2.6, 4.6, 4.9)]
 
 
 def render(gds, cell, box, width, height, target):

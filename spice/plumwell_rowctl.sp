@@ -7,7 +7,8 @@
 * 80 pA/um at sf, 105 C, so only the two well-side switches are left at zero drive.
 
 * select complement
-XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 0.18 um bin for standby leakage
+XMI1 RSB RS NI VSS sky130_fd_pr__nfet_01v8 w=3 l=0.18 as=0.435 ad=0.87 ps=3.29 pd=6.58 $ stacked pair in the 0.18 um bin, off in standby with VDD across it
+XMI1B NI RS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.18 as=0.87 ad=0.435 ps=6.58 pd=3.29 $ matches its upper device
 XMI2 RSB RS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ release edge, not critical
 
 * level shifter
@@ -35,11 +36,9 @@ XMNS2 STG ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps
 * The VFBB switch is split, and its middle node M is held at VSS in standby. Its VFBB half
 * then sits at -0.23 V of gate drive, and the well half has 0.23 V across it instead of 0.63 V.
 XMS1A M ACG VFBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=1.45 ad=2.9 ps=10.29 pd=20.58 $ wide, leaks nothing in standby
-XMS1B1 PWA ACG M VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ 2 um fingers, the widest the well allows; narrower ones leak more per um
-XMS1B2 PWA ACG M VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ matches its twin, as drawn
+XMS1B PWA ACG M VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one 4 um finger, edge leakage rather than width sets its standby current
 XMS1C M STG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds M only, carries the well half's leakage
-XMS2A PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ two 2 um fingers, PWD within 30 mV in 1.2 ns at ss, 105 C
-XMS2B PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ matches its twin, as drawn
+XMS2 PWD ACG VSS VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one 4 um finger for its edge leakage, PWD within 30 mV in 1.2 ns at ss, 105 C
 
 * standby switches
 XMS3 PWA STG VRBB VRBB sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ discharges 0.63 V of access well
