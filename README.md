@@ -102,22 +102,22 @@ Rows not met or not built yet are listed, with their figures, in signoff/pending
 
 ### Drawn row
 
-The row leaf is 82.3 um x 6.8 um. Its sixteen cells sit in one deep n-well with the access well (PWA) above
+The row leaf is 86.2 um x 6.8 um. Its sixteen cells sit in one deep n-well with the access well (PWA) above
 and the driver well (PWD) below the pull-ups' n-well stripe, with p-taps every two cells (4.88 um). The
 controller's thick NMOS have their own p-well at VRBB in the same deep n-well, its thick PMOS an n-well of
-their own 4.5 um outside it, and its thin NMOS sit on the substrate between the two. Both DRC decks (the
-kit's KLayout deck and Magic's full rules) find no error, LVS matches 115 devices and 42 ports, and every
+their own 5 um outside it, and its thin NMOS sit on the substrate between the two. Both DRC decks (the
+kit's KLayout deck and Magic's full rules) find no error, LVS matches 116 devices and 42 ports, and every
 bench of the macro simulates the extracted leaf with the well loads measured from the drawn wells:
 
 | Well | Area | Edge | Width | Resistance at tt, 30 C |
 |---|---|---|---|---|
 | PWA | 59.04 um2 | 83.79 um | 1.46 um | 399 Ohm |
 | PWD | 61.46 um2 | 83.91 um | 1.52 um | 383 Ohm |
-| controller (VRBB) | 93.66 um2 | 56.25 um | | junction only |
+| controller (VRBB) | 106.79 um2 | 63.05 um | | junction only |
 
 | Row | Limit | Figure | Where | Status | Run |
 |---|---|---|---|---|---|
-| row_wake | at most 1.6 ns | 1.530 ns (ss, -40 C: 1.318 ns) | ss, 105 C | met | `signoff run signoff/plumwell_row.toml` |
+| row_wake | at most 1.6 ns | 1.386 ns (ss, -40 C: 1.380 ns) | ss, 105 C | met | `signoff run signoff/plumwell_row.toml` |
 | read_access | at most 5 ns | 4.565 ns (105 C: 4.133 ns) | ss, -40 C | met | `access --corner ss` |
 | wells_in_order | 0 accesses | 0 | ss, both ends | met | `access --corner ss` |
 | driver_well_at_wl10 | at most 30 mV | 8.04 mV | ss, 105 C | met | `access --corner ss` |

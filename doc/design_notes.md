@@ -110,6 +110,53 @@ controller's wide switches held the wells down through their subthreshold curren
 that made it leak in standby. Widening the NOR's pull-up from 6 um to 12 um changed neither peak. Every well
 is back at VRBB once VDD passes about 1 V, before the rails are up.
 
+**Narrow fingers leak at their edges, so the two well-side switches are single 4 um fingers.** At 105 C a
+thick NMOS at zero gate drive leaks mostly along the edges of its channel, while its on current per um does
+not depend on the width. An operating point of the devices alone at sf, 105 C with 0.23 V across (model,
+scratch deck) gives 273 pA for one 2 um finger of nfet_g5v0d10v5 at 0.5 um, 386 pA for one 4 um finger and
+546 pA for two 2 um fingers. The well half of the VFBB switch (XMS1B) and the PWD switch (XMS2) are the only
+controller devices at zero gate drive in standby, and both were drawn as two 2 um fingers. A finger under
+the controller's common diffusion top can be at most about 2.1 um tall, because thick diffusion must keep
+0.825 um from the ring's n-well above and below. Both switches are now turned by 90 degrees, so that the
+4 um width runs along the row, with the gate contacted at its right end. Each takes 2.7 um more of the row,
+so the deep n-well was extended 3.4 um to the left. The leaf is now 86.2 um long, and the VRBB well grew from
+93.66 to 106.79 um2 (the well load measured from the layout carries its larger junction).
+
+The select inverter's NMOS is now a stacked pair of 3 um devices, which widened the thin NMOS region by
+0.47 um. It is the only thin device that is off in standby with VDD across it, but the pair gains little. In
+the same scratch deck it leaks 23.5 pA against 25.5 pA for the single 1.5 um device at 1.62 V (24.7 against
+30.9 pA at 1.98 V). Its channel current falls only from 19.8 to 11.1 pA, and the upper device's drain
+junction is twice as large. A pair of 1.5 um devices would leak 10.7 pA, but its RSB edge was not simulated.
+
+The standby figures come from `signoff sim signoff/plumwell.toml standby --corner C --at vrbb=-0.3` at
+105 C, with the extracted row in the biased array and the controller probe from the schematic. The rows
+with two fingers were run on the previous layout and schematic. Each entry gives 1.62 V / 1.98 V.
+
+| Corner | Switches | leakage_ratio | controller_pw | split_closure |
+|---|---|---|---|---|
+| sf | two 2 um fingers | 0.617 / 0.548 | 488.3 / 531.8 pW | 0.991 / 0.992 |
+| sf | one 4 um finger | 0.581 / 0.523 | 386.5 / 421.6 pW | 0.991 / 0.991 |
+| ff | two 2 um fingers | 0.598 / 0.542 | 300.3 / 347.6 pW | 0.980 / 0.980 |
+| ff | one 4 um finger | 0.581 / 0.529 | 256.9 / 297.1 pW | 0.979 / 0.979 |
+
+The wake figures come from `signoff sim signoff/plumwell_row.toml row_wake` (extracted layout with its
+well loads, VRBB at -0.23 V). Each entry gives wake_pwd_ns / wake_pwa_ns.
+
+| Corner | -40 C | 105 C |
+|---|---|---|
+| tt | 0.658 / 0.755 | 0.778 / 0.874 |
+| ss | 1.104 / 1.380 | 1.148 / 1.386 |
+| ff | 0.441 / 0.477 | 0.552 / 0.600 |
+| sf | 0.992 / 1.153 | 0.915 / 1.050 |
+| fs | 0.870 / 1.204 | 1.025 / 1.305 |
+
+The slowest case, ss at 105 C, went from 1.373 to 1.386 ns. With `--corner ss --at temp=105 --at
+vrbb=-0.3` the wells wake in 1.229 / 1.451 ns (1.441 ns for the access well before), and with `--at
+vrbb=-0.4` in 1.322 / 1.539 ns (1.531 ns before), against the specification's 1.6 ns. The stacked NMOS
+loads RS with four times the gate, so in `signoff sim signoff/plumwell.toml access --corner ss` (extracted
+row) RS arrives 0.02 ns later and the wells settle 0.03 to 0.05 ns later. They still settle 0.58 ns (-40 C)
+and 0.38 ns (105 C) before WL_EN, and the read time stays 4.564 ns.
+
 ## Well load and the simulator
 
 **The kit's p-well to deep n-well diode carried about 1 uA of false current.** Its level-3 model card gives
