@@ -319,7 +319,7 @@ r m1 [expr {$ns_left - 0.115}] -1.225 [expr {$ns_left + 4 * 0.79 + 0.115}] -0.99
 # NOR stack and the select inverter's stacked NMOS on the substrate
 set x [expr {$hv_right + 0.6}]
 set x [mos nfet_01v8 $x 2.0 0.18 {STG - VSS} {RS RS}]
-set x [mos nfet_01v8 [expr {$x + 0.27}] 3.0 0.18 {VSS - RSB} {RS RS} {0.985}]
+set x [mos nfet_01v8 [expr {$x + 0.27}] 1.5 0.18 {VSS RSB} {RS} {0.75}]
 set x [tap psd psc VSS [expr {$x + 0.625}] 1.5]
 
 # select inverter PMOS in the ring, with a ring tap strapped to its source

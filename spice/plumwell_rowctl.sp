@@ -3,12 +3,12 @@
 .subckt plumwell_rowctl RS PWA PWD VFBB VRBB VDD VSS
 
 * Every device that is off in standby either has its gate below its source or sits in a
-* stack whose middle node gives it one. A thick NMOS at zero gate drive leaks about
-* 80 pA/um at sf, 105 C, so only the two well-side switches are left at zero drive.
+* stack whose middle node gives it one. A thick NMOS at zero gate drive leaks about 270 pA
+* as a 2 um finger at sf, 105 C, mostly at its edges, so only the two well-side switches are
+* left at zero drive, each as one wide finger.
 
 * select complement
-XMI1 RSB RS NI VSS sky130_fd_pr__nfet_01v8 w=3 l=0.18 as=0.435 ad=0.87 ps=3.29 pd=6.58 $ stacked pair in the 0.18 um bin, off in standby with VDD across it
-XMI1B NI RS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.18 as=0.87 ad=0.435 ps=6.58 pd=3.29 $ matches its upper device
+XMI1 RSB RS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 0.18 um bin for standby leakage; a stacked pair saved 2 pA and slowed RS
 XMI2 RSB RS VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ release edge, not critical
 
 * level shifter

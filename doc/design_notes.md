@@ -122,11 +122,12 @@ the controller's common diffusion top can be at most about 2.1 um tall, because 
 so the deep n-well was extended 3.4 um to the left. The leaf is now 86.2 um long, and the VRBB well grew from
 93.66 to 106.79 um2 (the well load measured from the layout carries its larger junction).
 
-The select inverter's NMOS is now a stacked pair of 3 um devices, which widened the thin NMOS region by
-0.47 um. It is the only thin device that is off in standby with VDD across it, but the pair gains little. In
-the same scratch deck it leaks 23.5 pA against 25.5 pA for the single 1.5 um device at 1.62 V (24.7 against
-30.9 pA at 1.98 V). Its channel current falls only from 19.8 to 11.1 pA, and the upper device's drain
-junction is twice as large. A pair of 1.5 um devices would leak 10.7 pA, but its RSB edge was not simulated.
+A stacked pair of 3 um devices for the select inverter's NMOS, the only thin device that is off in standby
+with VDD across it, was drawn and taken out again. In the same scratch deck it leaked 23.5 pA against 25.5 pA
+for the single 1.5 um device at 1.62 V (24.7 against 30.9 pA at 1.98 V), because its channel current fell only
+from 19.8 to 11.1 pA while the upper device's drain junction doubled, and its four times larger gate made RS
+arrive 0.02 ns later (`signoff sim signoff/plumwell.toml access --corner ss`, extracted layout). The single
+device stays, and the thin NMOS region keeps the 0.47 um it gained.
 
 The standby figures come from `signoff sim signoff/plumwell.toml standby --corner C --at vrbb=-0.3` at
 105 C, with the extracted row in the biased array and the controller probe from the schematic. The rows
