@@ -298,7 +298,7 @@ proc tap {diff contact net x_left height} {
 # deep n-well edge, and the controller from the left: thick PMOS in their own n-well outside the
 # deep n-well, the thin NMOS on the substrate, the thin PMOS in the ring, thick NMOS in the VRBB well
 set dnw_left -30.65
-set hv_right [expr {$dnw_left - 4.97}]
+set hv_right [expr {$dnw_left - 4.5}]
 set x [expr {$hv_right - 0.33 - 9.14}]
 set hv_left [expr {$x - 0.33}]
 set x [tap mvnsd mvnsc VDD $x 3.0]

@@ -119,7 +119,7 @@ controller devices at zero gate drive in standby, and both were drawn as two 2 u
 the controller's common diffusion top can be at most about 2.1 um tall, because thick diffusion must keep
 0.825 um from the ring's n-well above and below. Both switches are now turned by 90 degrees, so that the
 4 um width runs along the row, with the gate contacted at its right end. Each takes 2.7 um more of the row,
-so the deep n-well was extended 3.4 um to the left. The leaf is now 86.2 um long, and the VRBB well grew from
+so the deep n-well was extended 3.4 um to the left. The leaf is now 85.7 um long, and the VRBB well grew from
 93.66 to 106.79 um2 (the well load measured from the layout carries its larger junction).
 
 A stacked pair of 3 um devices for the select inverter's NMOS, the only thin device that is off in standby
@@ -127,7 +127,7 @@ with VDD across it, was drawn and taken out again. In the same scratch deck it l
 for the single 1.5 um device at 1.62 V (24.7 against 30.9 pA at 1.98 V), because its channel current fell only
 from 19.8 to 11.1 pA while the upper device's drain junction doubled, and its four times larger gate made RS
 arrive 0.02 ns later (`signoff sim signoff/plumwell.toml access --corner ss`, extracted layout). The single
-device stays, and the thin NMOS region keeps the 0.47 um it gained.
+device stays, and the thin NMOS region is back to its earlier width.
 
 The standby figures come from `signoff sim signoff/plumwell.toml standby --corner C --at vrbb=-0.3` at
 105 C, with the extracted row in the biased array and the controller probe from the schematic. The rows
