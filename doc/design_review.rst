@@ -110,6 +110,36 @@ A finding whose part is not built yet says so, and its rule is written into that
      - The sequencer will be typed out from the routed netlist with its extracted wire loads, and the
        delay cells kept from optimisation in the flow.
      - Not built yet (the flow comes with the sequencer's bench); listed as pending.
+   * - L1
+     - At ff and sf, 105 C the 16 controllers drew about half of the grounded-body array's standby power,
+       mostly channel current of thick NMOS at zero gate drive.
+     - serious
+     - The controller was redesigned: ACG is one side of the cross-coupled shifter, the other side returns
+       to VSS with its pull-down at -0.23 V of gate drive, the standby gate is a NOR of RS and ACG, and the
+       VFBB switch is split with its middle held at VSS. Only the two well-side switches stay at zero gate
+       drive, each one wide finger. A controller draws 99 pW at tt and 272 pW at sf, 105 C, 1.62 V (it drew
+       486 and 1991 pW), which is still above the 5% of a baseline row that the fix aimed at.
+     - ``standby_leakage_ratio`` row at ff and sf; the standby bench prints ``controller_pw`` and
+       ``controllers_share_of_baseline``; design notes, row controller.
+   * - L2
+     - At tt, ss and fs, 105 C the cells' n+ junction current, which reverse bias raises, sets a floor above
+       0.6 for the standby ratio.
+     - serious
+     - Three design attempts were measured at every corner and both supplies: the controller of L1, the
+       drawn row's junctions and wells (with single-finger well switches), and the VRBB sweep, which chose
+       -0.3 V. The row stays binding and is listed as pending at tt, ss and fs with its best figures.
+     - ``standby_leakage_ratio`` row; the standby bench prints ``cell_junction_share``,
+       ``wells_share_of_baseline``, ``controllers_share_of_baseline`` and ``floor_ratio``; the attempts
+       table in the design notes; the ``make vrbb-sweep`` record.
+   * - L3
+     - The standby bench read currents from one operating point and checked no cell's state, so a flipped
+       cell or a false point would pass as a leakage figure.
+     - serious
+     - The post reads every cell's Q and QB of both arrays from the operating point's node table, under the
+       schematic or the extracted name, and fails on a lost state, on a cell it cannot find, and on any
+       array source current above 1 uA (a false point draws microamperes or more).
+     - tests in tests/test_benchpost.py: a lost cell in either array, a lost probe cell, a missing cell, a
+       cell under both names and a false point each fail.
    * - L4
      - The sense amplifier's offset and the write were held under mismatch only in block decks.
      - moderate
@@ -121,9 +151,19 @@ A finding whose part is not built yet says so, and its rule is written into that
    * - L5
      - At ss, 105 C the access well overshoots towards 0.45 V when the word line rises.
      - moderate
-     - The access bench prints the peak of each well, addressed and idle. It reads 0.462 V at ss, -40 C, so
-       the row is open until the controller, the drawn row or the rail level takes the overshoot.
-     - ``well_peak`` and ``well_peak_fs_cold`` rows (open, listed as pending).
+     - The access bench prints the peak of each well, addressed and idle. On the drawn row the word line's
+       edge lifts the addressed access well about 110 mV above VFBB, so VFBB was set to 0.33 V, which keeps
+       the peak at 0.440 V at ss and 0.427 V at fs, -40 C.
+     - ``well_peak`` and ``well_peak_fs_cold`` rows.
+   * - L6
+     - Read access at ss, -40 C was 4.43 ns on the schematic, and the drawn row adds wiring to WL, BL and
+       both wells.
+     - moderate
+     - The drawn leaf replaces its schematic in every bench of the macro by its layout key, without the
+       estimated wire loads. Read access on the extracted row is 4.55 ns at ss, -40 C and 4.13 ns at 105 C,
+       and the wells settle before WL_EN at both ends.
+     - ``read_access``, ``bitline_split_at_sae`` and the access-order rows on the extracted row;
+       ``row_wake`` in signoff/plumwell_row.toml.
    * - L7
      - Retention at 1.98 V puts 2.21 V or more across thin-oxide junctions, and no bench reports device
        voltages.

@@ -20,6 +20,18 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 SIGNOFF_RC = {"ss": "high", "ff": "low"}
 
 
+def _reverse_rail():
+    """VRBB as the benches set it, so that the wells' standby level is judged against the rail in use."""
+    text = (ROOT / "benches/common/rails.sp").read_text()
+    match = re.search(r"\bvrbb=(-?[0-9.]+)", text)
+    if not match:
+        raise SystemExit("crossings: benches/common/rails.sp sets no vrbb")
+    return float(match.group(1))
+
+
+VRBB = _reverse_rail()
+
+
 @dataclasses.dataclass(frozen=True)
 class Crossing:
     name: str
@@ -121,9 +133,9 @@ ROWS = [
         source="no junction forward biased beyond 0.4 V during power-up"),
     Row("row controller", "power-up peak, driver well (V)", "rowctl_standby.pwd_peak", high=0.4,
         source="no junction forward biased beyond 0.4 V during power-up"),
-    Row("row controller", "access well after power-up (V)", "rowctl_standby.pwa_end", low=-0.26, high=-0.2,
+    Row("row controller", "access well after power-up (V)", "rowctl_standby.pwa_end", low=VRBB - 0.03, high=VRBB + 0.03,
         source="startup (VRBB within 30 mV)"),
-    Row("row controller", "driver well after power-up (V)", "rowctl_standby.pwd_end", low=-0.26, high=-0.2,
+    Row("row controller", "driver well after power-up (V)", "rowctl_standby.pwd_end", low=VRBB - 0.03, high=VRBB + 0.03,
         source="startup (VRBB within 30 mV)"),
     Row("row controller", "standby power (pW)", "rowctl_standby.p_total_pw", high=125, budget=True,
         only=("ff_hot_low",), source="5% of a baseline row, given at ff, 105 C, 1.62 V"),

@@ -94,8 +94,13 @@ def main(argv=None):
               f"`signoff sim {CONFIG} BENCH --corner C --at vdd={SUPPLIES} --at vrbb=LEVEL`.\n")
     Path(args.table).parent.mkdir(parents=True, exist_ok=True)
     Path(args.table).write_text(header + "\n" + table(runs))
-    failed = sum(code != 0 for *_, code, _ in runs)
-    print(f"vrbb_sweep: {len(runs)} runs, {failed} failed; table in {args.table}")
+    # signoff sim also exits non-zero when a row is missed, which the table shows; a run fails here only
+    # when one of its supplies printed no figure
+    failed = 0
+    for bench, *_, text in runs:
+        results = parse(text, bench)
+        failed += not results or any(isinstance(figures, str) for figures in results.values())
+    print(f"vrbb_sweep: {len(runs)} runs, {failed} without figures; table in {args.table}")
     return 1 if failed else 0
 
 

@@ -52,12 +52,11 @@ CWLE WL_EN VSS 12f
 XDEC AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS plumwell_decoder
 
-* row 5: its controller, both well loads and 16 cells on precharged bitlines
-XCTL RS5 PWAT PWDT VFBB VRBB VDD VSS plumwell_rowctl
+* row 5: the row leaf (16 cells on precharged bitlines and their controller) and both well loads
 XWA PWAT PWA VDD plumwell_wellload
 XWD PWDT PWD VDD plumwell_wellload
 XROW VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD WL5 PWA PWD VDD VSS plumwell_row
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD WL5 RS5 PWAT PWDT PWA PWD VFBB VRBB VDD VSS plumwell_row
 .ic v(xrow.xcell0.q)={vdd} v(xrow.xcell1.q)=0 v(xrow.xcell2.q)={vdd} v(xrow.xcell3.q)=0
 .ic v(xrow.xcell4.q)={vdd} v(xrow.xcell5.q)=0 v(xrow.xcell6.q)={vdd} v(xrow.xcell7.q)=0
 .ic v(xrow.xcell8.q)={vdd} v(xrow.xcell9.q)=0 v(xrow.xcell10.q)={vdd} v(xrow.xcell11.q)=0

@@ -280,49 +280,70 @@ signoff's runs use (the kit's `ng_nomodcheck` and compatibility mode), and 300 s
 set `.option klu`. The operating-point benches keep the default solver, because with KLU the standby bench
 at ff, sf and fs, 1.98 V settled on a false point that drew about 7 mW from VDD, for both arrays.
 
+## Bias rails
+
+**On the drawn row the word line kicked the access well to 0.49 V.** The schematic row saw the addressed
+access well rise about 65 mV above VFBB as the word line rose, and the extracted row about 110 mV, because
+the word line's poly and its m1 strap run over the access well along the whole row. With VFBB at 0.38 V the
+peak read 0.490 V at ss, -40 C and 0.485 V at 105 C, at 0.34 V it read 0.450 V and 0.451 V (`signoff sim
+signoff/plumwell.toml access --corner ss --at vfbb=V`, extracted layout, VRBB -0.23 V), against the 0.45 V
+that keeps the access well's junctions from conducting. VFBB is now 0.33 V. With VRBB at -0.3 V the peak is
+0.438 V at ss, -40 C, 0.440 V at 105 C and 0.427 V at fs, -40 C, and the access well is at 0.294 V or above
+when the word line reaches 10% (same bench, and `--corner fs --at temp=-40`). The forward bias buys less
+read current than the plan assumed. The bitline split at SAE at ss, 105 C went from 199 mV (VFBB 0.38 V) to
+193 mV (0.33 V), and read access stayed at 4.55 ns at ss, -40 C.
+
+**The bitline split is smallest at fs, -40 C.** There the slow NMOS and the cold well give 97.7 mV at SAE
+(same fs run), against 193 mV at ss, 105 C, where the bitline_split_at_sae row judges it. The sense
+amplifier's offset stays inside a third of it (mean plus 3 sigma of 27.8 mV at fs from the sense_offset
+rows), so no row is added, but the fs, -40 C split is the first figure to watch if the sense delay is
+shortened.
+
 ## Standby leakage ratio
 
-The ratio misses 0.6 at every corner. The table gives its three recorded attempts, each from
-`signoff sim signoff/plumwell.toml standby --corner C` on the schematic at 105 C, as 1.62 V / 1.98 V.
+The ratio is met at ff and sf at both supplies and missed at tt, ss and fs, where the cells' junctions set a
+floor above 0.6. Three design attempts were measured at every corner, each with `signoff sim
+signoff/plumwell.toml standby --corner C` at 105 C and given as 1.62 V / 1.98 V. The first column is the
+macro as it first landed (schematic, VRBB -0.23 V).
 
-| Corner | 1: kit well diode | 2: well diode without its series resistance | 3: select inverter NMOS at 0.18 um |
-|---|---|---|---|
-| tt | 1.429 / 1.245 | 1.479 / 1.279 | 1.457 / 1.255 |
-| ss | 1.701 / 1.511 | 1.761 / 1.551 | 1.759 / 1.549 |
-| ff | 0.904 / 0.797 | 0.930 / 0.813 | 0.887 / 0.770 |
-| sf | 1.185 / 0.993 | 1.231 / 1.024 | 1.207 / 0.999 |
-| fs | 1.707 / 1.571 | 1.756 / 1.606 | 1.748 / 1.597 |
+| Corner | First cut | A: controller | C: drawn row | C: single-finger switches | B: VRBB -0.3 V |
+|---|---|---|---|---|---|
+| tt | 1.457 / 1.255 | 0.977 / 0.896 | 1.068 / 0.971 | 1.061 / 0.969 | 1.085 / 0.970 |
+| ss | 1.759 / 1.549 | 1.350 / 1.241 | 1.431 / 1.315 | 1.438 / 1.323 | 1.516 / 1.373 |
+| ff | 0.887 / 0.770 | 0.578 / 0.547 | 0.634 / 0.588 | 0.621 / 0.581 | 0.582 / 0.532 |
+| sf | 1.207 / 0.999 | 0.581 / 0.547 | 0.653 / 0.597 | 0.618 / 0.576 | 0.582 / 0.525 |
+| fs | 1.748 / 1.597 | 1.421 / 1.320 | 1.553 / 1.451 | 1.566 / 1.464 | 1.649 / 1.520 |
 
-Attempt 1 read the kit's diode card, whose series resistance gave the solver its false microampere (see
-the well load above), so its figures are not comparable in detail. In attempt 3 at tt, 1.62 V the biased
-array draws 18.79 nW (73.4 pW a bit) against 12.89 nW (50.4 pW a bit) for the grounded-body array. The 16
-controllers account for about 7.7 nW of it by the block deck's 483 pW each, which leaves the cells and
-wells of the biased array near 0.86 of the baseline, not far from finding R9's estimate that junction
-leakage dominates at tt, ss and fs. The biased array draws less than the baseline only at ff (and at sf,
-1.98 V, about equal). The series VFBB pair that was not taken would have brought tt, 1.62 V to about 1.33
-by the same block-deck estimate. The next steps are a controller whose standby path holds no device with gate drive towards VRBB, and
-the VRBB sweep, which is not run yet.
+- A is the controller of the row controller section above, on the schematic row with VRBB at -0.23 V. It
+  cut a controller's standby power about five times.
+- C is the drawn row, extracted, with its wells' junctions and resistance measured from the layout and the
+  controller's own p-well junction added. The first drawing made every corner worse. The bitline contact
+  could not be shared with the next row (its access well is separate), the controller's p-well adds a
+  junction of about 100 um2 at VDD + 0.23 V, and the well-side switches were drawn as four 1.25 um fingers,
+  which leak twice as much per um as one wide finger. Drawing them as single 4 um fingers took back most of
+  it at ff and sf (the second C column). Both C columns have VRBB at -0.23 V.
+- B is the sweep of the reverse rail from -0.1 V to -0.4 V at every corner and both supplies, for standby
+  and access (`make vrbb-sweep`, table in doc/vrbb_sweep.md, extracted layout, VFBB 0.33 V). Deeper bias cuts
+  the cells' channel current at ff and sf, but raises their n+ junction current and the well-side switches'
+  leakage everywhere. VRBB is now -0.3 V. It is the shallowest level at which ff and sf meet 0.6 at both
+  supplies, and it costs 2% at tt and 5% at ss and fs against -0.23 V. At -0.4 V ff and sf read 0.564 /
+  0.498 and 0.579 / 0.498, but tt rises to 1.149, ss to 1.643 and fs to 1.778, the row wakes in 1.54 ns at
+  ss, 105 C against 1.45 ns, and the kit's nfet_01v8 has no GIDL to show what the deeper bias costs. Access
+  is unaffected over the whole range (read 4.55 ns at ss, -40 C, wells in order at every corner).
 
-**The drawn row's junctions.** The bitcell's junctions are now those of its extraction: the bitline contact
-carries a whole terminal (ad 0.1218 um2, pd 1.42 um, from 0.0609 and 0.71), because each row's access well is
-its own and the mirrored row above cannot share it, and the pull-up's VDD side half of a shared contact
-(as 0.0609 um2, ps 0.71 um, from 0.1218 and 1.42). Driver and access storage-node terminals are as before.
-The table gives the ratio with these junctions in the baseline and the extracted row in the biased array,
-together with the controller redesigned since attempt 3 and the well loads measured from the layout
-(`signoff sim signoff/plumwell.toml standby --corner C`, 105 C, 1.62 V / 1.98 V).
+The standby bench splits the power into its parts from probes on their own sources, and its floor_ratio is
+the ratio that would be left if reverse bias removed every cell's channel current. At VRBB -0.3 V, 1.62 V the
+floor is 0.94 at tt, 1.44 at ss and 1.45 at fs (0.35 at ff, 0.37 at sf). In a biased cell at tt the junctions
+carry 84% of the power, the cell alone draws 0.79 of a grounded cell, and the controllers and the wells'
+junctions add another 0.19 and 0.08 of the baseline. No controller, rail level or junction layout within the
+specification brings tt, ss or fs to 0.6, which agrees with the estimate of finding R9. The row stays
+binding and listed with these figures. The absolute power a bit at VRBB -0.3 V, 1.62 V is 58.0 pW at tt,
+50.2 pW at ss, 93.3 pW at ff, 101.7 pW at sf and 56.7 pW at fs.
 
-| Corner | Drawn row, extracted | Biased / baseline power a bit at 1.62 V |
-|---|---|---|
-| tt | 1.068 / 0.971 | 57.2 / 53.5 pW |
-| ss | 1.431 / 1.315 | 47.4 / 33.1 pW |
-| ff | 0.634 / 0.588 | 101.7 / 160.5 pW |
-| sf | 0.653 / 0.597 | 114.2 / 174.9 pW |
-| fs | 1.553 / 1.451 | 53.5 / 34.4 pW |
-
-At tt the same bench on the schematic row (`--schematic`) gives 1.016 / 0.928 with the old junctions and
-1.024 / 0.937 with the drawn ones, so the unshared bitline contact costs about 0.8 nW in each array and
-moves the ratio up by 0.01, and the extracted row adds 0.6 nW more to the biased array. The drawn junctions
-therefore do not help the ratio. The ratio is met only at ff and sf at 1.98 V.
+Before these attempts three earlier entries corrected the well diode's card and moved the select inverter's
+NMOS to the 0.18 um bin (first cut: 1.429 / 1.245 at tt with the kit's diode card, 1.479 / 1.279 without its
+series resistance, 1.457 / 1.255 with the select inverter moved). They are measurement fixes and one resize,
+not design changes.
 
 **Run times.** Wall times of `signoff sim signoff/plumwell.toml BENCH --corner C` on the design as it stands,
 measured by `/usr/bin/time -v` on an 8-core machine with up to seven ngspice runs at once, one thread each:
