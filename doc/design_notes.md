@@ -299,6 +299,18 @@ amplifier's offset stays inside a third of it (mean plus 3 sigma of 27.8 mV at f
 rows), so no row is added, but the fs, -40 C split is the first figure to watch if the sense delay is
 shortened.
 
+**At fast corners and high supply SAE fires before the word line is up.** The sense delay is one
+clkdlybuf4s15 after WL_EN, and it shrinks faster with the corner than the decoder's path from WL_EN to the
+word line. At ss, -40 C, 1.62 V SAE comes 0.23 ns after the word line's 50% point and the split is 385 mV,
+but at ff, 105 C, 1.98 V SAE comes 0.016 ns before it and the split is 33 mV (50 mV at 1.62 V), at tt, 1.98 V
+49 mV and at fs, 105 C, 1.98 V 37 to 40 mV (`make vrbb-sweep`, access bench at each corner's own temperature,
+extracted layout; the split hardly moves with VRBB). The macro bench reads every bit right at every corner,
+but it has no mismatch, and the sense amplifier's offset sigma is 12.4 mV at ff, 105 C, 1.98 V (crossing
+table), so its 3-sigma offset reaches the split there. The bitline_split_at_sae row judges only ss. The fix
+is a sense delay that tracks the word line (a replica row or one more delay cell); one more clkdlybuf4s15
+adds about 0.3 ns at ss, -40 C, which read_access keeps (4.55 ns) but read_access_safe_trim does not. It
+belongs with the sequencer's rework, so the case is listed as open.
+
 ## Standby leakage ratio
 
 The ratio is met at ff and sf at both supplies and missed at tt, ss and fs, where the cells' junctions set a
@@ -394,7 +406,8 @@ kit resistor or capacitor, so the R and C of that corner do not reach them.
 | ff_rc_high | ff | 105 C | 1.98 V | high | fast transistors against high R and C |
 | ss_rc_low | ss | -40 C | 1.62 V | low | slow transistors against low R and C |
 
-The table below is from `make crossings` on commit 18778c9. Every figure is from the schematic with
+The table below is from `make crossings` on commit 078fe93 with the decoder deck and the crossing script as
+committed in b734513 (the row leaf and rails of that commit). Every figure is from the schematic with
 nominal devices, except the offset deck's 30 amplifiers, which carry fixed-seed mismatch (seed 11). A figure in parentheses
 has no limit there. An "over" marks a budget line or a block target from the architecture that is
 exceeded while the total it feeds holds. The access sequence rows add block figures of the same crossing
@@ -403,32 +416,32 @@ controller's wake), so they are estimates and assume a 150 mV bitline split at S
 
 | Block | Figure | Limit | Serves | ss_cold_low | ss_cold_high | ff_hot_low | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|
-| bitcell | hold SNM, nominal cell (mV) | >= 300 | hold_snm (its mean less 3 sigma) | 642.5 | 766.8 | 613.3 | 686 | 642.5 |
-| bitcell | read SNM, nominal cell (mV) | >= 100 | read_snm (its mean less 3 sigma) | 366.4 | 449.8 | 274.3 | 307.4 | 366.4 |
-| row controller | wake, driver well (ns) | <= 1.6 | row_wake | 0.8484 | 0.5005 | 0.6496 | 0.4763 | 0.8485 |
-| row controller | wake, access well (ns) | <= 1.6 | row_wake | 0.8234 | 0.4102 | 0.5456 | 0.3609 | 0.8235 |
-| row controller | release, driver well (ns) |  |  | (1.573) | (0.9905) | (1.3) | (0.9806) | (1.573) |
-| row controller | release, access well (ns) |  |  | (1.62) | (1.012) | (1.325) | (0.9878) | (1.622) |
-| row controller | power-up peak, access well (V) | <= 0.4 | no junction forward biased beyond 0.4 V during power-up | **0.6599 miss** | **0.6693 miss** | **0.4424 miss** | **0.4529 miss** | **0.6599 miss** |
-| row controller | power-up peak, driver well (V) | <= 0.4 | no junction forward biased beyond 0.4 V during power-up | 0.3214 | 0.3262 | 0.2146 | 0.2196 | 0.3214 |
-| row controller | access well after power-up (V) | -0.26 to -0.2 | startup (VRBB within 30 mV) | -0.23 | -0.23 | -0.23 | -0.23 | -0.23 |
-| row controller | driver well after power-up (V) | -0.26 to -0.2 | startup (VRBB within 30 mV) | -0.23 | -0.23 | -0.23 | -0.23 | -0.23 |
-| row controller | standby power (pW) | <= 125 | 5% of a baseline row, given at ff, 105 C, 1.62 V | (0.06139) | (0.07632) | 182.5 over | (219.3) | (0.0614) |
+| bitcell | hold SNM, nominal cell (mV) | >= 300 | hold_snm (its mean less 3 sigma) | 649 | 774.2 | 618.5 | 691.4 | 649 |
+| bitcell | read SNM, nominal cell (mV) | >= 100 | read_snm (its mean less 3 sigma) | 371.3 | 453.6 | 278.3 | 310.6 | 371.3 |
+| row controller | wake, driver well (ns) | <= 1.6 | row_wake | 0.7377 | 0.4106 | 0.5264 | 0.3689 | 0.7377 |
+| row controller | wake, access well (ns) | <= 1.6 | row_wake | 0.8395 | 0.4305 | 0.5621 | 0.3708 | 0.8396 |
+| row controller | release, driver well (ns) |  |  | (1.532) | (0.9869) | (1.284) | (0.979) | (1.532) |
+| row controller | release, access well (ns) |  |  | (1.552) | (0.9931) | (1.29) | (0.9756) | (1.554) |
+| row controller | power-up peak, access well (V) | <= 0.4 | no junction forward biased beyond 0.4 V during power-up | **0.6456 miss** | **0.6554 miss** | **0.4397 miss** | **0.4493 miss** | **0.6456 miss** |
+| row controller | power-up peak, driver well (V) | <= 0.4 | no junction forward biased beyond 0.4 V during power-up | 0.3069 | 0.3092 | 0.2036 | 0.2082 | 0.3071 |
+| row controller | access well after power-up (V) | -0.33 to -0.27 | startup (VRBB within 30 mV) | -0.3 | -0.3 | -0.3 | -0.3 | -0.3 |
+| row controller | driver well after power-up (V) | -0.33 to -0.27 | startup (VRBB within 30 mV) | -0.3 | -0.3 | -0.3 | -0.3 | -0.3 |
+| row controller | standby power (pW) | <= 125 | 5% of a baseline row, given at ff, 105 C, 1.62 V | (0.08221) | (0.09998) | 246.4 over | (288.8) | (0.08221) |
 | decoder | predecode from AQ (ns) |  |  | (0.2067) | (0.1467) | (0.1466) | (0.1163) | (0.2067) |
-| decoder | DEC_EN to RS (ns) | <= 0.3 | read budget, decoder to RS | 0.4534 over | 0.3023 over | 0.3227 over | 0.2504 | 0.4534 over |
-| decoder | DEC_EN fall to RS fall (ns) |  |  | (0.4062) | (0.2942) | (0.3083) | (0.2471) | (0.4062) |
-| decoder | WL_EN to WL at 10% (ns) |  |  | (0.3789) | (0.2456) | (0.2626) | (0.1971) | (0.3789) |
-| decoder | WL 10 to 90% (ns) | <= 0.3 | block target | 0.2061 | 0.1415 | 0.1496 | 0.1245 | 0.2061 |
-| decoder | WL_EN fall to WL below 10% (ns) |  |  | (0.4795) | (0.3491) | (0.3724) | (0.2985) | (0.4795) |
+| decoder | DEC_EN to RS (ns) | <= 0.3 | read budget, decoder to RS | 0.4622 over | 0.3088 over | 0.3289 over | 0.2565 | 0.4622 over |
+| decoder | DEC_EN fall to RS fall (ns) |  |  | (0.4162) | (0.302) | (0.3172) | (0.2545) | (0.4162) |
+| decoder | WL_EN to WL at 10% (ns) |  |  | (0.3787) | (0.2454) | (0.2624) | (0.1969) | (0.3787) |
+| decoder | WL 10 to 90% (ns) | <= 0.3 | block target | 0.2052 | 0.141 | 0.1491 | 0.1241 | 0.2052 |
+| decoder | WL_EN fall to WL below 10% (ns) |  |  | (0.479) | (0.3486) | (0.3719) | (0.2982) | (0.479) |
 | decoder | idle word line peak (share of VDD) | <= 0.1 | no idle word line above 10% | 0.0005084 | 0.0005876 | 0.00102 | 0.001347 | 0.0005084 |
-| column | write driver, BL below 0.1 V (ns) | <= 0.5 | block target | 0.2167 | 0.1735 | 0.2221 | 0.1888 | 0.2167 |
-| column | write driver, BLB below 0.1 V (ns) | <= 0.5 | block target | 0.2174 | 0.1739 | 0.2227 | 0.1894 | 0.2174 |
-| column | precharge, BL (ns) | <= 1.5 | block target | 0.6378 | 0.4571 | 0.4256 | 0.3573 | 0.6378 |
-| column | precharge, BLB (ns) | <= 1.5 | block target | 0.6383 | 0.4572 | 0.4258 | 0.3574 | 0.6383 |
-| column | cell Q after writing 0 (V) | <= 0.1 x VDD | written, 10% of VDD | 3.113e-05 | 9.715e-05 | 0.0003119 | 0.0003322 | 3.113e-05 |
-| column | cell Q after writing 1 (V) | >= 0.9 x VDD | written, 90% of VDD | 1.579 | 1.915 | 1.501 | 1.86 | 1.579 |
-| column | write 0, WL to 90% (ns) | <= 3 | write_time | 0.7853 | 0.999 | 1.22 | 1.244 | 0.7853 |
-| column | write 1, WL to 90% (ns) | <= 3 | write_time | 0.8075 | 1.025 | 1.253 | 1.263 | 0.8075 |
+| column | write driver, BL below 0.1 V (ns) | <= 0.5 | block target | 0.2171 | 0.1738 | 0.2225 | 0.1891 | 0.2171 |
+| column | write driver, BLB below 0.1 V (ns) | <= 0.5 | block target | 0.2178 | 0.1742 | 0.2231 | 0.1897 | 0.2178 |
+| column | precharge, BL (ns) | <= 1.5 | block target | 0.6392 | 0.4582 | 0.4263 | 0.3579 | 0.6392 |
+| column | precharge, BLB (ns) | <= 1.5 | block target | 0.6398 | 0.4583 | 0.4266 | 0.358 | 0.6398 |
+| column | cell Q after writing 0 (V) | <= 0.1 x VDD | written, 10% of VDD | 3.042e-05 | 9.685e-05 | 0.0003156 | 0.0003357 | 3.042e-05 |
+| column | cell Q after writing 1 (V) | >= 0.9 x VDD | written, 90% of VDD | 1.58 | 1.915 | 1.501 | 1.86 | 1.58 |
+| column | write 0, WL to 90% (ns) | <= 3 | write_time | 0.7842 | 0.9971 | 1.219 | 1.244 | 0.7842 |
+| column | write 1, WL to 90% (ns) | <= 3 | write_time | 0.8059 | 1.023 | 1.252 | 1.262 | 0.8059 |
 | sense amplifier | 150 mV to Q rising (ns) | <= 0.6 | block target | 0.4708 | 0.2947 | 0.3789 | 0.2694 | 0.4708 |
 | sense amplifier | 150 mV to Q falling (ns) | <= 0.6 | block target | 0.5075 | 0.3305 | 0.4124 | 0.3001 | 0.5075 |
 | sense amplifier | 150 mV to Q rising again (ns) | <= 0.6 | block target | 0.4667 | 0.2917 | 0.3749 | 0.2668 | 0.4667 |
@@ -446,10 +459,10 @@ controller's wake), so they are estimates and assume a 150 mV bitline split at S
 | sequencer | latch gate peak (share of VDD) | >= 0.9 | latches open fully | 1 | 1.008 | 1.006 | 1.012 | 1 |
 | sequencer | SAE in writes (share of VDD) | <= 0.1 | no SAE in a write | 1.127e-05 | 8.002e-06 | 9.977e-06 | 1.051e-05 | 1.127e-05 |
 | sequencer | CLK to SAE (ns) |  |  | (4.214) | (2.371) | (2.5) | (1.738) | (4.214) |
-| access sequence | wells to WL 10%, driver well (ns) | >= 0 | wells settled before WL reaches 10% | 1.573 | 0.8244 | 0.7836 | 0.4262 | 1.573 |
-| access sequence | wells to WL 10%, access well (ns) | >= 0 | wells settled before WL reaches 10% | 1.598 | 0.9147 | 0.8876 | 0.5417 | 1.598 |
-| access sequence | WL below 10% to RS fall (ns) | >= 0 | WL below 10% before RS falls | 0.5672 | 0.3603 | 0.5472 | 0.3615 | 0.5672 |
-| access sequence | WL below 10% to PCH_N fall (ns) | >= 0 | WL below 10% before precharge | 0.3978 | 0.243 | 0.4389 | 0.2772 | 0.3978 |
+| access sequence | wells to WL 10%, driver well (ns) | >= 0 | wells settled before WL reaches 10% | 1.675 | 0.9075 | 0.9003 | 0.5274 | 1.675 |
+| access sequence | wells to WL 10%, access well (ns) | >= 0 | wells settled before WL reaches 10% | 1.573 | 0.8876 | 0.8647 | 0.5255 | 1.573 |
+| access sequence | WL below 10% to RS fall (ns) | >= 0 | WL below 10% before RS falls | 0.5777 | 0.3686 | 0.5566 | 0.3691 | 0.5777 |
+| access sequence | WL below 10% to PCH_N fall (ns) | >= 0 | WL below 10% before precharge | 0.3983 | 0.2436 | 0.4394 | 0.2775 | 0.3983 |
 | access sequence | predecode settled to DEC_EN (ns) | >= 0 | address settled before DEC_EN | 0.8344 | 0.8787 | 0.972 | 1.002 | 0.8344 |
 | access sequence | read access, Q rising (ns) | <= 5 | read_access, 150 mV split assumed | 4.684 | 2.666 | 2.879 | 2.007 | 4.684 |
 | access sequence | read access, Q falling (ns) | <= 5 | read_access, 150 mV split assumed | 4.721 | 2.702 | 2.913 | 2.038 | 4.721 |
@@ -476,9 +489,10 @@ power and power-up of the whole array), which need runs of 2.6 GB; the sf and fs
 sign-off corners; power-up orders other than VDD first; and an address that changes while CLK is high,
 which belongs to the sequencer's own bench.
 
-**The access well rises to 0.66 V while VDD ramps.** The row controller's power-up deck
-(benches/blocks/rowctl_standby.sp, VDD first, then VFBB, then VRBB, 100 ns each) peaks at 0.660 V at
-ss_cold_low, 0.669 V at ss_cold_high, 0.442 V at ff_hot_low and 0.453 V at ff_rc_high. The Plumwell design
+**The access well rises to 0.65 V while VDD ramps.** The row controller's power-up deck
+(benches/blocks/rowctl_standby.sp, VDD first, then VFBB, then VRBB, 100 ns each) peaks at 0.646 V at
+ss_cold_low, 0.655 V at ss_cold_high, 0.440 V at ff_hot_low and 0.449 V at ff_rc_high (0.660, 0.669,
+0.442 and 0.453 V before the well switches became single fingers). The Plumwell design
 review, among its cases worked through, has no junction forward biased by more than 0.4 V in any power-up
 order, and the crossing table holds both wells to that. The wells are
 held only by the standby switches, whose gate STG comes from a NOR of thick-oxide PMOS. STG stays low until
@@ -490,18 +504,19 @@ at ff_hot_low in the same decks. The deck leaves the well load out, so it lacks 
 With the well loads added between the outputs and the cell bodies, the access well reached 1.058 V and
 the driver well 0.774 V at ss_cold_low (0.932 V and 0.772 V with the earlier controller); the real cells
 would clamp the wells earlier through their n+ diffusions at VSS, with forward current into them. The
-controller file is being drawn, so it is not changed here, and the case is listed in signoff/pending.
-The sign-off power-up bench reads the wells only at the end of each ramp, so it does not see this peak.
+case is kept by the power-up bench, which now judges both wells' peaks over every ramp of the whole macro
+(powerup_access_well_peak and powerup_driver_well_peak rows, listed as pending, see the rows from the review
+below).
 
-**The controller's standby power is over its budget at ff, 105 C, 1.62 V.** It draws 182.5 pW against the
-125 pW (5% of a baseline row) that the architecture gives one controller there, and 219.3 pW at
-ff_rc_high (rowctl_standby.sp in `make crossings`). The earlier controller drew 951 pW at ff_hot_low in the
+**The controller's standby power is over its budget at ff, 105 C, 1.62 V.** It draws 246.4 pW against the
+125 pW (5% of a baseline row) that the architecture gives one controller there, and 288.8 pW at
+ff_rc_high (rowctl_standby.sp in `make crossings`, VRBB -0.3 V; 182.5 and 219.3 pW at VRBB -0.23 V). The earlier controller drew 951 pW at ff_hot_low in the
 same deck, so the redesign cut it by a factor of five.
 
-**Two budget lines of the read path are over at ss, -40 C, 1.62 V.** DEC_EN to RS takes 0.453 ns against
+**Two budget lines of the read path are over at ss, -40 C, 1.62 V.** DEC_EN to RS takes 0.462 ns against
 0.3 ns, because DEC_EN passes two local buffers, the row NAND and the RS inverter, and CLK to DEC_EN takes
 0.591 ns against 0.45 ns. DEC_EN to RS is also just over at ss_cold_high (0.302 ns) and ff_hot_low
-(0.323 ns), and CLK to DEC_EN holds at the other crossings. The read access that they feed comes to
+(0.323 ns), and CLK to DEC_EN holds at the other crossings. The read access that they feed came to
 4.72 ns by the block estimate (Q falling) against 5 ns. They were left as they are, because the total
 holds and a faster row select moves every whole-macro figure.
 
