@@ -25,6 +25,10 @@ XCR4 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCR5 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCR6 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCR7 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCR8 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCR9 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCR10 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCR11 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * row select from the decoder's RS inverter, its input fed through 200 Ohm
 Vsel sel 0 PWL(0 {vdd} 2n {vdd} 2.1n 0 8n 0 8.1n {vdd})

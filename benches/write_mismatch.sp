@@ -23,6 +23,10 @@ XCRBB4 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCRBB5 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCRBB6 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCRBB7 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCRBB8 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCRBB9 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCRBB10 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCRBB11 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Sequencer outputs as the sequencer gives them at sf, -40 C for accesses at 5 ns and 12 ns, CLK 4.5 ns high
 * and 2.5 ns low: DEC_EN and PCH_N 0.6 ns after CLK, WE 0.2 ns later, WL_EN 2.7 ns after CLK, WE and WL_EN

@@ -60,9 +60,9 @@ A finding whose part is not built yet says so, and its rule is written into that
    * - R7
      - About 180 fC a access lands on VRBB, which needs about 6 pF to hold 30 mV.
      - moderate
-     - VFBB carries four 30 um x 30 um MIM units (about 7.4 pF) inside the macro and VRBB eight (about
-       14.8 pF), because the controllers' own gate charge brings the charge on VRBB to about 400 fC a
-       access; the benches feed both rails through 1 kOhm.
+     - VFBB carries four 30 um x 30 um MIM units (about 7.4 pF) inside the macro and VRBB twelve (about
+       22 pF), because the controllers' gate charge and the deeper reverse rail (-0.3 V) put more charge
+       on VRBB at the fastest cycle; the benches feed both rails through 1 kOhm.
      - The power bench prints ``vfbb_dip_mv`` and ``vrbb_dip_mv``; ``forward_rail_dip`` and
        ``reverse_rail_dip`` rows.
    * - R8
@@ -176,21 +176,25 @@ A finding whose part is not built yet says so, and its rule is written into that
    * - L8
      - At the fastest cycle the reverse rail was estimated to dip by 50 mV at tt and 68 mV at ff.
      - moderate
-     - The macro bench, which runs the fastest cycle, prints both rails' dips. VRBB moves by 27.2 mV at tt
-       and 29.4 mV at ff.
-     - ``forward_rail_dip_fastest`` and ``reverse_rail_dip_fastest`` rows at tt and ff.
+     - The macro bench, which runs the fastest cycle, prints both rails' dips, and VRBB carries twelve MIM
+       units. With VRBB at -0.3 V it moves by 40.6 mV at tt and 42.2 mV at ff on the drawn row, mostly the
+       average current of back-to-back accesses through the 1 kOhm feed, so the row is open; at 50 MHz the
+       dip is 23.5 mV.
+     - ``forward_rail_dip_fastest`` and ``reverse_rail_dip_fastest`` rows at tt and ff (the second open,
+       listed as pending).
    * - L9
      - The power-up bench tied the sequencer's outputs low and read only the final state.
      - serious
      - The synthesised sequencer sits on the ramp with RSTN low and CLK low and then high, and the post
-       judges the wells' and word lines' peaks over every ramp. The wells follow VDD up to 0.6 to 0.96 V
-       before the controller can hold them, so the peak rows are open.
+       judges the wells' and word lines' peaks over every ramp. The wells follow VDD up to 0.56 to 0.80 V
+       (access) and 0.43 to 0.73 V (driver) before any thick-oxide device can hold them, and the word lines
+       float to 17 to 37% of VDD, so the peak rows are open; every row is in standby at the end.
      - ``startup`` row; ``powerup_access_well_peak``, ``powerup_driver_well_peak`` and
        ``powerup_word_line_peak`` rows (open, listed as pending).
    * - L10
      - The VFBB switch's sizing case, fs at -40 C, had no figure.
      - moderate
      - The access bench also runs at fs, -40 C. The wells are in order there and the access well reads
-       0.387 V at WL 10%.
+       0.294 V at WL 10% with VFBB at 0.33 V.
      - ``wells_in_order_fs_cold``, ``driver_well_at_wl10_fs_cold``, ``access_well_at_wl10_fs_cold`` and
        ``well_peak_fs_cold`` rows.

@@ -59,14 +59,15 @@ module plumwell_sequencer (
   // CLK falls and a short CLK low time can never leave WL_EN armed for the next access. The stages are
   // short-channel delay buffers, which are slowest at ss like the row controller; the kit's dlygate4sd3
   // is half as slow again at sf, -40 C and ran SAE past a 4.5 ns CLK high time. Five stages cover the
-  // controller's wake at ss, 105 C, and TRIM adds a sixth.
+  // controller's wake at ss, 105 C, and TRIM adds a sixth, short one, which keeps the safe setting's
+  // read within 5 ns at ss, -40 C on the drawn row.
   genvar stage;
   generate
     for (stage = 0; stage < 6; stage++) begin : g_wake
       logic tap, out;
       if (stage == 0) begin : g_first
         sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(gclk), .X(tap));
-      end else if (stage == 4) begin : g_short
+      end else if (stage >= 4) begin : g_short
         sky130_fd_sc_hd__clkdlybuf4s15_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
       end else begin : g_next
         sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));

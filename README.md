@@ -24,120 +24,93 @@ fallen.
 ## Status and results
 
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
-controller), which is drawn, and the sequencer, which is synthesised to the kit's standard cells and
-simulated as transistors. The real-number model is not built yet. The figures in the two tables below are
-from the schematic (estimated wire loads, well loads from the planned floorplan), taken before the row was
-drawn. Those measured on the extracted row follow them under "Drawn row". The run that made each figure is
-named beside it; `signoff sim` runs leave their logs under build/signoff/.
+controller), which is drawn and extracted, and the sequencer, which is synthesised to the kit's standard
+cells and simulated as transistors. Every bench of the macro simulates the extracted row with the well
+loads measured from its drawn wells. The real-number model is not built yet. The rails sit at VFBB = 0.33 V
+and VRBB = -0.3 V (benches/common/rails.sp). Unless a row says otherwise, its figure comes from the CI run of
+`signoff run signoff/plumwell.toml` on commit 0398919 (extracted row). Figures marked (a) come from `signoff
+sim signoff/plumwell.toml BENCH --corner C` on the commits after it, which moved the TRIM stage and the
+reverse rail's MIM. Logs of every run are left under build/signoff/.
 
-| Row | Limit | Figure, worst case | Where | Status | Run |
-|---|---|---|---|---|---|
-| standby_leakage_ratio | at most 0.6 at 105 C | 1.759 (tt 1.457) | ss, 1.62 V | missed, pending | `standby --corner C`, every corner |
-| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 1.759 | ss, 1.62 V | missed, gates nothing | as above |
-| hold_snm | at least 300 mV, mean less 3 sigma of 30 | 502.7 mV | sf | met | `hold --corner C`, every corner |
-| read_snm | at least 100 mV, mean less 3 sigma of 30 | 219.5 mV | sf | met | `read --corner C`, every corner |
-| read_access | at most 5 ns | 4.434 ns (105 C: 4.141 ns) | ss, -40 C | met | `access --corner ss` |
-| read_access_stretch | at most 3 ns (stretch) | 4.434 ns | ss, -40 C | missed, gates nothing | `access --corner ss` |
-| write_time | at most 3 ns | 0.455 ns | ss, -40 C | met | `write --corner ss` |
-| average_power | at most 400 uW | 285.5 uW | tt | met | `power --corner tt` |
-| function_typical | 0 errors | 0 | tt | met | `macro --corner tt` |
-| function_corners | 0 errors | 0 | every corner | met | `macro --corner C`, every corner |
-| startup | 0 rows forward | 0 | every corner | met | `powerup --corner C`, every corner |
-| model_read_access | at most 15% | not built | | pending | |
-| sequencer rows (bench, reset, route, setup and hold slack) | | not built | | pending | |
+| Row | Limit | Figure, worst case | Where | Status |
+|---|---|---|---|---|
+| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.582, sf 0.582; tt 1.085, ss 1.516, fs 1.649 | 1.62 V | met at ff and sf, missed at tt, ss, fs, pending |
+| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.582 | ff and sf, 1.62 V | missed, gates nothing |
+| hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf | met |
+| read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf | met |
+| read_access | at most 5 ns | 4.549 ns (105 C: 4.132 ns) | ss, -40 C | met |
+| read_access_stretch | at most 3 ns (stretch) | 4.549 ns | ss, -40 C | missed, gates nothing |
+| write_time | at most 3 ns | 0.626 ns | ss, -40 C | met |
+| average_power | at most 400 uW | 304.7 uW | tt | met |
+| function_typical, function_corners | 0 errors | 0 | every corner | met |
+| startup | 0 rows forward | 0 | every corner | met |
+| model_read_access and the sequencer rows | | not built | | pending |
 
-Rows of our own, from the design review:
+Rows of our own, from the design reviews:
 
-| Row | Limit | Figure, worst case | Where | Status | Run |
-|---|---|---|---|---|---|
-| wells_in_order | 0 accesses | 0 | ss, both ends | met | `access --corner ss` |
-| driver_well_at_wl10 | at most 30 mV | 0.95 mV | ss, -40 C | met | `access --corner ss` |
-| access_well_at_wl10 | at least 0.25 V | 0.406 V | ss, 105 C | met | `access --corner ss` |
-| bitline_split_at_sae | at least 150 mV | 520 mV | ss, 105 C | met | `access --corner ss` |
-| write_read_back | 0 bits | 0 | ss | met | `write --corner ss` |
-| forward_rail_dip | at most 40 mV | 3.45 mV | tt | met | `power --corner tt` |
-| reverse_rail_dip | at most 40 mV | 25.7 mV | tt | met | `power --corner tt` |
-| read_access_safe_trim | at most 5 ns | 4.887 ns | ss, -40 C | met | `access_safe --corner ss` |
-| function_safe_trim | 0 errors | 0 | tt and ss | met | `macro_safe --corner tt` and `--corner ss` |
-| sense_offset_high | at most 50 mV, mean plus 3 sigma of 30 | 27.8 mV (ss 27.3 mV) | fs | met | `sense_offset --corner ss` and `--corner fs` |
-| sense_offset_low | at least -50 mV, mean less 3 sigma of 30 | -29.2 mV (fs -28.2 mV) | ss | met | as above |
-| write_mismatch | at most 3 ns, each of 30 cells | 0.463 ns | sf, -40 C | met | `write_mismatch --corner sf` |
-| well_peak | at most 0.45 V | 0.462 V (105 C: 0.460 V) | ss, -40 C | missed, pending | `access --corner ss` |
-| well_peak_fs_cold | at most 0.45 V | 0.457 V | fs, -40 C | missed, pending | `access --corner fs --at temp=-40` |
-| wells_in_order_fs_cold | 0 accesses | 0 | fs, -40 C | met | as above |
-| driver_well_at_wl10_fs_cold | at most 30 mV | 0.21 mV | fs, -40 C | met | as above |
-| access_well_at_wl10_fs_cold | at least 0.25 V | 0.387 V | fs, -40 C | met | as above |
-| access_device_voltage | at most 1.98 V | 2.408 V (105 C: 2.209 V) | ss, -40 C | missed, pending | `access --corner ss` |
-| access_device_voltage_fs_cold | at most 1.98 V | 2.113 V | fs, -40 C | missed, pending | `access --corner fs --at temp=-40` |
-| standby_device_voltage | at most 1.98 V | not wired yet | | pending | |
-| powerup_device_voltage | at most 1.98 V | 2.290 V | ff | missed, pending | `powerup --corner C`, every corner |
-| powerup_access_well_peak | at most 0.4 V (VFBB) | 0.957 V | ss | missed, pending | as above |
-| powerup_driver_well_peak | at most 30 mV | 727 mV | ss | missed, pending | as above |
-| powerup_word_line_peak | at most 10% of VDD | 22.4% | ss | missed, pending | as above |
-| forward_rail_dip_fastest | at most 40 mV | 5.68 mV (ff 5.12 mV) | tt | met | `macro --corner tt` and `--corner ff` |
-| reverse_rail_dip_fastest | at most 40 mV | 29.4 mV (tt 27.2 mV) | ff | met | as above |
+| Row | Limit | Figure, worst case | Where | Status |
+|---|---|---|---|---|
+| wells_in_order (and at fs, -40 C) | 0 accesses | 0 | ss both ends, fs cold | met |
+| driver_well_at_wl10 (and at fs, -40 C) | at most 30 mV | 0.83 mV | fs, -40 C | met |
+| access_well_at_wl10 (and at fs, -40 C) | at least 0.25 V | 0.294 V | fs, -40 C | met |
+| bitline_split_at_sae | at least 150 mV | 193.0 mV | ss, 105 C | met |
+| well_peak (and at fs, -40 C) | at most 0.45 V | 0.440 V | ss, 105 C | met |
+| write_read_back | 0 bits | 0 | ss | met |
+| forward_rail_dip, reverse_rail_dip (50 MHz) | at most 40 mV | 5.6 mV, 23.5 mV | tt | met |
+| forward_rail_dip_fastest | at most 40 mV | 9.4 mV | tt | met |
+| reverse_rail_dip_fastest | at most 40 mV | 42.2 mV (tt 40.6 mV) (a) | ff | missed, pending |
+| read_access_safe_trim | at most 5 ns | 4.920 ns (a) | ss, -40 C | met |
+| function_safe_trim | 0 errors | 164 at tt (a), 0 at ss | tt | missed, pending |
+| sense_offset_high, sense_offset_low | within 50 mV, 3 sigma of 30 | 28.0 mV, -29.2 mV | fs, ss | met |
+| write_mismatch | at most 3 ns, each of 30 cells | 0.472 ns | sf, -40 C | met |
+| standby_device_voltage | at most 1.98 V | 1.98 V | 1.98 V supply | met |
+| access_device_voltage (and at fs, -40 C) | at most 1.98 V | 2.408 V | ss, -40 C | missed, pending |
+| powerup_device_voltage | at most 1.98 V | 2.290 V | ff | missed, pending |
+| powerup_access_well_peak | at most 0.4 V | 0.800 V | ss | missed, pending |
+| powerup_driver_well_peak | at most 30 mV | 730 mV | ss | missed, pending |
+| powerup_word_line_peak | at most 10% of VDD | 37.2% | ss | missed, pending |
 
-The sense offset is measured on one amplifier on its column, with the differential ramped up and back down
-through the trip point, so the two rows bound the offset of either sign and include the amplifier's memory
-of its last decision (about 6 mV at ss). The device-voltage rows take every nfet_01v8 and pfet_01v8 flavour
-in the netlist that ran, the standard cells of the sequencer included, and fail if any of their nets was not
-saved. The power-up bench holds the synthesised sequencer in reset on the ramp (RSTN low, CLK low and then
-high), and its peaks are judged over the whole ramp. The figures that miss their rows, and why, are in
-doc/design_notes.md.
+The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and missed where
+their n+ junctions carry most of the power (tt, ss and fs). The design notes keep the three design attempts
+at every corner and the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`). At VRBB -0.3 V and 1.62 V the
+biased array draws 58.0 pW a bit at tt against 53.5 pW for the grounded-body array, and 93.3 pW against
+160.5 pW at ff. The misses of our own rows, the sense timing that does not follow the drawn word line, and
+why each is open, are in signoff/pending and the design notes.
 
-Each run is `signoff sim signoff/plumwell.toml BENCH --corner C` on this commit, and every figure in both
-tables is from the schematic. The power bench gives the sequencer 36% of the 285.5 uW, and the access bench
-at ss, 105 C gives the steps of a read from CLK: DEC_EN 0.63 ns, RS 1.08 ns, driver well settled 2.41 ns,
-WL_EN 2.91 ns, WL at 10% 3.24 ns, SAE 3.51 ns and Q 4.14 ns. The standby bench gives 73.4 pW a bit for the
-biased array against 50.4 pW for the grounded-body array at tt, 105 C, 1.62 V.
+The butterfly plots below are from `signoff sim signoff/plumwell.toml hold --corner tt --samples 0` and
+`read --corner tt --samples 0` before the rails moved (nominal cell, hold SNM 687.7 mV and read SNM 358.1 mV,
+schematic), and the read waveform from the schematic access bench at ss, 105 C; scripts/plot_results.py draws
+them.
 
 ![Read access at ss, 105 C](doc/access_ss_105.png)
 ![Hold butterfly at tt](doc/hold_butterfly_tt.png) ![Read butterfly at tt](doc/read_butterfly_tt.png)
 
-The plots are drawn by scripts/plot_results.py from the tables of `signoff sim signoff/plumwell.toml access
---corner ss` (105 C) and of `signoff sim signoff/plumwell.toml hold --corner tt --samples 0` and `read
---corner tt --samples 0` (nominal cell, hold SNM 687.7 mV and read SNM 358.1 mV).
-
-Rows not met or not built yet are listed, with their figures, in signoff/pending, which CI prints.
-
 ### Drawn row
 
-The row leaf is 86.2 um x 6.8 um. Its sixteen cells sit in one deep n-well with the access well (PWA) above
+The row leaf is 85.7 um x 6.8 um. Its sixteen cells sit in one deep n-well with the access well (PWA) above
 and the driver well (PWD) below the pull-ups' n-well stripe, with p-taps every two cells (4.88 um). The
 controller's thick NMOS have their own p-well at VRBB in the same deep n-well, its thick PMOS an n-well of
-their own 5 um outside it, and its thin NMOS sit on the substrate between the two. Both DRC decks (the
-kit's KLayout deck and Magic's full rules) find no error, LVS matches 116 devices and 42 ports, and every
-bench of the macro simulates the extracted leaf with the well loads measured from the drawn wells:
+their own 4.5 um outside it, and its thin NMOS sit on the substrate between the two. The two well-side
+switches are single 4 um fingers turned along the row, because a narrow finger leaks twice as much per um.
+Both DRC decks (the kit's KLayout deck and Magic's full rules) find no error, LVS matches, and every bench of
+the macro simulates the extracted leaf with the well loads measured from the drawn wells:
 
 | Well | Area | Edge | Width | Resistance at tt, 30 C |
 |---|---|---|---|---|
 | PWA | 59.04 um2 | 83.79 um | 1.46 um | 399 Ohm |
 | PWD | 61.46 um2 | 83.91 um | 1.52 um | 383 Ohm |
-| controller (VRBB) | 106.79 um2 | 63.05 um | | junction only |
+| controller (VRBB) | 106.79 um2 | | | junction only |
 
-| Row | Limit | Figure | Where | Status | Run |
-|---|---|---|---|---|---|
-| row_wake | at most 1.6 ns | 1.386 ns (ss, -40 C: 1.380 ns) | ss, 105 C | met | `signoff run signoff/plumwell_row.toml` |
-| read_access | at most 5 ns | 4.565 ns (105 C: 4.133 ns) | ss, -40 C | met | `access --corner ss` |
-| wells_in_order | 0 accesses | 0 | ss, both ends | met | `access --corner ss` |
-| driver_well_at_wl10 | at most 30 mV | 8.04 mV | ss, 105 C | met | `access --corner ss` |
-| bitline_split_at_sae | at least 150 mV | 201.8 mV | ss, 105 C | met | `access --corner ss` |
-| write_time | at most 3 ns | 0.616 ns | ss | met | `write --corner ss` |
-| standby_leakage_ratio | at most 0.6 at 105 C | 1.553 (ff 0.634, sf 0.653) | fs, 1.62 V | missed, pending | `standby --corner C`, every corner |
-
-The wake from RS at 50% to the slower well at its access level, at each corner of the row's limits:
+The wake from RS at 50% to the slower well at its access level (`signoff sim signoff/plumwell_row.toml
+row_wake`, extracted layout, VFBB 0.33 V, VRBB -0.3 V) is held to 1.6 ns by the row_wake row:
 
 | Corner | -40 C | 105 C |
 |---|---|---|
-| tt, 1.80 V | 0.809 ns | 1.048 ns |
-| ss, 1.62 V | 1.318 ns | 1.530 ns |
-| ff, 1.98 V | 0.547 ns | 0.755 ns |
-| sf, 1.62 V | 1.099 ns | 1.132 ns |
-| fs, 1.62 V | 1.121 ns | 1.443 ns |
-
-The driver well is the slower one everywhere but at fs, -40 C, where the access well takes 1.121 ns against 1.113 ns. The split at
-SAE fell from 520 mV to 202 mV at ss, 105 C, because each drawn row adds about 1.05 fF of bitline wiring
-where the schematic had 6 fF for the whole column.
+| tt, 1.80 V | 0.710 ns | 0.822 ns |
+| ss, 1.62 V | 1.262 ns | 1.279 ns |
+| ff, 1.98 V | 0.454 ns | 0.580 ns |
+| sf, 1.62 V | 1.091 ns | 0.990 ns |
+| fs, 1.62 V | 1.048 ns | 1.176 ns |
 
 ![Drawn row](doc/plumwell_row.png)
 
@@ -202,6 +175,10 @@ make test
 benches) at the crossings of the supply, temperature and R and C ranges, two ngspice runs at once, and writes
 build/crossings.md. It is not part of CI and takes about 15 minutes; its last table is in the design notes.
 
-`make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` tool, ngspice, Magic, KLayout's Python module, Yosys
-with read_slang and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
+`make vrbb-sweep` runs the standby and access benches at every corner and both supplies with VRBB from -0.1 V
+to -0.4 V, three `signoff sim` runs at once, and writes build/vrbb_sweep.md in about 50 minutes. It is not part
+of CI either; its last table is doc/vrbb_sweep.md.
+
+`make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` tool, ngspice, Magic,
+KLayout's Python module, Yosys with read_slang and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
 signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

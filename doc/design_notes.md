@@ -299,17 +299,42 @@ amplifier's offset stays inside a third of it (mean plus 3 sigma of 27.8 mV at f
 rows), so no row is added, but the fs, -40 C split is the first figure to watch if the sense delay is
 shortened.
 
-**At fast corners and high supply SAE fires before the word line is up.** The sense delay is one
-clkdlybuf4s15 after WL_EN, and it shrinks faster with the corner than the decoder's path from WL_EN to the
-word line. At ss, -40 C, 1.62 V SAE comes 0.23 ns after the word line's 50% point and the split is 385 mV,
-but at ff, 105 C, 1.98 V SAE comes 0.016 ns before it and the split is 33 mV (50 mV at 1.62 V), at tt, 1.98 V
-49 mV and at fs, 105 C, 1.98 V 37 to 40 mV (`make vrbb-sweep`, access bench at each corner's own temperature,
-extracted layout; the split hardly moves with VRBB). The macro bench reads every bit right at every corner,
-but it has no mismatch, and the sense amplifier's offset sigma is 12.4 mV at ff, 105 C, 1.98 V (crossing
-table), so its 3-sigma offset reaches the split there. The bitline_split_at_sae row judges only ss. The fix
-is a sense delay that tracks the word line (a replica row or one more delay cell); one more clkdlybuf4s15
-adds about 0.3 ns at ss, -40 C, which read_access keeps (4.55 ns) but read_access_safe_trim does not. It
-belongs with the sequencer's rework, so the case is listed as open.
+## Sense timing and the safe setting
+
+**On the drawn row SAE no longer waits for the word line.** The sense delay is one clkdlybuf4s15 after
+WL_EN, and it shrinks faster with the corner than the decoder's path from WL_EN to the drawn row's word line.
+At ss, -40 C, 1.62 V SAE comes 0.23 ns after the word line's 50% point and the split is 385 mV, but at ff,
+105 C, 1.98 V SAE comes 0.016 ns before it and the split is 33 mV (50 mV at 1.62 V), at tt, 1.98 V 49 mV and
+at fs, 105 C, 1.98 V 37 to 40 mV (`make vrbb-sweep`, access bench at each corner's own temperature,
+extracted layout; the split hardly moves with VRBB). The sense amplifier's offset sigma is 12.4 mV at ff,
+105 C, 1.98 V (crossing table), so its 3-sigma offset reaches the split there. The normal setting still
+reads every bit right at every corner in the macro bench, which has no mismatch, but with TRIM high the
+macro bench at tt reads 46 bits wrong (`signoff run signoff/plumwell.toml` on commit 0398919, extracted
+layout), all in reads where Q keeps the previous word. A scratch run of that deck with the bitlines and
+SAE saved shows SAE at 50% about 0.05 ns before the word line, with under 10 mV of split, and the cell's
+storage nodes intact. A second clkdlybuf4s15 in the sense delay was tried. It gave 780 mV at ss, -40 C
+and 295 mV at ff, 105 C, 1.98 V, but only 27 mV at ff, -40 C, 1.98 V, read access at ss, -40 C grew to
+4.79 ns and with TRIM high to 5.21 ns, and the TRIM-high macro bench at tt still read 143 bits wrong, so
+the cause is not only the delay and the change was taken out (`signoff sim signoff/plumwell.toml access
+--corner ss`, `--corner ff`, `access_safe --corner ss` and `macro_safe --corner tt`, extracted layout).
+A fixed chain of delay cells cannot follow the drawn word line over the corners. The sense delay has to
+start from the word line itself (a replica row or a dummy word-line end), which is the sequencer's
+rework. function_safe_trim and the split outside ss are listed as open.
+
+**The safe setting read in 5.02 ns at ss, -40 C on the drawn row.** TRIM adds a sixth wake stage, a
+clkdlybuf4s25 of about 0.41 ns at ss. It is now a clkdlybuf4s15 like the fifth, which brings the read with
+TRIM high to 4.92 ns at ss, -40 C and 4.53 ns at 105 C (`signoff sim signoff/plumwell.toml access_safe
+--corner ss`, extracted layout). The wells settle before WL_EN by more than the stage it gives up.
+
+## Reverse rail at the fastest cycle
+
+**At the fastest cycle VRBB droops 40 to 46 mV.** With VRBB at -0.3 V each access moves more charge out of
+the reverse rail, and at 4.5 ns high and 2.5 ns low the macro bench reads a dip of 44.2 mV at tt and 45.8 mV
+at ff with eight MIM units (CI run on commit 0398919). Twelve units bring it to 40.6 and 42.2 mV (`signoff sim
+signoff/plumwell.toml macro --corner tt` and `--corner ff`). Half again the capacitance takes off less than a
+tenth, because most of the dip is the average current of back-to-back accesses through the 1 kOhm feed, not
+one access's charge. At 50 MHz the dip is 23.5 mV. The row stays open. A bias source of lower impedance, or
+shallower VRBB at the fastest cycle, would meet it, and the datasheet will give the sink current.
 
 ## Standby leakage ratio
 
@@ -537,8 +562,8 @@ the macro) and jumps by about 65 mV within 0.1 ns of the word line passing 50%, 
 word line's edge couples through the gate-to-body capacitance of the row's 32 access devices, and the well's
 way back to VFBB (420 Ohm of well and the VFBB switch) is too slow to hold it. Idle wells stay below -0.19 V and
 the driver well below 27 mV. The fix lies in the row controller (a wider VFBB switch), the drawn row (more
-well taps), the rail level, or a slower word-line edge, which costs read access. None is made here, and the
-rows stay open.
+well taps), the rail level, or a slower word-line edge, which costs read access. The rail level was the one taken (see bias rails), and the rows
+are met with VFBB at 0.33 V.
 
 **Thin-oxide devices see more than 1.98 V across floating stack nodes.** The device-voltage rows read
 2.408 V at ss, -40 C, 2.209 V at ss, 105 C and 2.113 V at fs, -40 C on the access bench, and 2.290 V at ff on
@@ -582,3 +607,12 @@ and 17.7% (sf) of the final VDD, each while VDD was between 0.45 and 0.9 V, with
 thresholds the decoder's NAND outputs do not hold, so the word-line driver's PMOS is not fully off. No data is
 held before the first power-up, so this is a limit of the row rather than a hazard to data, but the row is not
 eased and stays open.
+
+On the extracted row with VRBB at -0.3 V the same peaks read 0.736, 0.800, 0.556, 0.782 and 0.671 V for the
+access well, 588, 730, 425, 700 and 452 mV for the driver well, and 27.6%, 37.2%, 16.9%, 31.1% and 25.2% of VDD
+for the word lines at tt, ss, ff, sf and fs (`signoff run signoff/plumwell.toml` on commit 0398919). The
+crossing runs point the same way: no thick-oxide device conducts below about 1 V of VDD, and a thin one that
+could hold the wells there would either leak in standby or see more than 1.98 V. A resistor from each well to
+VRBB would hold them without any standby current, but only against a ramp of 10 us or slower and at hundreds of
+kOhm, so it was not drawn. The power-up peak rows stay open.
+
