@@ -125,8 +125,8 @@ row_wake`, extracted layout, VFBB 0.33 V, VRBB -0.3 V) is held to 1.6 ns by the 
 | A[3:0], D[15:0] | input | VDD | word address and write data, set up before the rising CLK edge |
 | Q[15:0] | output | VDD | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V | core supply, n-wells and deep n-well |
-| VFBB | bias rail | +0.4 V, at most 0.45 V | access well of the selected row |
-| VRBB | bias rail | -0.23 V, not below -0.4 V | both wells of idle rows, controller p-well |
+| VFBB | bias rail | 0.33 V, at most 0.45 V | access well of the selected row |
+| VRBB | bias rail | -0.3 V, not below -0.4 V | both wells of idle rows, controller p-well |
 
 | Setting | CLK high, at least | CLK low, at least |
 |---|---|---|
