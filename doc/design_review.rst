@@ -118,7 +118,8 @@ A finding whose part is not built yet says so, and its rule is written into that
        to VSS with its pull-down at -0.23 V of gate drive, the standby gate is a NOR of RS and ACG, and the
        VFBB switch is split with its middle held at VSS. Only the two well-side switches stay at zero gate
        drive, each one wide finger. A controller draws 99 pW at tt and 272 pW at sf, 105 C, 1.62 V (it drew
-       486 and 1991 pW), which is still above the 5% of a baseline row that the fix aimed at.
+       486 and 1991 pW; operating points of the schematic controller before its switches became single
+       fingers, design notes), which is still above the 5% of a baseline row that the fix aimed at.
      - ``standby_leakage_ratio`` row at ff and sf; the standby bench prints ``controller_pw`` and
        ``controllers_share_of_baseline``; design notes, row controller.
    * - L2
@@ -153,7 +154,8 @@ A finding whose part is not built yet says so, and its rule is written into that
      - moderate
      - The access bench prints the peak of each well, addressed and idle. On the drawn row the word line's
        edge lifts the addressed access well about 110 mV above VFBB, so VFBB was set to 0.33 V, which keeps
-       the peak at 0.440 V at ss and 0.427 V at fs, -40 C.
+       the peak at 0.440 V at ss and 0.427 V at fs, -40 C (CI run of ``signoff run signoff/plumwell.toml`` on
+       commit bffbf78, extracted layout).
      - ``well_peak`` and ``well_peak_fs_cold`` rows.
    * - L6
      - Read access at ss, -40 C was 4.43 ns on the schematic, and the drawn row adds wiring to WL, BL and
@@ -161,7 +163,7 @@ A finding whose part is not built yet says so, and its rule is written into that
      - moderate
      - The drawn leaf replaces its schematic in every bench of the macro by its layout key, without the
        estimated wire loads. Read access on the extracted row is 4.55 ns at ss, -40 C and 4.13 ns at 105 C,
-       and the wells settle before WL_EN at both ends.
+       and the wells settle before WL_EN at both ends (same CI run).
      - ``read_access``, ``bitline_split_at_sae`` and the access-order rows on the extracted row;
        ``row_wake`` in signoff/plumwell_row.toml.
    * - L7
@@ -177,7 +179,7 @@ A finding whose part is not built yet says so, and its rule is written into that
      - At the fastest cycle the reverse rail was estimated to dip by 50 mV at tt and 68 mV at ff.
      - moderate
      - The macro bench, which runs the fastest cycle, prints both rails' dips, and VRBB carries twelve MIM
-       units. With VRBB at -0.3 V it moves by 40.6 mV at tt and 42.2 mV at ff on the drawn row, mostly the
+       units. With VRBB at -0.3 V it moves by 40.6 mV at tt and 42.2 mV at ff on the drawn row (same CI run), mostly the
        average current of back-to-back accesses through the 1 kOhm feed, so the row is open; at 50 MHz the
        dip is 23.5 mV.
      - ``forward_rail_dip_fastest`` and ``reverse_rail_dip_fastest`` rows at tt and ff (the second open,
@@ -188,13 +190,14 @@ A finding whose part is not built yet says so, and its rule is written into that
      - The synthesised sequencer sits on the ramp with RSTN low and CLK low and then high, and the post
        judges the wells' and word lines' peaks over every ramp. The wells follow VDD up to 0.56 to 0.80 V
        (access) and 0.43 to 0.73 V (driver) before any thick-oxide device can hold them, and the word lines
-       float to 17 to 37% of VDD, so the peak rows are open; every row is in standby at the end.
+       float to 17 to 37% of VDD (same CI run, extracted layout), so the peak rows are open; every row is in
+       standby at the end.
      - ``startup`` row; ``powerup_access_well_peak``, ``powerup_driver_well_peak`` and
        ``powerup_word_line_peak`` rows (open, listed as pending).
    * - L10
      - The VFBB switch's sizing case, fs at -40 C, had no figure.
      - moderate
      - The access bench also runs at fs, -40 C. The wells are in order there and the access well reads
-       0.294 V at WL 10% with VFBB at 0.33 V.
+       0.294 V at WL 10% with VFBB at 0.33 V (same CI run).
      - ``wells_in_order_fs_cold``, ``driver_well_at_wl10_fs_cold``, ``access_well_at_wl10_fs_cold`` and
        ``well_peak_fs_cold`` rows.

@@ -316,7 +316,7 @@ foreach contact {0 2 4} {
 }
 r m1 [expr {$ns_left - 0.115}] -1.225 [expr {$ns_left + 4 * 0.79 + 0.115}] -0.995
 
-# NOR stack and the select inverter's stacked NMOS on the substrate
+# NOR stack and select inverter NMOS on the substrate
 set x [expr {$hv_right + 0.6}]
 set x [mos nfet_01v8 $x 2.0 0.18 {STG - VSS} {RS RS}]
 set x [mos nfet_01v8 [expr {$x + 0.27}] 1.5 0.18 {VSS RSB} {RS} {0.75}]

@@ -178,8 +178,9 @@ def _junction_power(name, probe, nodes):
 
 
 def standby():
-    # VSS sits 0.23 V above the reference node, so a stored 0 is near 0.23 V and a 1 near 1.85 V
-    levels = (0.23, 1.85)
+    # Starting guesses only, for VSS 0.3 V above the reference node (VRBB -0.3 V): a stored 0 near VSS and a 1
+    # near VDD above it. The post checks every cell's state. ngspice refuses {expressions} in long .nodeset lines.
+    levels = (0.3, 1.9)
     sources = "vdd vfbb_src vrbb_src vddg vddc vblc vwellc vddk vblk vddr vfbbr vrbbr vddw vrbbw".split()
     currents = "vdd vfbb vrbb vddg vddc vblc vwellc vddk vblk vddr vfbbr vrbbr vddw vrbbw".split()
     saved = " ".join(["v(vss)", *(f"v({node})" for node in sources), *(f"i(v{name})" for name in currents),
@@ -198,7 +199,7 @@ def standby():
         "",
         ".include common/rails.sp",
         "",
-        "* The simulator's reference node sits at the reverse rail, and VSS 0.23 V above it, so that the idle",
+        "* The simulator's reference node sits at the reverse rail, and VSS -VRBB above it, so that the idle",
         "* wells sit near the reference, where the solver resolves picoamperes.",
         "Vvss vss 0 {-vrbb}",
         "",

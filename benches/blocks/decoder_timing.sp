@@ -35,7 +35,7 @@ XCR8 VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCR9 VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCR10 VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCR11 VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCR8 VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCR12 VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * address from row 0 to row 5 while CLK is low, from the sequencer's latches
 VA0 A0S 0 PWL(0 0 1n 0 1.1n {vdd})

@@ -73,7 +73,7 @@ Rows of our own, from the design reviews:
 The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and missed where
 their n+ junctions carry most of the power (tt, ss and fs). The design notes keep the three design attempts
 at every corner and the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`). At VRBB -0.3 V and 1.62 V the
-biased array draws 58.0 pW a bit at tt against 53.5 pW for the grounded-body array, and 93.3 pW against
+biased array (`make vrbb-sweep`, extracted layout) draws 58.0 pW a bit at tt against 53.5 pW for the grounded-body array, and 93.3 pW against
 160.5 pW at ff. The misses of our own rows, the sense timing that does not follow the drawn word line, and
 why each is open, are in signoff/pending and the design notes.
 

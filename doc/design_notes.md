@@ -412,6 +412,26 @@ faulty run tables the post now reads five of five accesses out of order, the acc
 driver well at 397 mV when the word line reaches 10%, while the read itself still takes 4.43 ns at ss,
 -40 C. A row whose figure is left out still fails in sign-off.
 
+**The standby post could not find the cells of the extracted row.** Its first state check wrote one table a row
+with v(xbiased.xrow0.xcell0.q) and the like, but the extracted leaf is flat, so its storage nodes are
+xcell0_q inside the row, and an ngspice `wrdata` of a missing vector is an error that voids the run. The post
+now reads Q and QB from the operating point's node table (standby_nodes.raw), where every cell of both arrays
+must appear under exactly one of the two names, and the nodesets give both names.
+
+**The VRBB sweep counted every missed row as a failed run.** `signoff sim` exits non-zero when a row is
+missed, so the first `make vrbb-sweep` reported 46 of 50 runs failed, although every run had printed its
+figures and the table was complete. A run now counts as failed only when a supply printed no figure.
+
+**Nodeset levels taken from the rail parameter broke the standby deck.** Written as {-vrbb} and {vdd-vrbb},
+the 64 long .nodeset lines came back from ngspice's parameter pass with padded numbers that its .nodeset
+parser refused (`.nodeset syntax error`, `signoff sim signoff/plumwell.toml standby --corner sf`). The levels
+are numbers again, starting guesses for VRBB at -0.3 V, and the post still checks every cell's state.
+
+**The decoder's block deck stopped on the row leaf.** benches/blocks/decoder_timing.sp still placed a
+controller and a cells-only row, so ngspice refused "too few parameters for subcircuit type plumwell_row"
+at every crossing of the first `make crossings` after the leaf was drawn. It now places the leaf with its
+own controller.
+
 ## Crossing runs
 
 Before the corners count as closed, each block's shortest bench runs once at the crossings that the
