@@ -321,6 +321,18 @@ A fixed chain of delay cells cannot follow the drawn word line over the corners.
 start from the word line itself (a replica row or a dummy word-line end), which is the sequencer's
 rework. function_safe_trim and the split outside ss are listed as open.
 
+**SAE now waits for a replica word line.** The new block plumwell_replica copies one row's word-line
+path (the decoder's WL_EN buffers, a row NAND with its select held high, the row driver) into a load of
+32 access gates and a MIM capacitor standing for the drawn word line's 13.3 fF of extracted wiring. A NAND
+of the sequencer's sense request (its old SAE output) and the replica word line drives SAE into the 16
+sense amplifiers, so SAE rises when the later of the two is high. At the slow corner the sequencer's
+delay is still the later one, and at the fast corners the replica takes over. The split at SAE went from
+33 mV to 136 mV at ff, 105 C, 1.98 V, and from 97.7 mV to 223.6 mV at fs, -40 C, while read access at ss,
+-40 C went from 4.549 ns to 4.490 ns, because the sequencer's SAE buffer now drives one gate instead of
+16 amplifiers (`signoff sim signoff/plumwell.toml access --corner ss`, `--corner ff` and `--corner fs --at
+temp=-40`, extracted layout, before the routed sequencer). With TRIM high the read takes 4.916 ns at ss,
+-40 C (`access_safe --corner ss`). RESULT_SAFE_TRIM
+
 **The safe setting read in 5.02 ns at ss, -40 C on the drawn row.** TRIM adds a sixth wake stage, a
 clkdlybuf4s25 of about 0.41 ns at ss. It is now a clkdlybuf4s15 like the fifth, which brings the read with
 TRIM high to 4.92 ns at ss, -40 C and 4.53 ns at 105 C (`signoff sim signoff/plumwell.toml access_safe
