@@ -12,7 +12,7 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl layout netlists stimuli decks test signoff signoff-cores sim-macro plot-layout vrbb-sweep crossings clean
+.PHONY: all rtl layout netlists stimuli decks test signoff signoff-cores sim-macro sequencer-bench plot-layout vrbb-sweep crossings clean
 
 all: rtl build/plumwell_pw2dn.spice layout netlists stimuli decks
 
@@ -77,6 +77,11 @@ signoff-cores:
 # the whole macro at the typical corner, the main job
 sim-macro: all
 	signoff sim signoff/plumwell.toml macro --corner tt
+
+# the sequencer's gate-level bench and reset test, each synthesised afresh from the RTL
+sequencer-bench:
+	scripts/sequencer_bench.sh bench build/sequencer_bench
+	scripts/sequencer_bench.sh reset build/sequencer_reset
 
 # the reverse rail from -0.1 V to -0.4 V, standby and access at every corner and both supplies (about an hour)
 vrbb-sweep: all

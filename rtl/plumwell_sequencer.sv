@@ -23,7 +23,7 @@ module plumwell_sequencer (
 );
 
   logic gated_raw, gclk, release_tap, dec_en_int;
-  logic latch_open_raw, latch_open, write_q, write_req;
+  logic latch_open_raw, latch_open, latch_reset_n, write_q, write_req;
   logic wake;
   logic sense_tap, sense;
   logic we_int;
@@ -43,15 +43,19 @@ module plumwell_sequencer (
   sky130_fd_sc_hd__buf_4 u_latch_open_buffer (.A(latch_open_raw), .X(latch_open));
   assign write_req  = ~WEN;
 
-  sky130_fd_sc_hd__dlrtp_1 u_latch_wen (.D(write_req), .GATE(latch_open), .RESET_B(RSTN), .Q(write_q));
+  // Reset reaches the latches only once DEC_EN has fallen. A reset inside an access would otherwise move
+  // AQ to row 0 while DEC_EN is still high, and row 0 would be selected, even with its word line up.
+  assign latch_reset_n = RSTN | dec_en_int;
+
+  sky130_fd_sc_hd__dlrtp_1 u_latch_wen (.D(write_req), .GATE(latch_open), .RESET_B(latch_reset_n), .Q(write_q));
 
   genvar bit_index;
   generate
     for (bit_index = 0; bit_index < 4; bit_index++) begin : g_address
-      sky130_fd_sc_hd__dlrtp_1 u_latch (.D(A[bit_index]), .GATE(latch_open), .RESET_B(RSTN), .Q(AQ[bit_index]));
+      sky130_fd_sc_hd__dlrtp_1 u_latch (.D(A[bit_index]), .GATE(latch_open), .RESET_B(latch_reset_n), .Q(AQ[bit_index]));
     end
     for (bit_index = 0; bit_index < 16; bit_index++) begin : g_data
-      sky130_fd_sc_hd__dlrtp_1 u_latch (.D(D[bit_index]), .GATE(latch_open), .RESET_B(RSTN), .Q(DQ[bit_index]));
+      sky130_fd_sc_hd__dlrtp_1 u_latch (.D(D[bit_index]), .GATE(latch_open), .RESET_B(latch_reset_n), .Q(DQ[bit_index]));
     end
   endgenerate
 

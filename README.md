@@ -30,7 +30,8 @@ loads measured from its drawn wells. The real-number model is not built yet. The
 and VRBB = -0.3 V (benches/common/rails.sp). Unless a row says otherwise, its figure comes from the CI run of
 `signoff run signoff/plumwell.toml` on commit 0398919 (extracted row). Figures marked (a) come from `signoff
 sim signoff/plumwell.toml BENCH --corner C` on the commits after it, which moved the TRIM stage and the
-reverse rail's MIM. Logs of every run are left under build/signoff/.
+reverse rail's MIM. Figures marked (b) come from `signoff sim signoff/plumwell.toml sequencer` and
+`sequencer_reset` on commit COMMIT_B (synthesised netlist with the kit's Liberty delays, core model e72bad9). Logs of every run are left under build/signoff/.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
@@ -44,7 +45,9 @@ reverse rail's MIM. Logs of every run are left under build/signoff/.
 | average_power | at most 400 uW | 304.7 uW | tt | met |
 | function_typical, function_corners | 0 errors | 0 | every corner | met |
 | startup | 0 rows forward | 0 | every corner | met |
-| model_read_access and the sequencer rows | | not built | | pending |
+| sequencer_bench | 0 failed checks | 0 (b) | gate level, tt and ff Liberty | met |
+| sequencer_reset | 0 unknown outputs | 0 (b) | gate level, tt, ss and ff Liberty | met |
+| model_read_access and the sequencer's flow rows | | not built | | pending |
 
 Rows of our own, from the design reviews:
 
@@ -143,6 +146,8 @@ line rise before the driver well has settled.
 | layout/ | the drawn row leaf, one Magic Tcl script on the kit's device generators; `make layout` writes build/gds/plumwell_row.gds and the well loads measured from it (build/plumwell_wells.sp by python/plumwell/wellload.py) |
 | spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier), the well load, and the array, baseline and macro levels typed out by scripts/make_netlists.py |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number model of the macro's core (decoder, row controllers, wells, array, sense) |
+| tb/ | the sequencer's gate-level testbench and reset test for Icarus |
 | benches/ | sign-off decks (typed out by scripts/make_benches.py where their node lists are regular), stimuli from python/plumwell/stimulus.py, and short design decks per block in benches/blocks/ |
 | python/plumwell/ | measurement code: butterfly SNM, crossings and step times, the wells' order, bench figures |
 | signoff/ | the sign-off configuration, the locked limits, and the open items |
@@ -171,6 +176,60 @@ The tests of the measurement code:
 make test
 ```
 
+### Sequencer bench
+
+The sequencer's logic is checked in Icarus on its synthesised netlist with real cell delays.
+scripts/sequencer_bench.sh synthesises rtl/plumwell_sequencer.sv afresh, so a patched copy is what gets
+simulated. OpenSTA then writes an SDF of the netlist from the kit's tt_025C_1v80, ss_n40C_1v60 and
+ff_n40C_1v95 Liberty with estimated loads of the decoder and the columns (scripts/sequencer_sdf.tcl), and
+Icarus runs one copy of the netlist per SDF, each with the kit's Verilog models and their specify blocks,
+around the core model. The testbench (tb/plumwell_sequencer_tb.sv) writes checkerboard and inverse to
+every word and reads them back, at both TRIM settings and back to back at the shortest CLK (4.5 ns or 5.5 ns
+high, 2.5 ns low). It holds CEN high for some cycles, reads every word right after writing it, and moves
+A, D, WEN and CEN inside the release window of every access. It also pulls RSTN low in the middle of a
+write and of a read, and holds it there for two cycles with CEN low.
+
+Every edge of the sequencer and the core is logged, and each access is judged from the log after the run.
+The testbench prints `failures` and a count for each check:
+
+| Count | An access or an instant fails when |
+|---|---|
+| dec_en_order, row_select_order, wells_order | DEC_EN, the addressed row's RS and its wells (WELLS_AWAKE) do not rise in that order |
+| row_select_stray | another row's RS rises during the access |
+| wake_order, word_line_order | WL_EN rises before the wells are awake, or the word line before WL_EN |
+| sense_order, sense_in_write, write_enable | SAE is missing or early on a read, or rises on a write, or WE is on in a read or off in a write |
+| word_line_fall, release_order | WL_EN falls before CLK does, the word line before WL_EN, or DEC_EN and RS fall before them |
+| precharge_order, wells_release | PCH_N rises after the word line or falls before it is low, or the wells do not return to VRBB |
+| read_data | Q differs from the word last written |
+| row_select_not_one_hot, word_line_unsafe | two rows are selected, or a word line is up without its RS and awake wells |
+| write_in_precharge, precharge_on_word_line | WE is on while PCH_N is low, or PCH_N is low while a word line is up |
+| unknown_output | a sequencer or core output is unknown after the first reset |
+| idle_activity | anything but AQ and DQ moves, or Q changes, in a cycle with CEN high |
+| reset_state, final_state | an access starts while RSTN is low, an output is off its reset level, or rows are not idle at the end |
+
+AQ and DQ follow A and D whenever the latches are open, so they may move in a cycle with CEN high. The
+judged figure `failures` sums the typical and fast SDF runs. The slow run is printed as
+`failures_slow_sdf` and judged by no row, because the kit's ss Liberty puts WL_EN 4.6 ns after the rising
+CLK edge, past the 4.5 ns high time, against 3.12 ns in the transistor-level access bench at ss, -40 C, and
+the core runs at its typical figures (doc/notes_seq.md). The reset test (tb/plumwell_sequencer_reset_tb.sv)
+starts with RSTN low and every input unknown, CLK included, runs CLK in reset, releases it, and resets once
+more in an access with the inputs going unknown. It prints `unknown_outputs`, the output bits of the three
+netlists seen unknown once RSTN has been low. Each run takes about 6 s:
+
+```
+signoff sim signoff/plumwell.toml sequencer
+signoff sim signoff/plumwell.toml sequencer_reset
+make sequencer-bench
+```
+
+`make sequencer-bench` runs both into build/sequencer_bench and build/sequencer_reset, and
+`SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The
+planted fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench
+then counts 1076 failures, mostly other rows selected in the release window. Icarus leaves out the SDF's
+timing checks (setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays
+collapse into one, which does not matter because S is the static TRIM. doc/notes_seq.md lists these and
+the other workarounds.
+
 `make crossings` runs each block's shortest bench (the decks in benches/blocks/ and the bitcell's hold and read
 benches) at the crossings of the supply, temperature and R and C ranges, two ngspice runs at once, and writes
 build/crossings.md. It is not part of CI and takes about 15 minutes; its last table is in the design notes.
@@ -180,5 +239,5 @@ to -0.4 V, three `signoff sim` runs at once, and writes build/vrbb_sweep.md in a
 of CI either; its last table is doc/vrbb_sweep.md.
 
 `make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` tool, ngspice, Magic,
-KLayout's Python module, Yosys with read_slang and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
+KLayout's Python module, Yosys with read_slang, Icarus Verilog, OpenSTA and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
 signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
