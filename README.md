@@ -26,12 +26,12 @@ fallen.
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
 controller), which is drawn and extracted, and the sequencer, which is synthesised to the kit's standard
 cells and simulated as transistors. Every bench of the macro simulates the extracted row with the well
-loads measured from its drawn wells. The real-number model is not built yet. The rails sit at VFBB = 0.33 V
+loads measured from its drawn wells. The real-number model's own bench is not built yet. The rails sit at VFBB = 0.33 V
 and VRBB = -0.3 V (benches/common/rails.sp). Unless a row says otherwise, its figure comes from the CI run of
 `signoff run signoff/plumwell.toml` on commit 0398919 (extracted row). Figures marked (a) come from `signoff
 sim signoff/plumwell.toml BENCH --corner C` on the commits after it, which moved the TRIM stage and the
 reverse rail's MIM. Figures marked (b) come from `signoff sim signoff/plumwell.toml sequencer` and
-`sequencer_reset` on commit COMMIT_B (synthesised netlist with the kit's Liberty delays, core model e72bad9). Logs of every run are left under build/signoff/.
+`sequencer_reset` on commit dc71f1b (synthesised netlist with the kit's Liberty delays, core model e72bad9). Logs of every run are left under build/signoff/.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
@@ -211,7 +211,7 @@ AQ and DQ follow A and D whenever the latches are open, so they may move in a cy
 judged figure `failures` sums the typical and fast SDF runs. The slow run is printed as
 `failures_slow_sdf` and judged by no row, because the kit's ss Liberty puts WL_EN 4.6 ns after the rising
 CLK edge, past the 4.5 ns high time, against 3.12 ns in the transistor-level access bench at ss, -40 C, and
-the core runs at its typical figures (doc/notes_seq.md). The reset test (tb/plumwell_sequencer_reset_tb.sv)
+the core runs at its typical figures (doc/notes_seq.md gives the runs). The reset test (tb/plumwell_sequencer_reset_tb.sv)
 starts with RSTN low and every input unknown, CLK included, runs CLK in reset, releases it, and resets once
 more in an access with the inputs going unknown. It prints `unknown_outputs`, the output bits of the three
 netlists seen unknown once RSTN has been low. Each run takes about 6 s:
@@ -225,7 +225,8 @@ make sequencer-bench
 `make sequencer-bench` runs both into build/sequencer_bench and build/sequencer_reset, and
 `SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The
 planted fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench
-then counts 1076 failures, mostly other rows selected in the release window. Icarus leaves out the SDF's
+then counts 1076 failures, mostly other rows selected in the release window (`signoff sim
+signoff/plumwell.toml sequencer` on a copy of commit dc71f1b with the patch applied). Icarus leaves out the SDF's
 timing checks (setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays
 collapse into one, which does not matter because S is the static TRIM. doc/notes_seq.md lists these and
 the other workarounds.
