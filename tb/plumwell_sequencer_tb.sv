@@ -1,6 +1,4 @@
-// Self-checking testbench of the synthesised sequencer, with its SDF, around the core model.
-// Every edge of the sequencer and the core is logged, and each access is judged from the log once the run
-// is over, so the release of one access may overlap the start of the next without confusing the checks.
+// Self-checking testbench of the synthesised sequencer with SDF delays, around the core model
 
 `timescale 1ns/1ps
 
@@ -356,6 +354,8 @@ module plumwell_sequencer_check #(parameter int CORNER = 0) ();
     done = 1;
   end
 
+  // Each access is judged from the edge log once the run is over, so the release of one access may
+  // overlap the start of the next without confusing the checks
   task automatic judge_access(input int index);
     real start, fall, next, end_time;
     real dec_en_rise, rs_rise, awake, wl_en_rise, wl_rise, sae_rise, pch_rise;
@@ -467,7 +467,7 @@ module plumwell_sequencer_check #(parameter int CORNER = 0) ();
       begin read_data++; trace("read_data", index); end
   endtask
 
-  // Judge every access from the log
+  // Every access, then the reset windows
   task automatic judge();
     for (int index = 0; index < accesses; index++)
       judge_access(index);
