@@ -183,14 +183,14 @@ scripts/sequencer_bench.sh synthesises rtl/plumwell_sequencer.sv afresh, so a pa
 simulated. OpenSTA then writes an SDF of the netlist from the kit's tt_025C_1v80, ss_n40C_1v60 and
 ff_n40C_1v95 Liberty with estimated loads of the decoder and the columns (scripts/sequencer_sdf.tcl), and
 Icarus runs one copy of the netlist per SDF, each with the kit's Verilog models and their specify blocks,
-around the core model. The testbench (tb/plumwell_sequencer_tb.sv) writes checkerboard and inverse to
-every word and reads them back, at both TRIM settings and back to back at the shortest CLK (4.5 ns or 5.5 ns
-high, 2.5 ns low). It holds CEN high for some cycles, reads every word right after writing it, and moves
-A, D, WEN and CEN inside the release window of every access. It also pulls RSTN low in the middle of a
-write and of a read, and holds it there for two cycles with CEN low.
+around the core model. The testbench (tb/plumwell_sequencer_tb.sv) writes checkerboard and inverse to every
+word and reads them back, at both TRIM settings and back to back at the shortest CLK (4.5 ns or 5.5 ns high,
+2.5 ns low). It holds CEN high for some cycles, reads every word right after writing it, and moves A, D, WEN
+and CEN inside the release window of every access. It also pulls RSTN low in the middle of a write and of a
+read, and holds it there for two cycles with CEN low.
 
-Every edge of the sequencer and the core is logged, and each access is judged from the log after the run.
-The testbench prints `failures` and a count for each check:
+Every edge of the sequencer and the core is logged, and each access is judged from the log after the run. The
+testbench prints `failures` and a count for each check:
 
 | Count | An access or an instant fails when |
 |---|---|
@@ -207,14 +207,14 @@ The testbench prints `failures` and a count for each check:
 | idle_activity | anything but AQ and DQ moves, or Q changes, in a cycle with CEN high |
 | reset_state, final_state | an access starts while RSTN is low, an output is off its reset level, or rows are not idle at the end |
 
-AQ and DQ follow A and D whenever the latches are open, so they may move in a cycle with CEN high. The
-judged figure `failures` sums the typical and fast SDF runs. The slow run is printed as
-`failures_slow_sdf` and judged by no row, because the kit's ss Liberty puts WL_EN 4.6 ns after the rising
-CLK edge, past the 4.5 ns high time, against 3.12 ns in the transistor-level access bench at ss, -40 C, and
-the core runs at its typical figures (doc/notes_seq.md gives the runs). The reset test (tb/plumwell_sequencer_reset_tb.sv)
-starts with RSTN low and every input unknown, CLK included, runs CLK in reset, releases it, and resets once
-more in an access with the inputs going unknown. It prints `unknown_outputs`, the output bits of the three
-netlists seen unknown once RSTN has been low. Each run takes about 6 s:
+AQ and DQ follow A and D whenever the latches are open, so they may move in a cycle with CEN high. The judged
+figure `failures` sums the typical and fast SDF runs. The slow run is printed as `failures_slow_sdf` and
+judged by no row, because the kit's ss Liberty puts WL_EN 4.6 ns after the rising CLK edge, past the 4.5 ns
+high time, against 3.12 ns in the transistor-level access bench at ss, -40 C, and the core runs at its typical
+figures (doc/notes_seq.md gives the runs). The reset test (tb/plumwell_sequencer_reset_tb.sv) starts with RSTN
+low and every input unknown, CLK included, runs CLK in reset, releases it, and resets once more in an access
+with the inputs going unknown. It prints `unknown_outputs`, the output bits of the three netlists seen unknown
+once RSTN has been low. Each run takes about 6 s:
 
 ```
 signoff sim signoff/plumwell.toml sequencer
@@ -223,13 +223,13 @@ make sequencer-bench
 ```
 
 `make sequencer-bench` runs both into build/sequencer_bench and build/sequencer_reset, and
-`SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The
-planted fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench
-then counts 1076 failures, mostly other rows selected in the release window (`signoff sim
-signoff/plumwell.toml sequencer` on a copy of commit dc71f1b with the patch applied). Icarus leaves out the SDF's
-timing checks (setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays
-collapse into one, which does not matter because S is the static TRIM. doc/notes_seq.md lists these and
-the other workarounds.
+`SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The planted
+fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench then
+counts 1076 failures, mostly other rows selected in the release window (`signoff sim signoff/plumwell.toml
+sequencer` on a copy of commit dc71f1b with the patch applied). Icarus leaves out the SDF's timing checks
+(setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays collapse into
+one, which does not matter because S is the static TRIM. doc/notes_seq.md lists these and the other
+workarounds.
 
 `make crossings` runs each block's shortest bench (the decks in benches/blocks/ and the bitcell's hold and read
 benches) at the crossings of the supply, temperature and R and C ranges, two ngspice runs at once, and writes
