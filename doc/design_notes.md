@@ -319,7 +319,7 @@ the cause is not only the delay and the change was taken out (`signoff sim signo
 --corner ss`, `--corner ff`, `access_safe --corner ss` and `macro_safe --corner tt`, extracted layout).
 A fixed chain of delay cells cannot follow the drawn word line over the corners. The sense delay has to
 start from the word line itself (a replica row or a dummy word-line end), which is the sequencer's
-rework. function_safe_trim and the split outside ss are listed as open.
+rework. function_safe_trim and the split outside ss were then listed as open.
 
 **SAE now waits for a replica word line.** The new block plumwell_replica copies one row's word-line
 path (the decoder's WL_EN buffers, a row NAND with its select held high, the row driver) into a load of
@@ -331,7 +331,10 @@ delay is still the later one, and at the fast corners the replica takes over. Th
 -40 C went from 4.549 ns to 4.490 ns, because the sequencer's SAE buffer now drives one gate instead of
 16 amplifiers (`signoff sim signoff/plumwell.toml access --corner ss`, `--corner ff` and `--corner fs --at
 temp=-40`, extracted layout, before the routed sequencer). With TRIM high the read takes 4.916 ns at ss,
--40 C (`access_safe --corner ss`). RESULT_SAFE_TRIM
+-40 C (`access_safe --corner ss`). The macro bench with TRIM high now reads every bit right at tt and ss
+(`signoff sim signoff/plumwell.toml macro_safe --corner tt` and `--corner ss`, extracted layout, on the
+sequencer before the routed netlist), where it read 164 bits wrong at tt before the replica. The
+function_safe_trim row is met.
 
 **The safe setting read in 5.02 ns at ss, -40 C on the drawn row.** TRIM adds a sixth wake stage, a
 clkdlybuf4s25 of about 0.41 ns at ss. It is now a clkdlybuf4s15 like the fifth, which brings the read with
