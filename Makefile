@@ -12,7 +12,7 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl layout netlists stimuli decks test signoff signoff-cores sim-macro plot-layout vrbb-sweep crossings clean
+.PHONY: all rtl sequencer-routed layout netlists stimuli decks test signoff signoff-cores sim-macro plot-layout vrbb-sweep crossings clean
 
 all: rtl build/plumwell_pw2dn.spice layout netlists stimuli decks
 
@@ -46,6 +46,12 @@ build/plumwell_sequencer.json: rtl/plumwell_sequencer.sv scripts/synth_sequencer
 build/plumwell_sequencer.sp: build/plumwell_sequencer.json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py $< $(KIT_SPICE) rtl/plumwell_sequencer.sv $@
 
+# The benches simulate the routed sequencer, spice/plumwell_sequencer.sp, which is committed. After a change
+# of the RTL or the flow, this target runs the flow (about 2 minutes) and types it out again.
+sequencer-routed:
+	scripts/sequencer_flow.sh build/sequencer_flow
+	cp build/sequencer_flow/plumwell_sequencer.sp spice/plumwell_sequencer.sp
+
 netlists: $(GENERATED_SPICE)
 
 $(GENERATED_SPICE) &: scripts/make_netlists.py
@@ -58,7 +64,7 @@ $(STIMULI) &: python/plumwell/stimulus.py
 
 decks: $(DECKS)
 
-$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_sequencer.sp build/plumwell_pw2dn.spice $(wildcard spice/*.sp)
+$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_pw2dn.spice $(wildcard spice/*.sp)
 	$(PYTHON) scripts/make_benches.py benches $(KIT_SPICE)
 
 test:

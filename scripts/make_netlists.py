@@ -53,7 +53,7 @@ def baseline():
 def macro():
     lines = [HEADER.format(title="Plumwell macro"),
              ".include plumwell_array.sp",
-             ".include ../build/plumwell_sequencer.sp", "",
+             ".include plumwell_sequencer.sp", "",
              f".subckt plumwell_macro CLK RSTN CEN WEN TRIM {buses('A', 4)} {buses('D')} {buses('Q')} VFBB VRBB VDD VDDL VSS",
              "* VDDL feeds the sequencer alone, so that benches can tell its share",
              f"XSEQ CLK RSTN CEN WEN TRIM {buses('A', 4)} {buses('D')} DEC_EN WL_EN SAE PCH_N WE {buses('AQ', 4)} {buses('DQ')} VDDL VSS plumwell_sequencer",

@@ -3,7 +3,7 @@
 .temp -40
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/plumwell_sequencer.sp
+.include ../../spice/plumwell_sequencer.sp
 .include ../../spice/plumwell_decoder.sp
 .option klu
 

@@ -1,0 +1,18 @@
+# The RTL's delay cells, clock gate and drivers, which no step may size or remove
+proc kept_cells {} {
+  set kept {}
+  foreach master {
+    sky130_fd_sc_hd__dlclkp_1
+    sky130_fd_sc_hd__dlygate4sd3_1
+    sky130_fd_sc_hd__clkdlybuf4s25_1
+    sky130_fd_sc_hd__clkdlybuf4s15_1
+    sky130_fd_sc_hd__buf_4
+  } {
+    set instances [get_cells -quiet -filter "ref_name == $master" *]
+    if { [llength $instances] == 0 } {
+      error "kept_cells: no instance of $master in the sequencer"
+    }
+    lappend kept {*}$instances
+  }
+  return $kept
+}
