@@ -40,4 +40,4 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets CLK -no_i
 
 export HOLD_SLACK_MARGIN = 0.05
 export OR_SEED = 1
-export NUM_CORES ?= 2
+export NUM_CORES = 2

@@ -24,13 +24,14 @@ fallen.
 ## Status and results
 
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
-controller), which is drawn and extracted, and the sequencer, which is synthesised to the kit's standard
-cells and simulated as transistors. Every bench of the macro simulates the extracted row with the well
+controller), which is drawn and extracted, and the sequencer, which is placed and routed with the kit's
+standard cells and simulated as transistors with its extracted wire capacitance. Every bench of the macro simulates the extracted row with the well
 loads measured from its drawn wells. The real-number model is not built yet. The rails sit at VFBB = 0.33 V
 and VRBB = -0.3 V (benches/common/rails.sp). Unless a row says otherwise, its figure comes from the CI run of
 `signoff run signoff/plumwell.toml` on commit 0398919 (extracted row). Figures marked (a) come from `signoff
 sim signoff/plumwell.toml BENCH --corner C` on the commits after it, which moved the TRIM stage and the
-reverse rail's MIM. Logs of every run are left under build/signoff/.
+reverse rail's MIM. Figures marked (b) come from commit bbe3deb, which routed the sequencer (the next section).
+Logs of every run are left under build/signoff/.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
@@ -38,13 +39,16 @@ reverse rail's MIM. Logs of every run are left under build/signoff/.
 | standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.582 | ff and sf, 1.62 V | missed, gates nothing |
 | hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf | met |
 | read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf | met |
-| read_access | at most 5 ns | 4.549 ns (105 C: 4.132 ns) | ss, -40 C | met |
-| read_access_stretch | at most 3 ns (stretch) | 4.549 ns | ss, -40 C | missed, gates nothing |
+| read_access | at most 5 ns | 4.857 ns (105 C: 4.581 ns) (b) | ss, -40 C | met |
+| read_access_stretch | at most 3 ns (stretch) | 4.857 ns (b) | ss, -40 C | missed, gates nothing |
 | write_time | at most 3 ns | 0.626 ns | ss, -40 C | met |
 | average_power | at most 400 uW | 304.7 uW | tt | met |
-| function_typical, function_corners | 0 errors | 0 | every corner | met |
+| function_typical, function_corners | 0 errors | 32 (b); 0 at every corner before | tt | missed, pending |
 | startup | 0 rows forward | 0 | every corner | met |
-| model_read_access and the sequencer rows | | not built | | pending |
+| sequencer_route | 0 violations | 0 (b) | flow | met |
+| sequencer_setup_slack | at least 0 | -1.563 ns (b) | slow Liberty corner | missed, pending |
+| sequencer_hold_slack | at least 0 | 0.062 ns (b) | fast and slow | met |
+| model_read_access, sequencer_bench, sequencer_reset | | not built | | pending |
 
 Rows of our own, from the design reviews:
 
@@ -53,8 +57,8 @@ Rows of our own, from the design reviews:
 | wells_in_order (and at fs, -40 C) | 0 accesses | 0 | ss both ends, fs cold | met |
 | driver_well_at_wl10 (and at fs, -40 C) | at most 30 mV | 0.83 mV | fs, -40 C | met |
 | access_well_at_wl10 (and at fs, -40 C) | at least 0.25 V | 0.294 V | fs, -40 C | met |
-| bitline_split_at_sae | at least 150 mV | 193.0 mV | ss, 105 C | met |
-| well_peak (and at fs, -40 C) | at most 0.45 V | 0.440 V | ss, 105 C | met |
+| bitline_split_at_sae | at least 150 mV | 260.3 mV (b) | ss, 105 C | met |
+| well_peak (and at fs, -40 C) | at most 0.45 V | 0.443 V (b), fs not run again | ss, 105 C | met |
 | write_read_back | 0 bits | 0 | ss | met |
 | forward_rail_dip, reverse_rail_dip (50 MHz) | at most 40 mV | 5.6 mV, 23.5 mV | tt | met |
 | forward_rail_dip_fastest | at most 40 mV | 9.4 mV | tt | met |
@@ -64,7 +68,7 @@ Rows of our own, from the design reviews:
 | sense_offset_high, sense_offset_low | within 50 mV, 3 sigma of 30 | 28.0 mV, -29.2 mV | fs, ss | met |
 | write_mismatch | at most 3 ns, each of 30 cells | 0.472 ns | sf, -40 C | met |
 | standby_device_voltage | at most 1.98 V | 1.98 V | 1.98 V supply | met |
-| access_device_voltage (and at fs, -40 C) | at most 1.98 V | 2.408 V | ss, -40 C | missed, pending |
+| access_device_voltage (and at fs, -40 C) | at most 1.98 V | 2.140 V (b), fs not run again | ss, 105 C | missed, pending |
 | powerup_device_voltage | at most 1.98 V | 2.290 V | ff | missed, pending |
 | powerup_access_well_peak | at most 0.4 V | 0.800 V | ss | missed, pending |
 | powerup_driver_well_peak | at most 30 mV | 730 mV | ss | missed, pending |
@@ -114,6 +118,49 @@ row_wake`, extracted layout, VFBB 0.33 V, VRBB -0.3 V) is held to 1.6 ns by the 
 
 ![Drawn row](doc/plumwell_row.png)
 
+### Routed sequencer
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow ($FLOW_HOME, platform sky130hd) from
+flow/config.mk and the constraints in flow/plumwell_sequencer.sdc, on a 60 um x 60 um die. It is timed at
+the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, and CLK is constrained at
+the fastest cycle of the pin table (7 ns, 4.5 ns high). The RTL's delay cells, clock gate and buf_4
+drivers are kept as they are, and no clock tree is built behind the clock gate, because every net there is
+part of the self-timed chain. `scripts/sequencer_flow.sh` runs the flow in build/sequencer_flow in about
+two minutes on two cores, prints the figures of the sequencer rows and types the routed netlist out as
+SPICE (scripts/sequencer_routed.py). The typed-out subcircuit has the 54 logic cells and, on each net, its
+extracted wire capacitance to VSS (OpenROAD's extraction with the kit's calibre-derived nominal rules,
+ground and coupling together). The 30 tap and 262 filler cells have no devices and are left out, and the
+flow places no decap cells. The largest wire resistance times the net's capacitance is about 16 ps (RSTN),
+so one capacitor per net is enough.
+
+The netlist is committed as spice/plumwell_sequencer.sp, and the macro, its benches and
+benches/blocks/sequencer_timing.sp include it. After a change of the RTL or the flow, `make
+sequencer-routed` runs the flow again and copies the new netlist over it. Two runs give the same netlist,
+so the sign-off's rebuilt check compares the committed one with the one that its sequencer_flow bench
+builds.
+
+With the routed sequencer the read is slower. The flow's synthesis gives the clock gate's output larger
+gates to drive (and3_2 and nand2_2 where the project's own synthesis chose and3_1 and nand2_1), and with
+their wire every strobe comes later (`signoff sim signoff/plumwell.toml access --corner ss`, extracted row,
+commit bbe3deb, against the same bench on commit 65aae35):
+
+| Access bench figure at ss, 1.62 V | Synthesised, -40 C | Routed, -40 C | Synthesised, 105 C | Routed, 105 C |
+|---|---|---|---|---|
+| read_ns | 4.548 | 4.857 | 4.132 | 4.581 |
+| step_dec_en_ns | 0.652 | 0.888 | 0.633 | 0.851 |
+| step_wl_en_ns | 3.120 | 3.280 | 2.864 | 3.274 |
+| step_wl_50_ns | 3.614 | 3.788 | 3.313 | 3.720 |
+| step_sae_ns | 3.845 | 4.119 | 3.469 | 3.915 |
+| split_at_sae_mv | 385.2 | 600.0 | 193.5 | 260.3 |
+
+The whole macro at tt (`signoff sim signoff/plumwell.toml macro --corner tt`, extracted row, same commits)
+reads 32 bits wrong on the routed sequencer against none on the synthesised one. The reads of words 11
+and 14 keep the previous word. At tt, SAE still rises as the word line passes 50%, which is the open sense
+timing case. A scratch copy of the deck that also saves the bitlines and stops at 230 ns read both words
+right, with 55 to 80 mV between the bitlines of column 0 at SAE (24 to 304 mV on the synthesised
+sequencer), so the result turns on small numerical differences. The rail dips are unchanged (VFBB 9.3 mV,
+VRBB 40.6 mV).
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -141,8 +188,9 @@ line rise before the driver well has settled.
 | Folder | Contents |
 |---|---|
 | layout/ | the drawn row leaf, one Magic Tcl script on the kit's device generators; `make layout` writes build/gds/plumwell_row.gds and the well loads measured from it (build/plumwell_wells.sp by python/plumwell/wellload.py) |
-| spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier), the well load, and the array, baseline and macro levels typed out by scripts/make_netlists.py |
+| spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier), the well load, the array, baseline and macro levels typed out by scripts/make_netlists.py, and the routed sequencer typed out by scripts/sequencer_routed.py |
 | rtl/ | the sequencer in SystemVerilog |
+| flow/ | the sequencer's configuration and constraints for the kit's OpenROAD flow, and the scripts it runs between its steps |
 | benches/ | sign-off decks (typed out by scripts/make_benches.py where their node lists are regular), stimuli from python/plumwell/stimulus.py, and short design decks per block in benches/blocks/ |
 | python/plumwell/ | measurement code: butterfly SNM, crossings and step times, the wells' order, bench figures |
 | signoff/ | the sign-off configuration, the locked limits, and the open items |
@@ -180,5 +228,6 @@ to -0.4 V, three `signoff sim` runs at once, and writes build/vrbb_sweep.md in a
 of CI either; its last table is doc/vrbb_sweep.md.
 
 `make signoff` runs the whole sign-off, as CI does. The project needs the `signoff` tool, ngspice, Magic,
-KLayout's Python module, Yosys with read_slang and the SKY130 kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
+KLayout's Python module, Yosys with read_slang, OpenROAD with its flow scripts under FLOW_HOME and the SKY130
+kit under PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means
 signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
