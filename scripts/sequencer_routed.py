@@ -124,13 +124,20 @@ def to_spice(netlist_text, spef_text, def_text, kit_spice, rtl_text, run_label):
     caps = read_spef(spef_text)
     order = port_list({"ports": ports}, rtl_text)
 
+    # ports first, so that an inner net whose flat name matches a port's moves aside
     nodes = {}
+    for port, width in ports.items():
+        for index in range(width):
+            net = f"{port}[{index}]" if width > 1 else port
+            nodes[net] = node_name(net, ports)
+
+    used = set()
 
     def node(net):
+        used.add(net)
         if net not in nodes:
             candidate = node_name(net, ports)
-            taken = set(nodes.values()) | {"VDD", "VSS"}
-            while candidate in taken and not _is_port_bit(net, ports):
+            while candidate in set(nodes.values()) | {"VDD", "VSS"}:
                 candidate += "_"
             nodes[net] = candidate
         return nodes[net]
@@ -165,8 +172,10 @@ def to_spice(netlist_text, spef_text, def_text, kit_spice, rtl_text, run_label):
             raise SystemExit(f"sequencer_routed: {instance} ({cell}) is missing from the routed netlist")
         decaps.append(f"X{_flat(instance)} {' '.join(SUPPLIES[pin] for pin in ports_of[cell])} {cell}")
 
-    for left, right in assigns:
-        cells.append(f"V_alias_{node(left)} {node(left)} {node(right)} 0")
+    links = [f"V_alias_{node(left)} {node(left)} {node(right)} 0" for left, right in assigns]
+    names = [line.split()[0] for line in cells + decaps]
+    if len(set(names)) != len(names):
+        raise SystemExit("sequencer_routed: two instances have the same flat name")
 
     # a port that the netlist assigns from another net has its wire in that net's capacitance
     aliases = {left for left, _ in assigns}
@@ -175,9 +184,9 @@ def to_spice(netlist_text, spef_text, def_text, kit_spice, rtl_text, run_label):
         raise SystemExit(f"sequencer_routed: no SPEF capacitance for {', '.join(sorted(missing)[:5])}")
     wires = [f"C_{nodes[net]} {nodes[net]} VSS {caps[net] * 1e15:.4f}f"
              for net in sorted(nodes, key=lambda net: nodes[net]) if caps.get(net, 0) > 0]
-    for port in order:
-        if port not in nodes.values():
-            raise SystemExit(f"sequencer_routed: port {port} is not connected in the routed netlist")
+    for net in nodes:
+        if net not in used:
+            raise SystemExit(f"sequencer_routed: port {net} is not connected in the routed netlist")
 
     rtl_sum = hashlib.sha1(rtl_text.encode()).hexdigest()[:12]
     skipped_text = ", ".join(f"{count} {cell.split('__')[-1]}" for cell, count in sorted(skipped.items())) or "none"
@@ -185,7 +194,7 @@ def to_spice(netlist_text, spef_text, def_text, kit_spice, rtl_text, run_label):
              f"* {len(cells)} cells and {len(decaps)} decaps; skipped as cells without devices: {skipped_text}",
              "* each net carries its extracted wire capacitance (ground and coupling, lumped to VSS)",
              f".subckt {TOP} {' '.join(order)} VDD VSS",
-             *cells, *decaps, *wires,
+             *cells, *decaps, *links, *wires,
              f".ends {TOP}", ""]
     return "\n".join(lines)
 
@@ -194,9 +203,6 @@ def _flat(name):
     return re.sub(r"\W", "_", name)
 
 
-def _is_port_bit(net, ports):
-    bit = re.fullmatch(r"(\w+)(\[\d+\])?", net)
-    return bool(bit) and bit[1] in ports
 
 
 def main(argv=None):

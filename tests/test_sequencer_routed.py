@@ -85,3 +85,17 @@ def test_unknown_cell_fails():
 def test_def_without_components_fails():
     with pytest.raises(SystemExit):
         typed(components="VERSION 5.8 ;\nEND DESIGN\n")
+
+
+def test_inner_net_named_like_a_port_moves_aside():
+    netlist = (CASES / "routed_small.v").read_text().replace("wire net1;", "wire A0;").replace("(net1)", "(A0)")
+    spef = (CASES / "routed_small.spef").read_text().replace("*6 net1", "*6 A0")
+    lines = typed(netlist=netlist, spef=spef).splitlines()
+    assert "X_1_ CLK VSS VSS VDD VDD A0_ sky130_fd_sc_hd__inv_1" in lines
+    assert "X_2_ g_wake_0__tap A0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__nand2_1" in lines
+
+
+def test_unconnected_port_fails():
+    netlist = (CASES / "routed_small.v").read_text().replace(".B(A[0]),", ".B(CLK),")
+    with pytest.raises(SystemExit):
+        typed(netlist=netlist)
