@@ -41,8 +41,8 @@ Logs of every run are left under build/signoff/.
 | read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf | met |
 | read_access | at most 5 ns | 4.857 ns (105 C: 4.581 ns) (b) | ss, -40 C | met |
 | read_access_stretch | at most 3 ns (stretch) | 4.857 ns (b) | ss, -40 C | missed, gates nothing |
-| write_time | at most 3 ns | 0.626 ns | ss, -40 C | met |
-| average_power | at most 400 uW | 304.7 uW | tt | met |
+| write_time | at most 3 ns | 0.631 ns (b) | ss, -40 C | met |
+| average_power | at most 400 uW | 324.2 uW (b) | tt | met |
 | function_typical, function_corners | 0 errors | 32 (b); 0 at every corner before | tt | missed, pending |
 | startup | 0 rows forward | 0 | every corner | met |
 | sequencer_route | 0 violations | 0 (b) | flow | met |
@@ -60,7 +60,7 @@ Rows of our own, from the design reviews:
 | bitline_split_at_sae | at least 150 mV | 260.3 mV (b) | ss, 105 C | met |
 | well_peak (and at fs, -40 C) | at most 0.45 V | 0.443 V (b), fs not run again | ss, 105 C | met |
 | write_read_back | 0 bits | 0 | ss | met |
-| forward_rail_dip, reverse_rail_dip (50 MHz) | at most 40 mV | 5.6 mV, 23.5 mV | tt | met |
+| forward_rail_dip, reverse_rail_dip (50 MHz) | at most 40 mV | 5.6 mV, 19.9 mV (b) | tt | met |
 | forward_rail_dip_fastest | at most 40 mV | 9.4 mV | tt | met |
 | reverse_rail_dip_fastest | at most 40 mV | 42.2 mV (tt 40.6 mV) (a) | ff | missed, pending |
 | read_access_safe_trim | at most 5 ns | 4.920 ns (a) | ss, -40 C | met |
@@ -160,6 +160,11 @@ timing case. A scratch copy of the deck that also saves the bitlines and stops a
 right, with 55 to 80 mV between the bitlines of column 0 at SAE (24 to 304 mV on the synthesised
 sequencer), so the result turns on small numerical differences. The rail dips are unchanged (VFBB 9.3 mV,
 VRBB 40.6 mV).
+
+The write bench at ss writes in 0.631 ns and reads every bit back, and the power bench at tt draws
+324.2 uW, of which the sequencer's own supply VDDL carries 122.0 uW (`signoff sim signoff/plumwell.toml
+write --corner ss` and `power --corner tt`, extracted row, commit bbe3deb; 0.626 ns and 304.7 uW on
+commit 0398919).
 
 ## Pins
 
