@@ -2,8 +2,8 @@
 current_design plumwell_sequencer
 
 # An access times itself with the delay cells inside the high phase of CLK, so STA has no self-timed path
-# to close. What it checks is the capture of the inputs (clock gate, input latches), the gating of the
-# strobes by the clock, and the reopening of the latches. The shortest phases of the pin table (4.5 ns high,
+# to close. What it checks is the capture of the inputs (clock gate, input latches), the reset's gating of
+# the clock, and the reopening of the latches. The shortest phases of the pin table (4.5 ns high,
 # 2.5 ns low) make the 7 ns period.
 create_clock -name CLK -period 7.0 -waveform {0 4.5} [get_ports CLK]
 
