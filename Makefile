@@ -12,9 +12,9 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl layout netlists stimuli decks test signoff signoff-cores sim-macro sequencer-bench plot-layout vrbb-sweep crossings clean
+.PHONY: all rtl routed sequencer-routed layout netlists stimuli decks test signoff signoff-cores sim-macro sequencer-bench plot-layout vrbb-sweep crossings clean
 
-all: rtl build/plumwell_pw2dn.spice layout netlists stimuli decks
+all: rtl routed build/plumwell_pw2dn.spice layout netlists stimuli decks
 
 # the well junction: the kit's diode card less its series resistance, typed out from the kit
 build/plumwell_pw2dn.spice: scripts/well_diode.py
@@ -46,6 +46,17 @@ build/plumwell_sequencer.json: rtl/plumwell_sequencer.sv scripts/synth_sequencer
 build/plumwell_sequencer.sp: build/plumwell_sequencer.json scripts/sequencer_spice.py
 	$(PYTHON) scripts/sequencer_spice.py $< $(KIT_SPICE) rtl/plumwell_sequencer.sv $@
 
+# The benches simulate the routed sequencer, spice/plumwell_sequencer.sp, which is committed. After a change
+# of the RTL or the flow, this target runs the flow (about 2 minutes) and types it out again.
+sequencer-routed: routed
+	cp build/sequencer_flow/plumwell_sequencer.sp spice/plumwell_sequencer.sp
+
+# the flow run that the rebuilt check compares with the committed netlist
+routed: build/sequencer_flow/plumwell_sequencer.sp
+
+build/sequencer_flow/plumwell_sequencer.sp: rtl/plumwell_sequencer.sv $(wildcard flow/*) scripts/sequencer_flow.sh scripts/sequencer_routed.py python/plumwell/flowreport.py
+	scripts/sequencer_flow.sh build/sequencer_flow
+
 netlists: $(GENERATED_SPICE)
 
 $(GENERATED_SPICE) &: scripts/make_netlists.py
@@ -58,7 +69,7 @@ $(STIMULI) &: python/plumwell/stimulus.py
 
 decks: $(DECKS)
 
-$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_sequencer.sp build/plumwell_pw2dn.spice $(wildcard spice/*.sp)
+$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_pw2dn.spice $(wildcard spice/*.sp)
 	$(PYTHON) scripts/make_benches.py benches $(KIT_SPICE)
 
 test:
