@@ -2,11 +2,12 @@
 proc kept_cells {} {
   set kept {}
   foreach master {
-    sky130_fd_sc_hd__dlclkp_1
-    sky130_fd_sc_hd__dlygate4sd3_1
+    sky130_fd_sc_hd__dlclkp_2
     sky130_fd_sc_hd__clkdlybuf4s25_1
     sky130_fd_sc_hd__clkdlybuf4s15_1
     sky130_fd_sc_hd__buf_4
+    sky130_fd_sc_hd__buf_8
+    sky130_fd_sc_hd__nor2_4
   } {
     set instances [get_cells -quiet -filter "ref_name == $master" *]
     if { [llength $instances] == 0 } {

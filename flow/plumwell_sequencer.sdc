@@ -16,16 +16,26 @@ set_input_delay -clock CLK -max 6.0 $request_ports
 set_input_delay -clock CLK -min 3.0 $request_ports
 
 # RSTN gates the clock gate's output and clears the latches, so it may change only while CLK is low
-# (at least 0.3 ns after the falling edge and 1 ns before the rising one)
+# (at least 0.5 ns after the falling edge, once the gated clock is low, and 1 ns before the rising one)
 set_input_delay -clock CLK -clock_fall -max 1.5 [get_ports RSTN]
-set_input_delay -clock CLK -clock_fall -min 0.3 [get_ports RSTN]
+set_input_delay -clock CLK -clock_fall -min 0.5 [get_ports RSTN]
+
+# The latches' reset is RSTN OR DEC_EN. DEC_EN comes from the gated clock, which RSTN masks, so it can
+# rise only while RSTN is already high and never releases the reset itself. Only RSTN does.
+set_false_path -through [get_pins u_clock_gate/GCLK] -rise_to [get_pins -hierarchical */RESET_B]
+
+# For the same reason RSTN itself never reaches the release delay: it changes only while CLK is low,
+# when the gated clock that it masks is low as well.
+set_false_path -from [get_ports RSTN] -through [get_pins u_release/A]
 
 # TRIM is a static setting that selects the wake-up tap; both of its settings are timed as clock paths
 set_false_path -from [get_ports TRIM]
 
-# Latched address and data are settled by the rising edge, ahead of DEC_EN. This times the latches'
-# reopening, which follows the release delay after CLK falls.
-set_output_delay -clock CLK -max 0.0 [get_ports {AQ[*] DQ[*]}]
+# Latched address and data must settle before the access uses them: the address at the predecoders
+# (inverter, NAND2 and inverter, about 0.35 ns at ss) before DEC_EN reaches the row NANDs, about 1.2 ns
+# after the rising edge at the slow corner, and the data before WE, later still. We ask for both 0.5 ns
+# after the rising edge. This times the latches' reopening, which follows the release delay after CLK falls.
+set_output_delay -clock CLK -max -0.5 [get_ports {AQ[*] DQ[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs -no_clocks]
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports CLK]

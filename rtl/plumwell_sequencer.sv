@@ -22,25 +22,34 @@ module plumwell_sequencer (
     output logic [15:0] DQ
 );
 
-  logic gated_raw, gclk, release_tap, dec_en_int;
+  logic gated_raw, gclk, release_tap, dec_en_int, precharge_tap, precharge_off;
   logic latch_open_raw, latch_open, latch_reset_n, write_q, write_req;
   logic wake;
   logic sense_tap, sense;
   logic we_int;
 
-  // Clock gate and reset
-  sky130_fd_sc_hd__dlclkp_1 u_clock_gate (.CLK(CLK), .GATE(~CEN), .GCLK(gated_raw));
+  // Clock gate and reset. The gated clock fans out to the wake-up chain, the release delay and DEC_EN,
+  // so the gate is the double-strength cell.
+  sky130_fd_sc_hd__dlclkp_2 u_clock_gate (.CLK(CLK), .GATE(~CEN), .GCLK(gated_raw));
   assign gclk = gated_raw & RSTN;
 
-  // Release delay holds the row select after CLK falls, so WL is low before the wells move back
-  sky130_fd_sc_hd__dlygate4sd3_1 u_release (.A(gclk), .X(release_tap));
+  // Release delay holds the row select after CLK falls, so WL is low before the wells move back. One short
+  // delay buffer is enough, because the word line and the row select fall through decoder paths of equal
+  // depth, and it leaves the latches' reopening inside the 2.5 ns CLK low time at the slow Liberty corner.
+  sky130_fd_sc_hd__clkdlybuf4s15_1 u_release (.A(gclk), .X(release_tap));
   assign dec_en_int = gclk | release_tap;
 
-  // Input latches stay closed from the rising CLK edge until DEC_EN has fallen
-  assign latch_open_raw = ~(CLK | dec_en_int);
+  // Precharge returns one more short stage later than the row select, so the word line is low first at
+  // every corner. It is off the latches' path, which only waits for the release tap.
+  sky130_fd_sc_hd__clkdlybuf4s15_1 u_precharge_release (.A(release_tap), .X(precharge_tap));
+  assign precharge_off = dec_en_int | precharge_tap;
+
+  // Input latches stay closed from the rising CLK edge until DEC_EN has fallen. The gated clock only rises
+  // after CLK and falls before the release tap, so CLK and the release tap are enough.
+  sky130_fd_sc_hd__nor2_4 u_latch_open_nor (.A(CLK), .B(release_tap), .Y(latch_open_raw));
 
   // The bare NOR is too slow to open 21 latch gates within the 2.5 ns CLK low time at ss, -40 C
-  sky130_fd_sc_hd__buf_4 u_latch_open_buffer (.A(latch_open_raw), .X(latch_open));
+  sky130_fd_sc_hd__buf_8 u_latch_open_buffer (.A(latch_open_raw), .X(latch_open));
   assign write_req  = ~WEN;
 
   // Reset reaches the latches only once DEC_EN has fallen. A reset inside an access would otherwise move
@@ -90,7 +99,7 @@ module plumwell_sequencer (
 
   // Output drivers into the decoder and the 16 columns
   sky130_fd_sc_hd__buf_4 u_dec_en_buffer (.A(dec_en_int), .X(DEC_EN));
-  sky130_fd_sc_hd__buf_4 u_pch_buffer (.A(dec_en_int), .X(PCH_N));
+  sky130_fd_sc_hd__buf_4 u_pch_buffer (.A(precharge_off), .X(PCH_N));
   sky130_fd_sc_hd__buf_4 u_wl_en_buffer (.A(wake), .X(WL_EN));
   sky130_fd_sc_hd__buf_4 u_sae_buffer (.A(sense), .X(SAE));
   sky130_fd_sc_hd__buf_4 u_we_buffer (.A(we_int), .X(WE));
