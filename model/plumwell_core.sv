@@ -21,16 +21,16 @@ module plumwell_core (
 
   // Defaults: `signoff sim signoff/plumwell.toml model --corner tt` (1.8 V, 27 C, extracted row), block
   // decks written by python/plumwell/modelbench.py
-  real t_decoder_ns         = 0.233;   // DEC_EN at 50% to RS at 50%
-  real t_decoder_release_ns = 0.187;   // DEC_EN falling to RS falling
-  real t_wake_ns            = 0.798;   // RS at 50% to the slower well at its access level
-  real t_well_leave_ns      = 0.050;   // RS at 50% to the wells leaving VRBB by 30 mV
-  real t_release_ns         = 1.524;   // RS falling to both wells back within 30 mV of VRBB
-  real t_wordline_ns        = 0.170;   // WL_EN at 50% to WL at 10%
-  real t_wordline_fall_ns   = 0.140;   // WL_EN falling to WL below 10%
-  real i_cell_read_ua       = 39.3;    // read current of one cell, wells at VFBB and VSS, bitline at VDD
-  real c_bitline_ff         = 95.0;    // bitline with 16 cells, column and sense amplifier
-  real t_sense_ns           = 0.329;   // SAE at 50% to Q at 50%
+  real t_decoder_ns         = 0.3471;  // DEC_EN at 50% to RS at 50%
+  real t_decoder_release_ns = 0.3302;  // DEC_EN falling to RS falling
+  real t_wake_ns            = 0.749;   // RS at 50% to the slower well at its access level
+  real t_well_leave_ns      = 0.4159;  // RS at 50% to the wells leaving VRBB by 30 mV
+  real t_release_ns         = 1.769;   // RS falling to both wells back within 30 mV of VRBB
+  real t_wordline_ns        = 0.254;   // WL_EN at 50% to WL at 10%
+  real t_wordline_fall_ns   = 0.399;   // WL_EN falling to WL below 10%
+  real i_cell_read_ua       = 153.9;   // read current of one cell, wells at VFBB and VSS, bitline at VDD
+  real c_bitline_ff         = 39.49;   // bitline with 16 cells, column and sense amplifier
+  real t_sense_ns           = 0.403;   // SAE at 50% to Q at 50%
   real v_sense_threshold_mv = 50.0;    // least split that the sense amplifier resolves, 3 sigma of its offset
   real vdd_v                = 1.8;
 
