@@ -12,7 +12,8 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
-.PHONY: all rtl layout netlists stimuli decks test signoff signoff-cores sim-macro plot-layout vrbb-sweep crossings clean
+.PHONY: all rtl layout netlists stimuli decks test signoff signoff-cores sim-macro plot-layout vrbb-sweep crossings \
+	model-leakage model-bias-grid model-supply clean
 
 all: rtl build/plumwell_pw2dn.spice layout netlists stimuli decks
 
@@ -86,6 +87,17 @@ vrbb-sweep: all
 # runs at once; not part of CI, and its table goes to build/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# records of the real-number model, fitted from block runs on the schematic leaves, three ngspice runs at once;
+# each writes a table and a plot into doc/
+model-leakage: all
+	$(PYTHON) scripts/model_records.py leakage -j 3
+
+model-bias-grid: all
+	$(PYTHON) scripts/model_records.py bias-grid -j 3
+
+model-supply: all
+	$(PYTHON) scripts/model_records.py supply -j 3
 
 clean:
 	rm -rf build

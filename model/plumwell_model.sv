@@ -118,18 +118,20 @@ module plumwell_model (
   real i_channel_p_pa   = 0.0;    // cell current that the reverse rail does not reach (pull-ups)
   real i_channel_n_pa   = 2.501;   // cell NMOS channel current at VRBB = 0
   real v_body_v         = 0.3386;   // VRBB for one e-fold of the NMOS channel current
-  real i_junction_pa    = 7.204;    // junction current that the wells collect at VRBB = 0
-  real g_junction_pa_per_v = 8.005; // and its rise with reverse bias
-  real p_controller_0_pw = 22.35; // controller, a + b VRBB + c VRBB^2
-  real p_controller_1_pw = 33.48;
-  real p_controller_2_pw = 97.3;
+  real i_junction_pa    = 7.204;    // junction current of the n+ nodes at VDD
+  real i_junction_vss_pa = 8.005;   // junction current of the n+ nodes at VSS, once reverse biased
+  real p_controller_pw  = 20.0;   // controller at the fit's VRBB, and the logarithm's slope and curvature about it
+  real controller_slope_per_v = 0.0;
+  real controller_curvature_per_v2 = 0.0;
   real i_diode_pa       = 9.003;    // wells of one row to the deep n-well, at VRBB = 0
   real g_diode_pa_per_v = 5.0;
-  real v_dibl_v         = 0.5;    // supply for one e-fold of the channel current
-  real ea_channel_ev    = 0.45;
-  real ea_junction_ev   = 0.60;
-  real ea_controller_ev = 0.45;
-  real ea_diode_ev      = 0.60;
+  // Supply and temperature slopes: `make model-leakage` at tt (schematic leaves, 105 C against 27 C,
+  // 1.98 V against 1.62 V)
+  real v_dibl_v         = 0.936;  // supply for one e-fold of the channel current
+  real ea_channel_ev    = 0.338;
+  real ea_junction_ev   = 0.826;
+  real ea_controller_ev = 0.624;
+  real ea_diode_ev      = 1.021;
 
   // Margins, linear about the fit point
   real hold_snm_mv          = 693.7;
@@ -152,10 +154,10 @@ module plumwell_model (
     void'($value$plusargs("i_channel_n_pa=%f", i_channel_n_pa));
     void'($value$plusargs("v_body_v=%f", v_body_v));
     void'($value$plusargs("i_junction_pa=%f", i_junction_pa));
-    void'($value$plusargs("g_junction_pa_per_v=%f", g_junction_pa_per_v));
-    void'($value$plusargs("p_controller_0_pw=%f", p_controller_0_pw));
-    void'($value$plusargs("p_controller_1_pw=%f", p_controller_1_pw));
-    void'($value$plusargs("p_controller_2_pw=%f", p_controller_2_pw));
+    void'($value$plusargs("i_junction_vss_pa=%f", i_junction_vss_pa));
+    void'($value$plusargs("p_controller_pw=%f", p_controller_pw));
+    void'($value$plusargs("controller_slope_per_v=%f", controller_slope_per_v));
+    void'($value$plusargs("controller_curvature_per_v2=%f", controller_curvature_per_v2));
     void'($value$plusargs("i_diode_pa=%f", i_diode_pa));
     void'($value$plusargs("g_diode_pa_per_v=%f", g_diode_pa_per_v));
     void'($value$plusargs("v_dibl_v=%f", v_dibl_v));
@@ -184,13 +186,17 @@ module plumwell_model (
     return vdd * current_pa * arrhenius(ea_channel_ev, temp_c);
   endfunction
 
-  // Cells: the current that the wells collect, charged at the whole VDD - VRBB
+  // Cells: n+ nodes at VDD see VDD - VRBB, those at VSS see -VRBB once it is below a few kT/q
   function automatic real cell_junction_pw(real vdd, real vrbb, real temp_c);
-    return (vdd - vrbb) * (i_junction_pa - g_junction_pa_per_v * vrbb) * arrhenius(ea_junction_ev, temp_c);
+    real low_side_pa;
+    low_side_pa = i_junction_vss_pa * (1.0 - $exp(vrbb / (BOLTZMANN_EV * (temp_c + 273.15))));
+    return ((vdd - vrbb) * i_junction_pa - vrbb * low_side_pa) * arrhenius(ea_junction_ev, temp_c);
   endfunction
 
   function automatic real controller_pw(real vdd, real vrbb, real temp_c);
-    return (p_controller_0_pw + p_controller_1_pw * vrbb + p_controller_2_pw * vrbb * vrbb)
+    real offset;
+    offset = vrbb - vrbb_fit_v;
+    return p_controller_pw * $exp(controller_slope_per_v * offset + controller_curvature_per_v2 * offset * offset)
            * (vdd / vdd_fit_v) * arrhenius(ea_controller_ev, temp_c);
   endfunction
 
