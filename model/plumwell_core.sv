@@ -28,8 +28,9 @@ module plumwell_core (
   real t_release_ns         = 1.769;   // RS falling to both wells back within 30 mV of VRBB
   real t_wordline_ns        = 0.254;   // WL_EN at 50% to WL at 10%
   real t_wordline_fall_ns   = 0.399;   // WL_EN falling to WL below 10%
+  real t_bitline_delay_ns   = 0.0;     // WL at 10% to the start of the split's straight growth
   real i_cell_read_ua       = 153.9;   // read current of one cell, wells at VFBB and VSS, bitline at VDD
-  real c_bitline_ff         = 39.49;   // bitline with 16 cells, column and sense amplifier
+  real c_bitline_ff         = 39.49;   // bitline with 16 cells, column and sense amplifier, from the split's slope
   real t_sense_ns           = 0.403;   // SAE at 50% to Q at 50%
   real v_sense_threshold_mv = 50.0;    // least split that the sense amplifier resolves, 3 sigma of its offset
   real vdd_v                = 1.8;
@@ -47,6 +48,7 @@ module plumwell_core (
     void'($value$plusargs("t_release_ns=%f", t_release_ns));
     void'($value$plusargs("t_wordline_ns=%f", t_wordline_ns));
     void'($value$plusargs("t_wordline_fall_ns=%f", t_wordline_fall_ns));
+    void'($value$plusargs("t_bitline_delay_ns=%f", t_bitline_delay_ns));
     void'($value$plusargs("i_cell_read_ua=%f", i_cell_read_ua));
     void'($value$plusargs("c_bitline_ff=%f", c_bitline_ff));
     void'($value$plusargs("t_sense_ns=%f", t_sense_ns));
@@ -59,8 +61,8 @@ module plumwell_core (
   // Bitline split in mV after the word line has been above 10% for elapsed_ns (uA over fF is V/ns)
   function automatic real bitline_split_mv(real elapsed_ns);
     real split;
-    split = 1.0e3 * i_cell_read_ua / c_bitline_ff * elapsed_ns;
-    if (elapsed_ns <= 0.0) return 0.0;
+    split = 1.0e3 * i_cell_read_ua / c_bitline_ff * (elapsed_ns - t_bitline_delay_ns);
+    if (split <= 0.0) return 0.0;
     return split > 1.0e3 * vdd_v ? 1.0e3 * vdd_v : split;
   endfunction
 

@@ -47,8 +47,8 @@ def path_waves(q0_edges=(72.7,)):
     waves["pwd0"] = _wave(time, [(70.9, reverse), (71.2, -0.03), (71.4, 0.0), (82.0, 0.0), (82.5, reverse + 0.03), (82.7, reverse)], reverse)
     waves["pwa0"] = _wave(time, [(70.9, reverse), (71.0, reverse + 0.03), (71.5, forward - 0.15), (71.8, forward),
                                  (82.5, forward), (83.0, reverse + 0.03), (83.3, reverse)], reverse)
-    # bitline 0 falls at 1 V/ns and bitline 1 at 2 V/ns from the word line at 10%
-    waves["bl0"] = _wave(time, [(72.0, VDD), (73.5, 0.3), (80.6, 0.3), (81.0, VDD)], VDD)
+    # bitline 0 falls at 1 V/ns from 0.1 ns after the word line at 10%, bitline 1 at 2 V/ns at once
+    waves["bl0"] = _wave(time, [(72.1, VDD), (73.6, 0.3), (80.6, 0.3), (81.0, VDD)], VDD)
     waves["blb0"] = np.full_like(time, VDD)
     waves["bl1"] = np.full_like(time, VDD)
     waves["blb1"] = _wave(time, [(72.0, VDD), (72.75, 0.3), (80.6, 0.3), (81.0, VDD)], VDD)
@@ -66,9 +66,10 @@ def test_path_step_times():
                 "t_wordline_ns": 0.2, "t_wordline_fall_ns": 0.3, "t_sense_ns": 0.5, "path_read_ns": 2.8}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.01), name
-    # the smaller split of the two columns, and its rate from the word line at 10%
-    assert figures["split_at_sae_mv"] == pytest.approx(300, abs=3)
+    # the smaller split of the two columns, its rate and its delay from the word line at 10%
+    assert figures["split_at_sae_mv"] == pytest.approx(200, abs=3)
     assert figures["split_rate_v_per_ns"] == pytest.approx(1.0, abs=0.02)
+    assert figures["t_bitline_delay_ns"] == pytest.approx(0.1, abs=0.01)
 
 
 def test_path_q_on_the_wrong_edge_fails():
@@ -168,6 +169,8 @@ def test_model_read_is_the_sum_of_its_steps(tmp_path):
     assert figures["model_wrong_bits"] == 0
     # 2 V/ns for 0.4 ns from the word line to SAE
     assert figures["model_split_at_sae_mv"] == pytest.approx(800, abs=1)
+    delayed = modelbench.run_model(steps | {"t_bitline_delay_ns": 0.1}, tmp_path / "delayed", {"vdd_v": 1.8})
+    assert delayed["model_split_at_sae_mv"] == pytest.approx(600, abs=1)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")

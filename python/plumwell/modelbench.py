@@ -36,6 +36,7 @@ REVERSE_LEVELS = [0.0, -0.1, -0.2, -0.3, -0.4]
 DRIVER_TOLERANCE = 0.03
 ACCESS_MARGIN = 0.15
 SENSE_THRESHOLD_MV = 50.0
+SPLIT_LOW, SPLIT_HIGH = 0.03, 0.10
 BOLTZMANN_EV = 8.617e-5
 NGSPICE_TIMEOUT = 1800
 
@@ -277,8 +278,15 @@ def path_figures(waves, vdd, clocking=PATH_CLOCKING):
     for bit in range(PATH_COLUMNS_FULL):
         direction = "rise" if 0xAAAA >> bit & 1 else "fall"
         q_times.append(cross(f"q{bit}", half, direction, sae, fall))
-    splits = [abs(value_at(time, vector(waves, f"bl{bit}"), sae) - value_at(time, vector(waves, f"blb{bit}"), sae))
-              for bit in range(PATH_COLUMNS_FULL)]
+    splits = [np.abs(vector(waves, f"bl{bit}") - vector(waves, f"blb{bit}")) for bit in range(PATH_COLUMNS_FULL)]
+    at_sae = [value_at(time, split, sae) for split in splits]
+
+    # the split's straight part on the slower column, from 30 to 100 mV, and where it meets zero
+    slower = splits[int(np.argmin(at_sae))]
+    early = timing.crossing(time, slower, SPLIT_LOW, "rise", wl10, fall)
+    late = timing.crossing(time, slower, SPLIT_HIGH, "rise", early, fall)
+    rate = (SPLIT_HIGH - SPLIT_LOW) / (1e9 * (late - early))
+    onset = early - 1e-9 * SPLIT_LOW / rate
 
     wl_en_fall = cross("wl_en", half, "fall", fall)
     wl_fall = cross("wl0", 0.1 * vdd, "fall", wl_en_fall)
@@ -290,7 +298,6 @@ def path_figures(waves, vdd, clocking=PATH_CLOCKING):
     write_edge = cross("clk", half, "rise", clocking.edge(write) - 0.5e-9)
     we = cross("we", half, "rise", write_edge)
 
-    split_mv = 1e3 * min(splits)
     return {
         "t_clock_to_dec_en_ns": 1e9 * (dec_en - edge),
         "t_clock_to_wl_en_ns": 1e9 * (wl_en - edge),
@@ -306,8 +313,9 @@ def path_figures(waves, vdd, clocking=PATH_CLOCKING):
         "t_wordline_ns": 1e9 * (wl10 - wl_en),
         "t_wordline_fall_ns": 1e9 * (wl_fall - wl_en_fall),
         "t_sense_ns": 1e9 * (max(q_times) - sae),
-        "split_at_sae_mv": split_mv,
-        "split_rate_v_per_ns": split_mv / 1e3 / (1e9 * (sae - wl10)),
+        "split_at_sae_mv": 1e3 * min(at_sae),
+        "split_rate_v_per_ns": rate,
+        "t_bitline_delay_ns": 1e9 * (onset - wl10),
         "path_read_ns": 1e9 * (max(q_times) - edge),
     }
 
@@ -401,7 +409,7 @@ def core_parameters(path, i_cell_read_ua, vdd):
     if path["split_rate_v_per_ns"] <= 0 or i_cell_read_ua <= 0:
         raise BenchError("no bitline split or no read current, so the bitline capacitance has no fit")
     names = ["t_decoder_ns", "t_decoder_release_ns", "t_wake_ns", "t_well_leave_ns", "t_release_ns", "t_wordline_ns",
-             "t_wordline_fall_ns", "t_sense_ns"]
+             "t_wordline_fall_ns", "t_bitline_delay_ns", "t_sense_ns"]
     parameters = {name: path[name] for name in names}
     parameters["i_cell_read_ua"] = i_cell_read_ua
     parameters["c_bitline_ff"] = i_cell_read_ua / path["split_rate_v_per_ns"]

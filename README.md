@@ -136,6 +136,32 @@ row_wake`, extracted layout, VFBB 0.33 V, VRBB -0.3 V) is held to 1.6 ns by the 
 The plan's fast setting (one delay cell less) is not offered, because at the slow corner it lets the word
 line rise before the driver well has settled.
 
+## Real-number model
+
+The model (model/) is event-driven SystemVerilog that runs in Icarus. plumwell_core holds the decoder, the
+row controllers and wells, the array and the sense amplifiers, and plumwell_model adds the pins and a timed
+sequencer. Every step delay, the cell's read current and the bitline capacitance come from block
+simulations at the corner. A read returns the stored word only if the modelled bitline split has reached
+50 mV when SAE rises, otherwise Q goes unknown. Functions of the supply, temperature and rails give each
+source's standby power (cells' channel and junctions, controllers, wells) and the hold and read margins.
+Every parameter can be set by a plusarg of its own name, for example `+t_sense_ns=0.5`.
+
+The model bench runs its block decks, fits the model, runs it and runs the whole macro's read access at the
+corner, and prints read_ns, model_read_ns and read_error_pct with the model's other figures:
+
+```
+signoff sim signoff/plumwell.toml model --corner tt
+```
+
+Three records too long for CI come from the model, each fitted from block runs on the schematic leaves at a
+few points, with three ngspice runs at once. Each writes a table and a plot into doc/:
+
+| Target | Record | Files |
+|---|---|---|
+| `make model-leakage` | standby power of each source and the ratio from -40 to 105 C at every corner | doc/model_leakage.md, .png |
+| `make model-bias-grid` | the ratio against VRBB from -0.1 to -0.4 V at 105 C, and the read against VFBB at ss, -40 C | doc/model_bias_grid.md, .png |
+| `make model-supply` | read access from 1.62 to 1.98 V at every corner | doc/model_supply.md, .png |
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -143,6 +169,7 @@ line rise before the driver well has settled.
 | layout/ | the drawn row leaf, one Magic Tcl script on the kit's device generators; `make layout` writes build/gds/plumwell_row.gds and the well loads measured from it (build/plumwell_wells.sp by python/plumwell/wellload.py) |
 | spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier), the well load, and the array, baseline and macro levels typed out by scripts/make_netlists.py |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the real-number model of the macro (plumwell_model, with the core in plumwell_core) and its Icarus bench |
 | benches/ | sign-off decks (typed out by scripts/make_benches.py where their node lists are regular), stimuli from python/plumwell/stimulus.py, and short design decks per block in benches/blocks/ |
 | python/plumwell/ | measurement code: butterfly SNM, crossings and step times, the wells' order, bench figures |
 | signoff/ | the sign-off configuration, the locked limits, and the open items |
