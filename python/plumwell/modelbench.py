@@ -36,7 +36,7 @@ REVERSE_LEVELS = [0.0, -0.1, -0.2, -0.3, -0.4]
 DRIVER_TOLERANCE = 0.03
 ACCESS_MARGIN = 0.15
 SENSE_THRESHOLD_MV = 50.0
-SPLIT_LOW, SPLIT_HIGH = 0.03, 0.10
+SPLIT_LOW, SPLIT_HIGH = 0.3, 0.8
 BOLTZMANN_EV = 8.617e-5
 NGSPICE_TIMEOUT = 1800
 
@@ -281,7 +281,8 @@ def path_figures(waves, vdd, clocking=PATH_CLOCKING):
     splits = [np.abs(vector(waves, f"bl{bit}") - vector(waves, f"blb{bit}")) for bit in range(PATH_COLUMNS_FULL)]
     at_sae = [value_at(time, split, sae) for split in splits]
 
-    # the split's straight part on the slower column, from 30 to 100 mV, and where it meets zero
+    # the split's straight part on the slower column, from 0.3 to 0.8 V once the word line is up, and where
+    # it meets zero
     slower = splits[int(np.argmin(at_sae))]
     early = timing.crossing(time, slower, SPLIT_LOW, "rise", wl10, fall)
     late = timing.crossing(time, slower, SPLIT_HIGH, "rise", early, fall)

@@ -45,3 +45,12 @@ keeps the default gmin, so its leakage_ratio carries the same share.
 at 0 V, 331 pW at -0.1 V and 234 pW at -0.2 V, then rose again to 318 pW at -0.4 V, which no quadratic fits
 within 10%. A controller never sits at VRBB = 0 (the grounded-body array has none), so its fit and the wells'
 use the reverse levels only.
+
+**The bitline capacitance came out between 35 and 148 fF across the corners.** It was taken as the cell's read
+current over the mean split rate from the word line at 10% to SAE, and over that time the word line is still
+rising (0.22 to 0.37 ns from 10% to 90%, against 0.09 to 0.40 ns to SAE), so the rate was the word line's and
+not the bitline's. On the part of the split between 0.3 and 0.8 V, once the word line is up, the same ratio is
+22 to 31 fF at every corner (path decks of `signoff sim signoff/plumwell.toml model --corner C`). The rate is
+now taken there, and the model adds the delay from the word line at 10% to where that straight line meets
+zero (t_bitline_delay_ns). Because the real split starts slowly and then bends up to that line, the model's
+split at SAE is the smaller of the two, which errs towards an unknown Q.
