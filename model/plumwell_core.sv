@@ -28,7 +28,7 @@ module plumwell_core (
   real t_release_ns         = 1.769;   // RS falling to both wells back within 30 mV of VRBB
   real t_wordline_ns        = 0.254;   // WL_EN at 50% to WL at 10%
   real t_wordline_fall_ns   = 0.399;   // WL_EN falling to WL below 10%
-  real t_bitline_delay_ns   = 0.0;     // WL at 10% to the start of the split's straight growth
+  real t_cell_ramp_ns       = 0.0;     // WL at 10% to the cell's full read current
   real i_cell_read_ua       = 153.9;   // read current of one cell, wells at VFBB and VSS, bitline at VDD
   real c_bitline_ff         = 39.49;   // bitline with 16 cells, column and sense amplifier, from the split's slope
   real t_sense_ns           = 0.403;   // SAE at 50% to Q at 50%
@@ -48,7 +48,7 @@ module plumwell_core (
     void'($value$plusargs("t_release_ns=%f", t_release_ns));
     void'($value$plusargs("t_wordline_ns=%f", t_wordline_ns));
     void'($value$plusargs("t_wordline_fall_ns=%f", t_wordline_fall_ns));
-    void'($value$plusargs("t_bitline_delay_ns=%f", t_bitline_delay_ns));
+    void'($value$plusargs("t_cell_ramp_ns=%f", t_cell_ramp_ns));
     void'($value$plusargs("i_cell_read_ua=%f", i_cell_read_ua));
     void'($value$plusargs("c_bitline_ff=%f", c_bitline_ff));
     void'($value$plusargs("t_sense_ns=%f", t_sense_ns));
@@ -58,11 +58,17 @@ module plumwell_core (
     sense_count = 0;
   end
 
-  // Bitline split in mV after the word line has been above 10% for elapsed_ns (uA over fF is V/ns)
+  // Bitline split in mV after the word line has been above 10% for elapsed_ns (uA over fF is V/ns). The
+  // cell current rises linearly over the word line's ramp and is steady after it.
   function automatic real bitline_split_mv(real elapsed_ns);
-    real split;
-    split = 1.0e3 * i_cell_read_ua / c_bitline_ff * (elapsed_ns - t_bitline_delay_ns);
-    if (split <= 0.0) return 0.0;
+    real rate_mv_per_ns, split;
+    rate_mv_per_ns = 1.0e3 * i_cell_read_ua / c_bitline_ff;
+    if (elapsed_ns <= 0.0)
+      split = 0.0;
+    else if (elapsed_ns < t_cell_ramp_ns)
+      split = rate_mv_per_ns * elapsed_ns * elapsed_ns / (2.0 * t_cell_ramp_ns);
+    else
+      split = rate_mv_per_ns * (elapsed_ns - t_cell_ramp_ns / 2.0);
     return split > 1.0e3 * vdd_v ? 1.0e3 * vdd_v : split;
   endfunction
 

@@ -69,7 +69,7 @@ def test_path_step_times():
     # the smaller split of the two columns, its rate and its delay from the word line at 10%
     assert figures["split_at_sae_mv"] == pytest.approx(200, abs=3)
     assert figures["split_rate_v_per_ns"] == pytest.approx(1.0, abs=0.02)
-    assert figures["t_bitline_delay_ns"] == pytest.approx(0.1, abs=0.01)
+    assert figures["t_cell_ramp_ns"] == pytest.approx(0.2, abs=0.02)
 
 
 def test_path_q_on_the_wrong_edge_fails():
@@ -169,8 +169,11 @@ def test_model_read_is_the_sum_of_its_steps(tmp_path):
     assert figures["model_wrong_bits"] == 0
     # 2 V/ns for 0.4 ns from the word line to SAE
     assert figures["model_split_at_sae_mv"] == pytest.approx(800, abs=1)
-    delayed = modelbench.run_model(steps | {"t_bitline_delay_ns": 0.1}, tmp_path / "delayed", {"vdd_v": 1.8})
-    assert delayed["model_split_at_sae_mv"] == pytest.approx(600, abs=1)
+    # a 0.2 ns ramp of the cell current costs half of it; within the ramp the split grows as the square
+    ramped = modelbench.run_model(steps | {"t_cell_ramp_ns": 0.2}, tmp_path / "ramped", {"vdd_v": 1.8})
+    assert ramped["model_split_at_sae_mv"] == pytest.approx(600, abs=1)
+    slow = modelbench.run_model(steps | {"t_cell_ramp_ns": 0.8}, tmp_path / "slow", {"vdd_v": 1.8})
+    assert slow["model_split_at_sae_mv"] == pytest.approx(200, abs=1)
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")

@@ -316,7 +316,8 @@ def path_figures(waves, vdd, clocking=PATH_CLOCKING):
         "t_sense_ns": 1e9 * (max(q_times) - sae),
         "split_at_sae_mv": 1e3 * min(at_sae),
         "split_rate_v_per_ns": rate,
-        "t_bitline_delay_ns": 1e9 * (onset - wl10),
+        # the cell current follows the word line up over a ramp, whose straight tail meets zero halfway along it
+        "t_cell_ramp_ns": max(0.0, 2e9 * (onset - wl10)),
         "path_read_ns": 1e9 * (max(q_times) - edge),
     }
 
@@ -410,7 +411,7 @@ def core_parameters(path, i_cell_read_ua, vdd):
     if path["split_rate_v_per_ns"] <= 0 or i_cell_read_ua <= 0:
         raise BenchError("no bitline split or no read current, so the bitline capacitance has no fit")
     names = ["t_decoder_ns", "t_decoder_release_ns", "t_wake_ns", "t_well_leave_ns", "t_release_ns", "t_wordline_ns",
-             "t_wordline_fall_ns", "t_bitline_delay_ns", "t_sense_ns"]
+             "t_wordline_fall_ns", "t_cell_ramp_ns", "t_sense_ns"]
     parameters = {name: path[name] for name in names}
     parameters["i_cell_read_ua"] = i_cell_read_ua
     parameters["c_bitline_ff"] = i_cell_read_ua / path["split_rate_v_per_ns"]

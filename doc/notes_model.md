@@ -51,6 +51,8 @@ current over the mean split rate from the word line at 10% to SAE, and over that
 rising (0.22 to 0.37 ns from 10% to 90%, against 0.09 to 0.40 ns to SAE), so the rate was the word line's and
 not the bitline's. On the part of the split between 0.3 and 0.8 V, once the word line is up, the same ratio is
 22 to 31 fF at every corner (path decks of `signoff sim signoff/plumwell.toml model --corner C`). The rate is
-now taken there, and the model adds the delay from the word line at 10% to where that straight line meets
-zero (t_bitline_delay_ns). Because the real split starts slowly and then bends up to that line, the model's
-split at SAE is the smaller of the two, which errs towards an unknown Q.
+now taken there. A straight line from a later start alone read 99 mV at tt and under 50 mV at ff when SAE
+rose, against 142 and 120 mV on transistors, so ff's model read gave an unknown Q. The cell current now rises
+linearly over a ramp (t_cell_ramp_ns, twice the delay at which the straight part meets zero), and the model's
+split at SAE is 184, 1051, 137, 1681 and 187 mV at tt, ss, ff, sf and fs against 142, 1086, 120, 1453 and
+175 mV on transistors.
