@@ -19,21 +19,21 @@ module plumwell_core (
 
   localparam int ROWS = 16;
 
-  // Defaults: `signoff sim signoff/plumwell.toml model --corner tt` (1.8 V, 27 C, extracted row), block
-  // decks written by python/plumwell/modelbench.py
-  real t_decoder_ns         = 0.3471;  // DEC_EN at 50% to RS at 50%
-  real t_decoder_release_ns = 0.3302;  // DEC_EN falling to RS falling
-  real t_wake_ns            = 0.749;   // RS at 50% to the slower well at its access level
-  real t_well_leave_ns      = 0.4159;  // RS at 50% to the wells leaving VRBB by 30 mV
-  real t_release_ns         = 1.769;   // RS falling to both wells back within 30 mV of VRBB
-  real t_wordline_ns        = 0.254;   // WL_EN at 50% to WL at 10%
-  real t_wordline_fall_ns   = 0.399;   // WL_EN falling to WL below 10%
-  real t_cell_ramp_ns       = 0.0;     // WL at 10% to the cell's full read current
-  real i_cell_read_ua       = 153.9;   // read current of one cell, wells at VFBB and VSS, bitline at VDD
-  real c_bitline_ff         = 39.49;   // bitline with 16 cells, column and sense amplifier, from the split's slope
-  real t_sense_ns           = 0.403;   // SAE at 50% to Q at 50%
-  real v_sense_threshold_mv = 50.0;    // least split that the sense amplifier resolves, 3 sigma of its offset
-  real vdd_v                = 1.8;
+  // Defaults: `signoff sim signoff/plumwell.toml model --corner tt` on commit 4743c4f (1.8 V, 27 C, extracted
+  // row), block decks written by python/plumwell/modelbench.py
+  real t_decoder_ns                = 0.3675;   // DEC_EN at 50% to RS at 50%
+  real t_decoder_release_ns        = 0.32;     // DEC_EN falling to RS falling
+  real t_wake_ns                   = 0.7705;   // RS at 50% to the slower well at its access level
+  real t_well_leave_ns             = 0.4158;   // RS at 50% to the wells leaving VRBB by 30 mV
+  real t_release_ns                = 1.76;     // RS falling to both wells back within 30 mV of VRBB
+  real t_wordline_ns               = 0.2472;   // WL_EN at 50% to WL at 10%
+  real t_wordline_fall_ns          = 0.4119;   // WL_EN falling to WL below 10%
+  real t_cell_ramp_ns              = 0.2103;   // WL at 10% to the cell's full read current
+  real i_cell_read_ua              = 153.9;    // read current of one cell, wells at VFBB and VSS, bitline at VDD
+  real c_bitline_ff                = 30.81;    // bitline with 16 cells, column and sense amplifier, from the split's slope
+  real t_sense_ns                  = 0.4193;   // SAE at 50% to Q at 50%
+  real v_sense_threshold_mv        = 50.0;     // least split resolved, the sense offset rows' bound on 3 sigma
+  real vdd_v                       = 1.8;
 
   logic [15:0] memory [ROWS];
   real  word_line_time [ROWS];

@@ -18,14 +18,14 @@ module plumwell_model (
 );
 
   // Sequencer delays, from CLK at the pin at 50%. Defaults: `signoff sim signoff/plumwell.toml model
-  // --corner tt` (1.8 V, 27 C, extracted row)
-  real t_clock_to_dec_en_ns      = 0.4041;
-  real t_clock_to_wl_en_ns       = 1.764;
-  real t_trim_stage_ns           = 0.4315;  // one more short delay cell, taken as the sense delay cell's
-  real t_wl_en_to_sae_ns         = 0.4315;
-  real t_clock_to_we_ns          = 0.9;
-  real t_clock_fall_to_wl_en_ns  = 0.4025;
-  real t_clock_fall_to_dec_en_ns = 0.9695;
+  // --corner tt` on commit 4743c4f (1.8 V, 27 C, extracted row), as are the leakage and margin defaults below
+  real t_clock_to_dec_en_ns        = 0.4201;
+  real t_clock_to_wl_en_ns         = 1.784;
+  real t_trim_stage_ns             = 0.3717;   // one more short delay cell, taken as the sense delay cell's
+  real t_wl_en_to_sae_ns           = 0.3717;
+  real t_clock_to_we_ns            = 0.9452;
+  real t_clock_fall_to_wl_en_ns    = 0.4081;
+  real t_clock_fall_to_dec_en_ns   = 1.018;
 
   logic        DEC_EN, WL_EN, SAE, PCH_N, WE;
   logic [3:0]  AQ;
@@ -113,35 +113,35 @@ module plumwell_model (
   );
 
   // Standby leakage, fitted at one corner (reference supply and temperature)
-  real vdd_fit_v        = 1.8;
-  real temp_fit_c       = 27.0;
-  real i_channel_p_pa   = 0.0;    // cell current that the reverse rail does not reach (pull-ups)
-  real i_channel_n_pa   = 2.501;   // cell NMOS channel current at VRBB = 0
-  real v_body_v         = 0.3386;   // VRBB for one e-fold of the NMOS channel current
-  real i_junction_pa    = 7.204;    // junction current of the n+ nodes at VDD
-  real i_junction_vss_pa = 8.005;   // junction current of the n+ nodes at VSS, once reverse biased
-  real p_controller_pw  = 20.0;   // controller at the fit's VRBB, and the logarithm's slope and curvature about it
-  real controller_slope_per_v = 0.0;
-  real controller_curvature_per_v2 = 0.0;
-  real i_diode_pa       = 9.003;    // wells of one row to the deep n-well, at VRBB = 0
-  real g_diode_pa_per_v = 5.0;
+  real vdd_fit_v                   = 1.8;
+  real temp_fit_c                  = 27.0;
+  real i_channel_p_pa              = 0.4252;   // cell current that the reverse rail does not reach (pull-ups)
+  real i_channel_n_pa              = 0.2155;   // cell NMOS channel current at VRBB = 0
+  real v_body_v                    = 0.1429;   // VRBB for one e-fold of the NMOS channel current
+  real i_junction_pa               = 0.01033;  // junction current of the n+ nodes at VDD
+  real i_junction_vss_pa           = 0.004324; // junction current of the n+ nodes at VSS, once reverse biased
+  real p_controller_pw             = 0.7516;   // controller at the fit's VRBB, and the logarithm's slope and curvature about it
+  real controller_slope_per_v      = -2.745;
+  real controller_curvature_per_v2 = 20.92;
+  real i_diode_pa                  = 0.01221;  // wells of one row to the deep n-well, at VRBB = 0
+  real g_diode_pa_per_v            = 0.005;
   // Supply and temperature slopes: `make model-leakage` at tt (schematic leaves, 105 C against 27 C,
   // 1.98 V against 1.62 V)
-  real v_dibl_v         = 0.936;  // supply for one e-fold of the channel current
-  real ea_channel_ev    = 0.338;
-  real ea_junction_ev   = 0.826;
-  real ea_controller_ev = 0.624;
-  real ea_diode_ev      = 1.021;
+  real v_dibl_v                    = 0.936;    // supply for one e-fold of the channel current
+  real ea_channel_ev               = 0.338;
+  real ea_junction_ev              = 0.826;
+  real ea_controller_ev            = 0.624;
+  real ea_diode_ev                 = 1.021;
 
   // Margins, linear about the fit point
-  real hold_snm_mv          = 693.7;
-  real hold_snm_per_vdd     = 0.2944;   // mV per mV of supply
-  real hold_snm_per_vrbb    = -0.0945;
-  real read_snm_mv          = 362.1;
-  real read_snm_per_vdd     = 0.1655;
-  real read_snm_per_vfbb    = -0.05147;
-  real vfbb_fit_v           = 0.33;
-  real vrbb_fit_v           = -0.3;
+  real hold_snm_mv                 = 693.7;
+  real hold_snm_per_vdd            = 0.2944;   // mV per mV of supply
+  real hold_snm_per_vrbb           = -0.0945;
+  real read_snm_mv                 = 362.1;
+  real read_snm_per_vdd            = 0.1655;
+  real read_snm_per_vfbb           = -0.05147;
+  real vfbb_fit_v                  = 0.33;
+  real vrbb_fit_v                  = -0.3;
 
   localparam real BOLTZMANN_EV = 8.617e-5;
   localparam int  CELLS = 256;
