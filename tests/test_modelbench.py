@@ -163,7 +163,7 @@ def test_corner_needs_signoff_environment():
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_model_read_is_the_sum_of_its_steps(tmp_path):
     steps = {"t_clock_to_wl_en_ns": 1.5, "t_wl_en_to_sae_ns": 0.6, "t_sense_ns": 0.4, "t_wordline_ns": 0.2,
-             "i_cell_read_ua": 100.0, "c_bitline_ff": 50.0}
+             "i_cell_read_ua": 100.0, "c_bitline_ff": 50.0, "t_cell_ramp_ns": 0.0}
     figures = modelbench.run_model(steps, tmp_path, {"vdd_v": 1.8})
     assert figures["model_read_ns"] == pytest.approx(2.5, abs=1e-3)
     assert figures["model_wrong_bits"] == 0
@@ -178,6 +178,6 @@ def test_model_read_is_the_sum_of_its_steps(tmp_path):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_model_early_sense_leaves_q_unknown(tmp_path):
-    steps = {"t_wl_en_to_sae_ns": 0.25, "t_wordline_ns": 0.2, "i_cell_read_ua": 10.0, "c_bitline_ff": 100.0}
+    steps = {"t_wl_en_to_sae_ns": 0.25, "t_wordline_ns": 0.2, "i_cell_read_ua": 10.0, "c_bitline_ff": 100.0, "t_cell_ramp_ns": 0.0}
     with pytest.raises(BenchError, match="never changed"):
         modelbench.run_model(steps, tmp_path, {"vdd_v": 1.8})
