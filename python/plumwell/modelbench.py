@@ -25,8 +25,8 @@ MODEL_SOURCES = [ROOT / "model/plumwell_model_bench.sv", ROOT / "model/plumwell_
 ACCESS_SEQUENCE = [Access("write", 3, 0x5555), Access("write", 12, 0xAAAA), Access("read", 3), Access("read", 12)]
 ACCESS_CLOCKING = Clocking(10e-9, 10e-9, 10e-9)
 
-# one drawn row: a write and a read of each pattern, so the second read toggles every Q bit; the access
-# bench's clocking, because a short CLK low time leaves the wake chain partly charged and the next edge fast
+# one drawn row: a write and a read of each pattern, so the second read toggles every Q bit, at the access
+# bench's clocking
 PATH_SEQUENCE = [Access("write", 0, 0x5555), Access("read", 0), Access("write", 0, 0xAAAA), Access("read", 0)]
 PATH_CLOCKING = ACCESS_CLOCKING
 PATH_COLUMNS_FULL = 2   # columns that carry the other 15 rows' cells
@@ -185,6 +185,8 @@ def path_deck(corner):
     nodes += [f"{name}{bit}" for bit in range(PATH_COLUMNS_FULL) for name in ("bl", "blb", "q")]
     end = stimulus.end_time(PATH_SEQUENCE, PATH_CLOCKING) + 6e-9
     vectors = " ".join(f"v({node})" for node in nodes)
+    # The access bench's largest step, because the delay chain's timing moves with it (by 0.3 ns at ss, -40 C
+    # between 50 and 100 ps) and the model is compared with that bench.
     lines += [".control", f"save {vectors}", f"tran 10p {end:.4g} 0 100p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata path.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -26,11 +26,12 @@ fallen.
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
 controller), which is drawn and extracted, and the sequencer, which is synthesised to the kit's standard
 cells and simulated as transistors. Every bench of the macro simulates the extracted row with the well
-loads measured from its drawn wells. The real-number model is not built yet. The rails sit at VFBB = 0.33 V
+loads measured from its drawn wells. The real-number model is described below. The rails sit at VFBB = 0.33 V
 and VRBB = -0.3 V (benches/common/rails.sp). Unless a row says otherwise, its figure comes from the CI run of
 `signoff run signoff/plumwell.toml` on commit 0398919 (extracted row). Figures marked (a) come from `signoff
 sim signoff/plumwell.toml BENCH --corner C` on the commits after it, which moved the TRIM stage and the
-reverse rail's MIM. Logs of every run are left under build/signoff/.
+reverse rail's MIM. Figures marked (m) come from the model bench, `signoff sim signoff/plumwell.toml model --corner
+C` on commit 4743c4f, which takes the extracted row. Logs of every run are left under build/signoff/.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
@@ -44,7 +45,8 @@ reverse rail's MIM. Logs of every run are left under build/signoff/.
 | average_power | at most 400 uW | 304.7 uW | tt | met |
 | function_typical, function_corners | 0 errors | 0 | every corner | met |
 | startup | 0 rows forward | 0 | every corner | met |
-| model_read_access and the sequencer rows | | not built | | pending |
+| model_read_access | within 15% of transistors | 2.43% (model 3.900 ns, transistors 3.997 ns) (m) | sf | met at every corner |
+| the sequencer rows | | not built | | pending |
 
 Rows of our own, from the design reviews:
 
@@ -63,6 +65,7 @@ Rows of our own, from the design reviews:
 | function_safe_trim | 0 errors | 164 at tt (a), 0 at ss | tt | missed, pending |
 | sense_offset_high, sense_offset_low | within 50 mV, 3 sigma of 30 | 28.0 mV, -29.2 mV | fs, ss | met |
 | write_mismatch | at most 3 ns, each of 30 cells | 0.472 ns | sf, -40 C | met |
+| model_standby_ratio | at most 0.6 | 0.437 (m) | ff, 105 C, 1.98 V | met |
 | standby_device_voltage | at most 1.98 V | 1.98 V | 1.98 V supply | met |
 | access_device_voltage (and at fs, -40 C) | at most 1.98 V | 2.408 V | ss, -40 C | missed, pending |
 | powerup_device_voltage | at most 1.98 V | 2.290 V | ff | missed, pending |
@@ -152,6 +155,13 @@ corner, and prints read_ns, model_read_ns and read_error_pct with the model's ot
 ```
 signoff sim signoff/plumwell.toml model --corner tt
 ```
+
+One bench takes about 2.5 minutes of one core at any corner (126 to 157 s at the five corners, the whole
+macro's read access about 100 s of it). The model's standby ratio is held to 0.6 at ff, 105 C, 1.98 V by a row
+of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
+0.15 um in the bitcell (tests/faults/pullup_minimum_length.patch), raises it to 0.992 there, because every
+cell's standby channel power grows to 15.6 nW. The drawn row is untouched, so the transistor standby bench,
+which simulates it, does not see the slip.
 
 Three records too long for CI come from the model, each fitted from block runs on the schematic leaves at a
 few points, with three ngspice runs at once. Each writes a table and a plot into doc/:

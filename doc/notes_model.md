@@ -22,6 +22,14 @@ measures it.
 | hold, read | the hold and read butterflies at the corner, at 0.9 VDD, and with the rail moved by 0.1 V | the margins and their slopes |
 | access | the whole macro, two writes and two reads | read_ns |
 
+The records too long for CI (`make model-leakage`, `make model-bias-grid`, `make model-supply`) fit the model
+from the same block decks on the schematic leaves at a few points and run it over the whole range. At 105 C
+the model puts the ratio at 0.45 to 0.46 at ff and sf and at 0.84, 1.37 and 1.48 at tt, ss and fs (1.8 V,
+VRBB -0.3 V, doc/model_leakage.md). Over VRBB at 1.62 V the ratio at ff keeps falling to -0.4 V, while it is
+lowest near -0.35 V at sf, near -0.3 V at tt and near -0.1 to -0.15 V at ss and fs (doc/model_bias_grid.md). The single activation energy of each
+source is fitted between 27 and 105 C, so below 27 C the model drifts from the block runs, which at -40 C sit
+near the simulator's current floor anyway.
+
 Each entry below is a failure we met while building it, with its cause and the fix.
 
 **The path deck read 0.31 ns faster than the access bench at ss, -40 C.** CLK to WL_EN took 2.81 ns in the
