@@ -26,7 +26,7 @@ fallen.
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
 controller), which is drawn and extracted, and the sequencer, which is placed and routed with the kit's
 standard cells and simulated as transistors with its extracted wire capacitance. Every bench of the macro simulates the extracted row with the well
-loads measured from its drawn wells. The real-number model is not built yet. The rails sit at VFBB = 0.33 V
+loads measured from its drawn wells. The real-number model is described below. The rails sit at VFBB = 0.33 V
 and VRBB = -0.3 V (benches/common/rails.sp). Unless a row says otherwise, its figure comes from the CI run of
 `signoff run signoff/plumwell.toml` on commit 0398919 (extracted row). Figures marked (a) come from `signoff
 sim signoff/plumwell.toml BENCH --corner C` on the commits after it, which moved the TRIM stage and the
@@ -50,7 +50,7 @@ Logs of every run are left under build/signoff/.
 | sequencer_route | 0 violations | 0 (b) | flow | met |
 | sequencer_setup_slack | at least 0 | -1.563 ns (b) | slow Liberty corner | missed, pending |
 | sequencer_hold_slack | at least 0 | 0.062 ns (b) | fast and slow | met |
-| model_read_access | | not built | | pending |
+| model_read_access | within 15% of transistors | 2.43% (model 3.900 ns, transistors 3.997 ns) (m) | sf | met at every corner |
 
 Rows of our own, from the design reviews:
 
@@ -69,6 +69,7 @@ Rows of our own, from the design reviews:
 | function_safe_trim | 0 errors | 164 at tt (a), 0 at ss | tt | missed, pending |
 | sense_offset_high, sense_offset_low | within 50 mV, 3 sigma of 30 | 28.0 mV, -29.2 mV | fs, ss | met |
 | write_mismatch | at most 3 ns, each of 30 cells | 0.472 ns | sf, -40 C | met |
+| model_standby_ratio | at most 0.6 | 0.437 (m) | ff, 105 C, 1.98 V | met |
 | standby_device_voltage | at most 1.98 V | 1.98 V | 1.98 V supply | met |
 | access_device_voltage (and at fs, -40 C) | at most 1.98 V | 2.140 V (b), fs not run again | ss, 105 C | missed, pending |
 | powerup_device_voltage | at most 1.98 V | 2.290 V | ff | missed, pending |
@@ -190,6 +191,39 @@ commit 0398919).
 The plan's fast setting (one delay cell less) is not offered, because at the slow corner it lets the word
 line rise before the driver well has settled.
 
+## Real-number model
+
+The model (model/) is event-driven SystemVerilog that runs in Icarus. plumwell_core holds the decoder, the
+row controllers and wells, the array and the sense amplifiers, and plumwell_model adds the pins and a timed
+sequencer. Every step delay, the cell's read current and the bitline capacitance come from block
+simulations at the corner. A read returns the stored word only if the modelled bitline split has reached
+50 mV when SAE rises, otherwise Q goes unknown. Functions of the supply, temperature and rails give each
+source's standby power (cells' channel and junctions, controllers, wells) and the hold and read margins.
+Every parameter can be set by a plusarg of its own name, for example `+t_sense_ns=0.5`.
+
+The model bench runs its block decks, fits the model, runs it and runs the whole macro's read access at the
+corner, and prints read_ns, model_read_ns and read_error_pct with the model's other figures:
+
+```
+signoff sim signoff/plumwell.toml model --corner tt
+```
+
+One bench takes about 2.5 minutes of one core at any corner (126 to 157 s at the five corners, the whole
+macro's read access about 100 s of it). The model's standby ratio is held to 0.6 at ff, 105 C, 1.98 V by a row
+of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
+0.15 um in the bitcell (tests/faults/pullup_minimum_length.patch), raises it to 0.992 there, because every
+cell's standby channel power grows to 15.6 nW. The drawn row is untouched, so the transistor standby bench,
+which simulates it, does not see the slip.
+
+Three records too long for CI come from the model, each fitted from block runs on the schematic leaves at a
+few points, with three ngspice runs at once. Each writes a table and a plot into doc/:
+
+| Target | Record | Files |
+|---|---|---|
+| `make model-leakage` | standby power of each source and the ratio from -40 to 105 C at every corner | doc/model_leakage.md, .png |
+| `make model-bias-grid` | the ratio against VRBB from -0.1 to -0.4 V at 105 C, and the read against VFBB at ss, -40 C | doc/model_bias_grid.md, .png |
+| `make model-supply` | read access from 1.62 to 1.98 V at every corner | doc/model_supply.md, .png |
+
 ## Layout of the sources
 
 | Folder | Contents |
@@ -197,7 +231,7 @@ line rise before the driver well has settled.
 | layout/ | the drawn row leaf, one Magic Tcl script on the kit's device generators; `make layout` writes build/gds/plumwell_row.gds and the well loads measured from it (build/plumwell_wells.sp by python/plumwell/wellload.py) |
 | spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier), the well load, the array, baseline and macro levels typed out by scripts/make_netlists.py, and the routed sequencer typed out by scripts/sequencer_routed.py |
 | rtl/ | the sequencer in SystemVerilog |
-| model/ | the real-number model of the macro's core (decoder, row controllers, wells, array, sense) |
+| model/ | the real-number model of the macro (plumwell_model, with the core in plumwell_core) and its Icarus bench |
 | tb/ | the sequencer's gate-level testbench and reset test for Icarus |
 | flow/ | the sequencer's configuration and constraints for the kit's OpenROAD flow, and the scripts it runs between its steps |
 | benches/ | sign-off decks (typed out by scripts/make_benches.py where their node lists are regular), stimuli from python/plumwell/stimulus.py, and short design decks per block in benches/blocks/ |
