@@ -7,6 +7,9 @@ proc kept_cells {} {
     sky130_fd_sc_hd__clkdlybuf4s15_1
     sky130_fd_sc_hd__buf_4
     sky130_fd_sc_hd__buf_8
+    sky130_fd_sc_hd__buf_2
+    sky130_fd_sc_hd__a21o_4
+    sky130_fd_sc_hd__and2_4
     sky130_fd_sc_hd__nor2_4
   } {
     set instances [get_cells -quiet -filter "ref_name == $master" *]

@@ -22,7 +22,7 @@ module plumwell_sequencer (
     output logic [15:0] DQ
 );
 
-  logic gated_raw, gclk, release_tap, dec_en_int, precharge_tap, precharge_off;
+  logic gated_raw, gclk, release_tap, release_late, dec_en_int, precharge_tap, precharge_off;
   logic latch_open_raw, latch_open, latch_reset_n, write_q, write_req;
   logic wake;
   logic sense_tap, sense;
@@ -31,17 +31,23 @@ module plumwell_sequencer (
   // Clock gate and reset. The gated clock fans out to the wake-up chain, the release delay and DEC_EN,
   // so the gate is the double-strength cell.
   sky130_fd_sc_hd__dlclkp_2 u_clock_gate (.CLK(CLK), .GATE(~CEN), .GCLK(gated_raw));
-  assign gclk = gated_raw & RSTN;
+  // One strong AND makes the gated clock for the release delay and the internal gates, off the path of
+  // DEC_EN, which has its own gate below
+  sky130_fd_sc_hd__and2_4 u_gclk_gate (.A(gated_raw), .B(RSTN), .X(gclk));
 
   // Release delay holds the row select after CLK falls, so WL is low before the wells move back. One short
   // delay buffer is enough, because the word line and the row select fall through decoder paths of equal
   // depth, and it leaves the latches' reopening inside the 2.5 ns CLK low time at the slow Liberty corner.
   sky130_fd_sc_hd__clkdlybuf4s15_1 u_release (.A(gclk), .X(release_tap));
-  assign dec_en_int = gclk | release_tap;
+
+  // The tap drives only the latches' NOR and DEC_EN's gate. The internal gates take a buffered copy, so
+  // the reset and precharge below follow a little later, which is the safe side for both.
+  sky130_fd_sc_hd__buf_2 u_release_buffer (.A(release_tap), .X(release_late));
+  assign dec_en_int = gclk | release_late;
 
   // Precharge returns one more short stage later than the row select, so the word line is low first at
   // every corner. It is off the latches' path, which only waits for the release tap.
-  sky130_fd_sc_hd__clkdlybuf4s15_1 u_precharge_release (.A(release_tap), .X(precharge_tap));
+  sky130_fd_sc_hd__clkdlybuf4s15_1 u_precharge_release (.A(release_late), .X(precharge_tap));
   assign precharge_off = dec_en_int | precharge_tap;
 
   // Input latches stay closed from the rising CLK edge until DEC_EN has fallen. The gated clock only rises
@@ -72,15 +78,17 @@ module plumwell_sequencer (
   // CLK falls and a short CLK low time can never leave WL_EN armed for the next access. The stages are
   // short-channel delay buffers, which are slowest at ss like the row controller; the kit's dlygate4sd3
   // is half as slow again at sf, -40 C and ran SAE past a 4.5 ns CLK high time. Five stages cover the
-  // controller's wake at ss, 105 C, and TRIM adds a sixth, short one, which keeps the safe setting's
-  // read within 5 ns at ss, -40 C on the drawn row.
+  // controller's wake at ss, 105 C, and TRIM adds a sixth, a plain buffer of about 0.2 ns, which keeps
+  // the safe setting's read within 5 ns at ss, -40 C behind the routed sequencer.
   genvar stage;
   generate
     for (stage = 0; stage < 6; stage++) begin : g_wake
       logic tap, out;
       if (stage == 0) begin : g_first
         sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(gclk), .X(tap));
-      end else if (stage >= 4) begin : g_short
+      end else if (stage == 5) begin : g_trim
+        sky130_fd_sc_hd__buf_2 u_delay (.A(g_wake[stage - 1].out), .X(tap));
+      end else if (stage == 4) begin : g_short
         sky130_fd_sc_hd__clkdlybuf4s15_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
       end else begin : g_next
         sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
@@ -98,7 +106,9 @@ module plumwell_sequencer (
   assign we_int = gclk & PCH_N & write_q;
 
   // Output drivers into the decoder and the 16 columns
-  sky130_fd_sc_hd__buf_4 u_dec_en_buffer (.A(dec_en_int), .X(DEC_EN));
+  // DEC_EN straight from the clock gate in one complex gate, which starts the row select two gate delays
+  // earlier than a buffer behind the internal OR
+  sky130_fd_sc_hd__a21o_4 u_dec_en_gate (.A1(gated_raw), .A2(RSTN), .B1(release_tap), .X(DEC_EN));
   sky130_fd_sc_hd__buf_4 u_pch_buffer (.A(precharge_off), .X(PCH_N));
   sky130_fd_sc_hd__buf_4 u_wl_en_buffer (.A(wake), .X(WL_EN));
   sky130_fd_sc_hd__buf_4 u_sae_buffer (.A(sense), .X(SAE));

@@ -154,14 +154,15 @@ def path_deck(corner):
     bitlines = " ".join([f"BL{bit}" for bit in bits] + [f"BLB{bit}" for bit in bits])
     lines = _preamble(corner, "Plumwell model block: sequencer, decoder and one drawn row, a write and a read of each pattern")
     lines += [f".include {KIT_CELLS}", f".include {ROOT / 'build/plumwell_wells.sp'}",
-              f".include {ROOT / 'build/plumwell_sequencer.sp'}", ".option klu", "",
+              f".include {ROOT / 'spice/plumwell_sequencer.sp'}", ".option klu", "",
               "VDD VDD 0 {vdd}", "VDDL VDDL 0 {vdd}", "VFBB vfbb_source 0 {vfbb}", "RFBB vfbb_source VFBB 1k",
               "VRBB vrbb_source 0 {vrbb}", "RRBB vrbb_source VRBB 1k", "VTRIM trim_drive 0 0", "RTRIM trim_drive TRIM 500"]
     lines += _rail_capacitors()
     lines += stimulus.pwl_sources(PATH_SEQUENCE, PATH_CLOCKING)
     lines += ["",
               "XSEQ CLK RSTN CEN WEN TRIM A0 A1 A2 A3 " + " ".join(f"D{bit}" for bit in bits)
-              + " DEC_EN WL_EN SAE PCH_N WE AQ0 AQ1 AQ2 AQ3 " + " ".join(f"DQ{bit}" for bit in bits) + " VDDL 0 plumwell_sequencer",
+              + " DEC_EN WL_EN SAE_REQ PCH_N WE AQ0 AQ1 AQ2 AQ3 " + " ".join(f"DQ{bit}" for bit in bits) + " VDDL 0 plumwell_sequencer",
+              "XREP WL_EN SAE_REQ SAE VDD 0 plumwell_replica", "CWSAE_REQ SAE_REQ 0 3f",
               "XDEC AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN " + " ".join(f"RS{row}" for row in range(ROWS)) + " "
               + " ".join(f"WL{row}" for row in range(ROWS)) + " VDD 0 plumwell_decoder",
               f"XROW0 {bitlines} WL0 RS0 PWAT0 PWDT0 PWA0 PWD0 VFBB VRBB VDD 0 plumwell_row",
@@ -242,7 +243,7 @@ def access_deck(corner):
     (folder / "plumwell_macro_body.sp").write_text(_body(ROOT / "spice/plumwell_macro.sp") + "\n")
     lines = _preamble(corner, "Plumwell read access for the model: CLK at the pin to Q, whole macro")
     lines += [f".include {KIT_CELLS}", f".include {ROOT / 'build/plumwell_wells.sp'}",
-              f".include {ROOT / 'build/plumwell_sequencer.sp'}", ".include plumwell_array_body.sp",
+              f".include {ROOT / 'spice/plumwell_sequencer.sp'}", ".include plumwell_array_body.sp",
               ".include plumwell_macro_body.sp", ".option klu", f".include {ROOT / 'benches/common/macro_supplies.sp'}"]
     lines += stimulus.pwl_sources(ACCESS_SEQUENCE, ACCESS_CLOCKING)
     nodes = ["clk", "vdd"] + [f"q{bit}" for bit in range(stimulus.BITS)] + ["xmacro.sae", "xmacro.wl_en"]
