@@ -262,6 +262,129 @@ read takes 3.93 ns. At ss the word line reaches 10% 0.84 ns (105 C) and 1.13 ns 
 well has settled, against 0.6 ns before (`signoff sim signoff/plumwell.toml access --corner ss` and
 `--corner sf`).
 
+## Sequencer bench
+
+**A reset inside an access selected row 0.** The 21 input latches took RSTN straight on their RESET_B pins,
+so a reset in the middle of an access cleared AQ at once while DEC_EN still stood high for the release
+delay. The decoder then dropped the accessed row's RS and raised row 0's. With the word line up (RSTN low 1
+ns before the end of a 4.5 ns read) RS of row 9 fell 0.4 ns before its word line, which the bench counts as
+a word line without its row select, and the wells of row 0 started to wake. The gate-level bench of commit
+dc71f1b, run on the sequencer of commit 65aae35, printed failures = 4 over the tt and ff SDF
+(word_line_unsafe = 4, core model e72bad9; 16 with the core model 5669353, where row 0's word line rose as
+well). The latches now take RSTN OR DEC_EN, so reset reaches them only once DEC_EN has fallen, after the
+word line. Yosys maps it to one or2_0 from RSTN and the release tap. The bench then prints failures = 0
+(`signoff sim signoff/plumwell.toml sequencer` on commit dc71f1b, gate level with the kit's Liberty delays).
+
+**The kit's slow Liberty does not fit the 4.5 ns CLK high time.** With the SDF from ss_n40C_1v60 the netlist
+raises WL_EN 4.6 ns after the rising CLK edge (first access of the sequencer bench's slow run, commit
+dc71f1b), after CLK has fallen, and DEC_EN falls 2.5 ns after CLK falls, so the latches never reopen within
+the 2.5 ns low time and every access repeats the previous address (failures_slow_sdf = 458, same run). The
+transistor-level sequencer at ss is far faster. The access bench raises WL_EN 3.12 ns after CLK at ss, -40 C
+and 2.86 ns at 105 C, and reads in 4.547 ns and 4.132 ns (`signoff sim signoff/plumwell.toml access --corner
+ss` on the sequencer of commit dc71f1b, as the run reports it, on the schematic). The slow SDF run is
+therefore printed on its own and judged by no row. It is listed in signoff/pending.
+
+**The core model keeps a row's wells awake after a short row select.** The core schedules WELLS_AWAKE high
+t_wake_ns after RS rises and low t_well_leave_ns after it falls, both as delayed nonblocking assignments. An
+RS pulse shorter than their difference (0.33 ns at the defaults of e72bad9, 0.75 ns at those of 5669353) leaves
+WELLS_AWAKE high with RS low until the row is selected again. The old reset behaviour above made such a
+pulse on row 5 with the defaults of 5669353. The same holds for RS itself under a DEC_EN pulse shorter than
+t_decoder_ns less t_decoder_release_ns. The fixed sequencer makes no such pulse in the bench.
+
+**Icarus and the kit's Verilog models.** These were met while building the gate-level run:
+
+- The kit's sky130_fd_sc_hd__lpflow_bleeder_1 has a specify path to VPWR, which is not a port in the
+  models without power pins, so elaboration fails. `iverilog -s TOP` elaborates only the cells in use.
+- Icarus does not find an instance through an escaped SDF name such as g_data\[3\]\.u_latch. The synthesis
+  script writes a second netlist for simulation with those names made private (plumwell_sequencer_sim.v).
+- OpenSTA leaves the typical field of the SDF header's voltage, process and temperature empty, which Icarus
+  reports as an error, so those informative lines are dropped.
+- Icarus ignores the SDF timing checks, so setup, hold, width, recovery and removal of the latches and the
+  clock gate are not checked in simulation. They are left to static timing.
+- Only mux2i_1 among the cells in use has conditional paths. OpenSTA writes them without COND, and Icarus
+  gives every conditional A0 and A1 path the one value. Of the two S to Y values the last one wins under
+  both conditions (0.154 ns rise and 0.076 ns fall at tt, the other pair of 0.179 ns and 0.131 ns is lost).
+  S is TRIM, which is static.
+- Icarus 13 returned true from $isunknown on a concatenation of the bench's nets when no bit was unknown,
+  so the bench tests each net on its own.
+
+## Sequencer flow
+
+Each entry was met while taking the sequencer through the kit's OpenROAD flow (`scripts/sequencer_flow.sh`,
+flow/config.mk, sky130hd, slow corner ss_n40C_1v60 and fast corner ff_n40C_1v95, 5% derate).
+
+**The clock tree step put 80 delay buffers into the wake-up chain.** The stock CTS found eight clock nets
+behind the clock gate (the wake-up taps, DEC_EN, the latch gate) and balanced their latency, so the gated
+clock to the first wake-up stage went through a chain of 80 clkbuf_8. CTS_ARGS now names CLK as the only
+root (`-clk_nets CLK -no_insertion_delay`), and nothing behind the clock gate is buffered.
+
+**The clock tree step refused the kept cells.** Before building the tree, the flow clones the inverters that
+drive clock loads and moves each load over, which stops with ODB-0370 on a dont_touch load (u_release).
+The kept cells are released in PRE_CTS_TCL and kept again in POST_CTS_TCL, and the step's own timing repair
+is skipped (SKIP_CTS_REPAIR_TIMING = 1) so that it runs in POST_CTS_TCL after the cells are kept again.
+
+**A tree of three clkbuf_8 on a net with two sinks.** CLK drives only the clock gate and the latch gate's
+NOR, which sit side by side, and the tree added 0.57 ns at the slow corner to every access. It is taken
+out again after CTS. remove_buffers left the last buffer as a port buffer, so the tree is undone in the
+database.
+
+**The flow dropped the high phase of CLK after global routing.** Its reference-SDC step recreates the clock
+with the period alone, so routing and the final report timed a 3.5 ns high phase. The SDC is read again in
+POST_GLOBAL_ROUTE_TCL, and the bench checks the final SDC for the 4.5 ns high phase and the derates.
+
+**Hold at the input latches read -2.47 ns.** STA closes the latches through the slowest input of the NOR
+that makes their gate (the release delay), although CLK, which rises first, always closes them. With
+inputs held 0.5 ns after the rising edge the flow reported -2.47 ns at the slow corner. The SDC now holds
+the inputs 3 ns after the rising edge (the benches hold them 6 ns), and hold is met by 0.06 ns.
+
+**Setup reads -1.56 ns at the slow corner: the latches reopen after the next rising edge.** The latches
+open when the release delay has fallen after CLK (DEC_EN low), and at ss_n40C_1v60 with the 5% derate the
+path from the falling CLK to the latch gate takes 3.02 ns, of which the dlygate4sd3 release stage is
+1.17 ns. With a 2.5 ns low phase the latched address settles 1.56 ns after the next rising edge
+(`scripts/sequencer_flow.sh`, output delay 0 on AQ and DQ). The transistor-level deck at ss, -40 C, 1.62 V (benches/blocks/sequencer_timing.sp on the routed netlist)
+opens the latches 0.17 ns after DEC_EN falls and settles AQ0 1.14 ns before the next DEC_EN rises, so the
+kit's slow Liberty is far more pessimistic than its ss models on this path. The row stays open until the
+sequencer's rework settles which of the two binds.
+
+**The routed sequencer reads 0.31 ns slower at ss, -40 C.** The access bench at ss reads in 4.857 ns at
+-40 C and 4.581 ns at 105 C against 4.548 ns and 4.132 ns on the synthesised sequencer (`signoff sim
+signoff/plumwell.toml access --corner ss`, extracted row, commit bbe3deb against 65aae35). DEC_EN comes
+0.24 ns later. The flow's own synthesis maps the gates on the clock gate's output to and3_2 and nand2_2,
+twice the input load of the project's and3_1 and nand2_1, and the dlclkp_1 also drives 4.8 fF of wire.
+The read stays within 5 ns by 0.14 ns.
+
+**The whole macro at tt lost two reads on the routed sequencer.** `signoff sim signoff/plumwell.toml macro
+--corner tt` read words 11 and 14 of the first pass as the previous word (32 wrong bits, 0 on the
+synthesised sequencer). SAE rises as the word line passes 50% at tt on both netlists, which is the open
+sense timing case. A scratch copy of the deck that also saved the bitlines and stopped at 230 ns read both
+words right, with 55 to 80 mV on column 0 at SAE (24 to 304 mV on the synthesised netlist), so the outcome
+turns on numerical noise until the sense delay follows the word line.
+
+**The sequencer's rework closes timing at both Liberty corners.** The setup miss above was a real limit of
+the circuit at the kit's slow Liberty, not of the constraints, so the release path was rebuilt. The release
+stage is one clkdlybuf4s15 instead of a dlygate4sd3, because the word line and the row select fall through
+decoder paths of equal depth (at ss, -40 C on transistors the word line was below 10% 0.88 ns before RS fell
+with the long stage). The clock gate is the double-strength dlclkp_2, the latches' gate comes from an
+explicit nor2_4 of CLK and the release tap (the gated clock lies inside both) into a buf_8, and the release
+tap drives only that NOR and DEC_EN's gate, with a buffered copy for the internal gates. The SDC asks for
+AQ and DQ 0.5 ns after the rising edge, which is when the predecoders and the write drivers first need them,
+and RSTN may change from 0.5 ns after CLK falls. Two false paths are written out with their reason: the
+latches' reset is RSTN OR DEC_EN, and DEC_EN only rises while RSTN is high. The flow then reads
+route_violations = 0, setup_slack_ns = 0.0 (the input latches borrow, and the worst latch-to-output path has
+0.27 ns) and hold_slack_ns = 0.134 (`scripts/sequencer_flow.sh` on commit c16e0a5).
+
+**Precharge came back while the word line was high in the fast SDF run.** With the short release stage PCH_N
+fell with DEC_EN, before the core model's word line was low, and the gate-level bench counted 230
+precharge_order and 232 precharge_on_word_line failures with the ff Liberty. Precharge now waits for a
+second clkdlybuf4s15 after the release tap. It is off the latches' path, and the bench reads failures = 0
+(`signoff sim signoff/plumwell.toml sequencer` on commit c16e0a5).
+
+**The routed sequencer raised DEC_EN 0.2 ns later than the synthesised one.** The flow's synthesis put a
+nand2_2, an or2b_1 and the buf_4 between the clock gate and DEC_EN, and the safe setting then read in
+5.136 ns at ss, -40 C. DEC_EN now comes from one a21o_4 on the clock gate's output, the gated clock from an
+and2_4, and the TRIM stage is a plain buf_2 (about 0.2 ns) rather than a clkdlybuf4s15 (0.48 ns at ss,
+-40 C). RESULT_ACCESS
+
 ## Simulation cost
 
 **Each whole-array ngspice run holds about 2.6 GB.** The kit's sky130_fd_pr__nfet_01v8 is a subcircuit
@@ -417,6 +540,18 @@ measured by `/usr/bin/time -v` on an 8-core machine with up to seven ngspice run
 Each whole-macro run peaked at 2.63 GB.
 
 ## Measurement
+
+**ngspice's gmin carried much of the cells' junction current in the standby bench.** ngspice puts 1 pS
+across every junction, which is 2 pA at 1.92 V, as much as a cell's own n+ junction current at tt. The
+model bench found it first (see the model entries). The standby deck now sets `.option gmin=1e-15
+abstol=1e-16`. This is a measurement fix, not a design attempt. The ratio at 105 C, 1.62 V / 1.98 V moved
+from 0.582 / 0.532 to 0.492 / 0.451 at ff, from 0.582 / 0.525 to 0.500 / 0.450 at sf, from 1.085 / 0.970 to
+0.922 / 0.802 at tt, from 1.516 / 1.373 to 1.471 / 1.291 at ss and from 1.649 / 1.520 to 1.687 / 1.535 at fs
+(`signoff sim signoff/plumwell.toml standby --corner C` on commit c16e0a5, extracted row). At tt, 1.62 V the
+cells alone now read 0.608 of the grounded cells, the controllers 0.218 of the baseline and the wells'
+junctions 0.088, so the floor of the row at tt is the cells themselves. At ss and fs the cells alone read
+0.98 and 0.99.
+
 
 **The planted swap of the well outputs gave no figure instead of a failing one.** With the controller's
 outputs swapped, the access well of an addressed row goes to VSS and never reaches VFBB - 0.15 V, so the
@@ -651,3 +786,69 @@ could hold the wells there would either leak in standby or see more than 1.98 V.
 VRBB would hold them without any standby current, but only against a ramp of 10 us or slower and at hundreds of
 kOhm, so it was not drawn. The power-up peak rows stay open.
 
+## Real-number model
+
+The model is two SystemVerilog modules that run in Icarus (`iverilog -g2012`). plumwell_core holds the
+decoder, the row controllers with their wells, the 16 x 16 array and the sense amplifiers, and takes the
+sequencer's outputs. plumwell_model adds the pins and a timed sequencer. Every delay is an event delay taken
+from a block simulation at the corner, and a read's bitline split grows at the cell's read current over the
+bitline capacitance from the moment the word line passes 10%. When SAE rises the sense amplifier returns the
+stored word only if the split has reached 50 mV (the bound that the sense offset rows put on 3 sigma of the
+offset), and drives Q unknown otherwise, so an SAE that comes too early shows up as wrong bits. The standby
+power of each source and the two margins are functions of the supply, the temperature and the rails, fitted
+at the corner.
+
+The model bench (`signoff sim signoff/plumwell.toml model --corner C`, python/plumwell/modelbench.py) runs
+its block decks on the cells that signoff hands it (the drawn row extracted), fits the model, runs it, and
+runs the whole macro's read access at the same corner, CLK at the pin to Q at 50% as the access bench
+measures it.
+
+| Deck | Contents | Gives |
+|---|---|---|
+| path | sequencer, decoder, one drawn row with its well loads, 16 columns and sense amplifiers, the other 15 rows' cells on two columns; a write and a read of each pattern | every step delay, the bitline split rate, SAE to Q |
+| standby | operating points of one cell reading, and of a cell, a controller and one row's well junctions at VRBB 0 to -0.4 V | cell read current, the leakage parameters |
+| hold, read | the hold and read butterflies at the corner, at 0.9 VDD, and with the rail moved by 0.1 V | the margins and their slopes |
+| access | the whole macro, two writes and two reads | read_ns |
+
+The records too long for CI (`make model-leakage`, `make model-bias-grid`, `make model-supply`) fit the model
+from the same block decks on the schematic leaves at a few points and run it over the whole range. At 105 C
+the model puts the ratio at 0.45 to 0.46 at ff and sf and at 0.84, 1.37 and 1.48 at tt, ss and fs (1.8 V,
+VRBB -0.3 V, doc/model_leakage.md). Over VRBB at 1.62 V the ratio at ff keeps falling to -0.4 V, while it is
+lowest near -0.35 V at sf, near -0.3 V at tt and near -0.1 to -0.15 V at ss and fs (doc/model_bias_grid.md). The single activation energy of each
+source is fitted between 27 and 105 C, so below 27 C the model drifts from the block runs, which at -40 C sit
+near the simulator's current floor anyway.
+
+Each entry below is a failure we met while building it, with its cause and the fix.
+
+**The path deck read 0.31 ns faster than the access bench at ss, -40 C.** CLK to WL_EN took 2.81 ns in the
+path deck and 3.12 ns in the whole macro, stage by stage 5 to 10% slower in the macro. The difference was the
+transient's largest step, 50 ps in the path deck and 100 ps in the access bench. The path deck run again with
+100 ps gave 3.12 ns exactly (scratch copies of the decks of `signoff sim signoff/plumwell.toml model --corner
+ss`, schematic leaves and extracted row). The path deck now takes the access bench's 100 ps, so that the
+model and the transistors are timed alike. With a largest step of 20 ps the same path deck gave 2.744 ns from
+CLK to WL_EN and 4.064 ns from CLK to Q, so every whole-macro bench at 100 ps reads the delay chain about
+0.37 ns slow at ss, -40 C (the access bench's 4.547 ns is pessimistic by about that much).
+
+**The standby fit found no channel current at 105 C.** The wells' current rose linearly with reverse bias, by
+exactly 8.0 pA/V at -40 C and 27 C, and at 27 C the cell's standby power was 17.4 pW at VRBB = 0. That slope is
+ngspice's gmin of 1 pS across each of the cell's junctions, not device current. With `.option gmin=1e-15
+abstol=1e-16` the same cell at tt, 105 C, 1.8 V draws 49.8 pW at VRBB = 0 and 28.7 pW at -0.3 V, against 66.0 and
+50.0 pW with the default gmin, so gmin alone lifts the cell's ratio from 0.58 to 0.76 (model bench's
+standby deck, schematic cell). The model's standby deck now sets both options. The transistor standby bench
+keeps the default gmin, so its leakage_ratio carries the same share.
+
+**A controller leaks far more at VRBB = 0 than at any reverse level.** At ff, 105 C, 1.98 V it drew 1038 pW
+at 0 V, 331 pW at -0.1 V and 234 pW at -0.2 V, then rose again to 318 pW at -0.4 V, which no quadratic fits
+within 10%. A controller never sits at VRBB = 0 (the grounded-body array has none), so its fit and the wells'
+use the reverse levels only.
+
+**The bitline capacitance came out between 35 and 148 fF across the corners.** It was taken as the cell's read
+current over the mean split rate from the word line at 10% to SAE, and over that time the word line is still
+rising (0.22 to 0.37 ns from 10% to 90%, against 0.09 to 0.40 ns to SAE), so the rate was the word line's and
+not the bitline's. On the part of the split between 0.3 and 0.8 V, once the word line is up, the same ratio is
+22 to 31 fF at every corner (path decks of `signoff sim signoff/plumwell.toml model --corner C`). The rate is
+now taken there. A straight line from a later start alone read 99 mV at tt and under 50 mV at ff when SAE
+rose, against 142 and 120 mV on transistors, so ff's model read gave an unknown Q. The cell current now rises
+linearly over a ramp (t_cell_ramp_ns, twice the delay at which the straight part meets zero), and the model's
+split at SAE is 184, 1051, 137, 1681 and 187 mV at tt, ss, ff, sf and fs against 142, 1086, 120, 1453 and
+175 mV on transistors.
