@@ -29,8 +29,9 @@ A finding whose part is not built yet says so, and its rule is written into that
      - serious
      - No half-cycle path is left. WL_EN and SAE come from chains of kit delay cells inside the
        CLK high phase.
-     - ``sequencer_setup_slack`` and ``sequencer_hold_slack`` rows (flow not built yet, listed as
-       pending).
+     - ``sequencer_setup_slack`` and ``sequencer_hold_slack`` rows: 0.00 ns (the input latches borrow, worst
+       latch-to-output path 0.27 ns) and 0.134 ns at the slow and fast Liberty corners with a 5% derate
+       (``scripts/sequencer_flow.sh`` on commit c16e0a5, flow).
    * - R3
      - The first read budget left out clock insertion and output buffers (4.6 ns rather than 3.7 ns).
      - moderate
@@ -102,14 +103,20 @@ A finding whose part is not built yet says so, and its rule is written into that
      - serious
      - The fast setting is removed. TRIM adds one delay cell to the wake-up chain and needs a longer
        CLK high time, which the pin table gives.
-     - ``read_access_safe_trim`` and ``function_safe_trim`` rows.
+     - ``read_access_safe_trim`` row (4.935 ns at ss, -40 C, extracted, access_safe bench on commit c16e0a5)
+       and ``function_safe_trim`` row (0 errors at ss, macro_safe bench on commit 393906e). The sense
+       enable now also waits for a replica word line, which the ``bitline_split_at_sae_fast`` and
+       ``bitline_split_at_sae_fs_cold`` rows cover.
    * - S4
      - The benches simulate the synthesised sequencer, so delays that the flow adds (a clock-tree buffer
        on WL_EN) could break the access order with every row met.
      - serious
-     - The sequencer will be typed out from the routed netlist with its extracted wire loads, and the
-       delay cells kept from optimisation in the flow.
-     - Not built yet (the flow comes with the sequencer's bench); listed as pending.
+     - The sequencer is typed out from the routed netlist with its extracted wire capacitance
+       (spice/plumwell_sequencer.sp, scripts/sequencer_routed.py), and the delay cells, the clock gate and the
+       drivers are kept from optimisation in the flow. The routed netlist first slowed DEC_EN by 0.24 ns,
+       which the sequencer's rework took back (design notes, sequencer flow).
+     - The ``[[rebuilt]]`` check of the committed netlist against ``make all``'s flow run; every macro bench
+       simulates the routed netlist (``function_corners``, ``read_access``, ``wells_in_order``).
    * - L1
      - At ff and sf, 105 C the 16 controllers drew about half of the grounded-body array's standby power,
        mostly channel current of thick NMOS at zero gate drive.
@@ -128,7 +135,10 @@ A finding whose part is not built yet says so, and its rule is written into that
      - serious
      - Three design attempts were measured at every corner and both supplies: the controller of L1, the
        drawn row's junctions and wells (with single-finger well switches), and the VRBB sweep, which chose
-       -0.3 V. The row stays binding and is listed as pending at tt, ss and fs with its best figures.
+       -0.3 V. With the simulator's gmin cut in the standby deck (a measurement fix) the ratio is 0.922,
+       1.471 and 1.687 at tt, ss and fs, and the cells alone read 0.608 at tt and 0.98 and 0.99 at ss and fs
+       (standby bench on commit c16e0a5, extracted), so the row is out of reach there and listed as pending
+       with its best figures.
      - ``standby_leakage_ratio`` row; the standby bench prints ``cell_junction_share``,
        ``wells_share_of_baseline``, ``controllers_share_of_baseline`` and ``floor_ratio``; the attempts
        table in the design notes; the ``make vrbb-sweep`` record.
@@ -162,8 +172,9 @@ A finding whose part is not built yet says so, and its rule is written into that
        both wells.
      - moderate
      - The drawn leaf replaces its schematic in every bench of the macro by its layout key, without the
-       estimated wire loads. Read access on the extracted row is 4.55 ns at ss, -40 C and 4.13 ns at 105 C,
-       and the wells settle before WL_EN at both ends (same CI run).
+       estimated wire loads. Read access on the extracted row with the routed sequencer is 4.634 ns at ss,
+       -40 C and 4.334 ns at 105 C, and the wells settle 1.4 ns before the word line reaches 10% (access bench
+       on commit c16e0a5).
      - ``read_access``, ``bitline_split_at_sae`` and the access-order rows on the extracted row;
        ``row_wake`` in signoff/plumwell_row.toml.
    * - L7
@@ -172,9 +183,11 @@ A finding whose part is not built yet says so, and its rule is written into that
      - moderate
      - The access and power-up benches save every net of every thin-oxide device of the netlist that ran and
        print the largest gate-source, gate-drain and drain-source voltage; a net not saved fails the post.
-       Floating stack nodes of the standard cells and the decoder exceed 1.98 V, so the rows are open.
+       Floating stack nodes of the standard cells and the decoder exceed 1.98 V (2.533 V at ss, -40 C, access
+       bench on commit c16e0a5), so the rows are open. The standby bench prints the same figure, which its
+       row holds to 1.98 V.
      - ``access_device_voltage``, ``access_device_voltage_fs_cold`` and ``powerup_device_voltage`` rows
-       (open, listed as pending); the standby bench is to print the same figure.
+       (open, listed as pending); ``standby_device_voltage`` row (met).
    * - L8
      - At the fastest cycle the reverse rail was estimated to dip by 50 mV at tt and 68 mV at ff.
      - moderate

@@ -13,7 +13,7 @@ CONTROL_WIRE = "12f"       # SAE, PCH_N, WE and DQ across or into 16 columns
 LOCAL_WIRE = "3f"          # sequencer to the replica beside it
 # 30 um x 30 um MIM units on each bias rail (about 1.85 pF each); VRBB takes the controllers' gate charge
 FORWARD_RAIL_MIM = 4
-REVERSE_RAIL_MIM = 12
+REVERSE_RAIL_MIM = 20
 
 
 def buses(name, count=COLUMNS):

@@ -20,7 +20,8 @@ from plumwell import modelbench, snm  # noqa: E402
 from plumwell.waves import load  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-LEAVES = ["plumwell_bitcell", "plumwell_row", "plumwell_rowctl", "plumwell_decoder", "plumwell_column", "plumwell_sense"]
+LEAVES = ["plumwell_bitcell", "plumwell_row", "plumwell_rowctl", "plumwell_decoder", "plumwell_column", "plumwell_sense",
+          "plumwell_replica"]
 OUT = ROOT / "build/model_records"
 CORNERS = {"tt": (1.80, 27), "ss": (1.62, -40), "ff": (1.98, 105), "sf": (1.62, -40), "fs": (1.62, 105)}
 PROCESSES = list(CORNERS)

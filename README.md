@@ -25,72 +25,52 @@ fallen.
 
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
 controller), which is drawn and extracted, and the sequencer, which is placed and routed with the kit's
-standard cells and simulated as transistors with its extracted wire capacitance. Every bench of the macro simulates the extracted row with the well
-loads measured from its drawn wells. The real-number model is described below. The rails sit at VFBB = 0.33 V
-and VRBB = -0.3 V (benches/common/rails.sp). Unless a row says otherwise, its figure comes from the CI run of
-`signoff run signoff/plumwell.toml` on commit 0398919 (extracted row). Figures marked (a) come from `signoff
-sim signoff/plumwell.toml BENCH --corner C` on the commits after it, which moved the TRIM stage and the
-reverse rail's MIM. Figures marked (b) come from commit bbe3deb, which routed the sequencer (the next section).
-Logs of every run are left under build/signoff/.
+standard cells and simulated as transistors with its extracted wire capacitance. Every bench of the macro
+simulates the extracted row with the well loads measured from its drawn wells. The rails sit at VFBB = 0.33 V
+and VRBB = -0.3 V (benches/common/rails.sp). The sense amplifiers fire when both the sequencer's request and a
+replica word line (spice/plumwell_replica.sp) are high.
+
+The datasheet (doc/datasheet.md) gives every row at every corner with its view and run. The worst cases are
+below. Unless a row says otherwise, its figure comes from `signoff sim signoff/plumwell.toml BENCH --corner C`
+on commit 393906e, or on c16e0a5 for the access, access_safe, standby and model benches (the two commits
+differ in no circuit or deck), with the extracted row.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
-| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.582, sf 0.582; tt 1.085, ss 1.516, fs 1.649 | 1.62 V | met at ff and sf, missed at tt, ss, fs, pending |
-| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.582 | ff and sf, 1.62 V | missed, gates nothing |
+| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.492, sf 0.500; tt 0.922, ss 1.471, fs 1.687 | 1.62 V | met at ff and sf; out of reach at tt, ss and fs, pending |
+| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.500 | sf, 1.62 V | missed, gates nothing |
 | hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf | met |
 | read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf | met |
-| read_access | at most 5 ns | 4.857 ns (105 C: 4.581 ns) (b) | ss, -40 C | met |
-| read_access_stretch | at most 3 ns (stretch) | 4.857 ns (b) | ss, -40 C | missed, gates nothing |
-| write_time | at most 3 ns | 0.631 ns (b) | ss, -40 C | met |
-| average_power | at most 400 uW | 324.2 uW (b) | tt | met |
-| function_typical, function_corners | 0 errors | 32 (b); 0 at every corner before | tt | missed, pending |
+| read_access | at most 5 ns | 4.634 ns (105 C: 4.334 ns) | ss, -40 C | met |
+| read_access_stretch | at most 3 ns (stretch) | 4.634 ns | ss, -40 C | missed, gates nothing |
+| write_time | at most 3 ns | 0.625 ns | ss, -40 C | met |
+| average_power | at most 400 uW | 340.9 uW | tt | met |
+| function_typical, function_corners | 0 errors | 0 | every corner | met |
 | startup | 0 rows forward | 0 | every corner | met |
-| sequencer_bench | 0 failed checks | 0 (b) | gate level, tt and ff Liberty | met |
-| sequencer_reset | 0 unknown outputs | 0 (b) | gate level, tt, ss and ff Liberty | met |
-| sequencer_route | 0 violations | 0 (b) | flow | met |
-| sequencer_setup_slack | at least 0 | -1.563 ns (b) | slow Liberty corner | missed, pending |
-| sequencer_hold_slack | at least 0 | 0.062 ns (b) | fast and slow | met |
-| model_read_access | within 15% of transistors | 2.43% (model 3.900 ns, transistors 3.997 ns) (m) | sf | met at every corner |
+| model_read_access | within 15% of transistors | 1.83% | ss | met at every corner |
+| sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty | met |
+| sequencer_reset | 0 unknown outputs | 0 | gate level | met |
+| sequencer_route | 0 violations | 0 | flow | met |
+| sequencer_setup_slack | at least 0 | 0.00 ns (latches borrow; worst latch to output 0.27 ns) | slow Liberty | met |
+| sequencer_hold_slack | at least 0 | 0.134 ns | fast and slow Liberty | met |
 
-Rows of our own, from the design reviews:
+The sequencer's figures come from `signoff sim signoff/plumwell.toml sequencer`, `sequencer_reset` and
+`sequencer_flow` on commit c16e0a5. Rows of our own, from the design reviews, are in the datasheet. All of
+them are met except the device-voltage rows of the access and power-up benches and the power-up peaks of the
+wells and word lines, which are listed in signoff/pending with their figures and reasons.
 
-| Row | Limit | Figure, worst case | Where | Status |
-|---|---|---|---|---|
-| wells_in_order (and at fs, -40 C) | 0 accesses | 0 | ss both ends, fs cold | met |
-| driver_well_at_wl10 (and at fs, -40 C) | at most 30 mV | 0.83 mV | fs, -40 C | met |
-| access_well_at_wl10 (and at fs, -40 C) | at least 0.25 V | 0.294 V | fs, -40 C | met |
-| bitline_split_at_sae | at least 150 mV | 260.3 mV (b) | ss, 105 C | met |
-| well_peak (and at fs, -40 C) | at most 0.45 V | 0.443 V (b), fs not run again | ss, 105 C | met |
-| write_read_back | 0 bits | 0 | ss | met |
-| forward_rail_dip, reverse_rail_dip (50 MHz) | at most 40 mV | 5.6 mV, 19.9 mV (b) | tt | met |
-| forward_rail_dip_fastest | at most 40 mV | 9.4 mV | tt | met |
-| reverse_rail_dip_fastest | at most 40 mV | 42.2 mV (tt 40.6 mV) (a) | ff | missed, pending |
-| read_access_safe_trim | at most 5 ns | 4.920 ns (a) | ss, -40 C | met |
-| function_safe_trim | 0 errors | 164 at tt (a), 0 at ss | tt | missed, pending |
-| sense_offset_high, sense_offset_low | within 50 mV, 3 sigma of 30 | 28.0 mV, -29.2 mV | fs, ss | met |
-| write_mismatch | at most 3 ns, each of 30 cells | 0.472 ns | sf, -40 C | met |
-| model_standby_ratio | at most 0.6 | 0.437 (m) | ff, 105 C, 1.98 V | met |
-| standby_device_voltage | at most 1.98 V | 1.98 V | 1.98 V supply | met |
-| access_device_voltage (and at fs, -40 C) | at most 1.98 V | 2.140 V (b), fs not run again | ss, 105 C | missed, pending |
-| powerup_device_voltage | at most 1.98 V | 2.290 V | ff | missed, pending |
-| powerup_access_well_peak | at most 0.4 V | 0.800 V | ss | missed, pending |
-| powerup_driver_well_peak | at most 30 mV | 730 mV | ss | missed, pending |
-| powerup_word_line_peak | at most 10% of VDD | 37.2% | ss | missed, pending |
-
-The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and missed where
+The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and out of reach where
 their n+ junctions carry most of the power (tt, ss and fs). The design notes keep the three design attempts
-at every corner and the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`). At VRBB -0.3 V and 1.62 V the
-biased array (`make vrbb-sweep`, extracted layout) draws 58.0 pW a bit at tt against 53.5 pW for the grounded-body array, and 93.3 pW against
-160.5 pW at ff. The misses of our own rows, the sense timing that does not follow the drawn word line, and
-why each is open, are in signoff/pending and the design notes.
+at every corner, the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`) and the analysis. At VRBB -0.3 V,
+105 C and 1.62 V the biased array draws 37.2 pW a bit at tt against 40.4 pW for the grounded-body array, and
+72.6 pW against 147.4 pW at ff (standby bench, extracted).
 
-The butterfly plots below are from `signoff sim signoff/plumwell.toml hold --corner tt --samples 0` and
-`read --corner tt --samples 0` before the rails moved (nominal cell, hold SNM 687.7 mV and read SNM 358.1 mV,
-schematic), and the read waveform from the schematic access bench at ss, 105 C; scripts/plot_results.py draws
-them.
-
-![Read access at ss, 105 C](doc/access_ss_105.png)
+![Read access at ss, -40 C](doc/access_ss.png)
 ![Hold butterfly at tt](doc/hold_butterfly_tt.png) ![Read butterfly at tt](doc/read_butterfly_tt.png)
+
+scripts/plot_results.py draws these from the access bench at ss (commit c16e0a5) and the nominal cell's
+butterflies at tt (`signoff sim signoff/plumwell.toml hold --corner tt --samples 0` and `read`, commit
+393906e, schematic).
 
 ### Drawn row
 
@@ -126,11 +106,11 @@ row_wake`, extracted layout, VFBB 0.33 V, VRBB -0.3 V) is held to 1.6 ns by the 
 The sequencer is placed and routed by the kit's stock OpenROAD flow ($FLOW_HOME, platform sky130hd) from
 flow/config.mk and the constraints in flow/plumwell_sequencer.sdc, on a 60 um x 60 um die. It is timed at
 the slow (ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners with a 5% derate, and CLK is constrained at
-the fastest cycle of the pin table (7 ns, 4.5 ns high). The RTL's delay cells, clock gate and buf_4
+the fastest cycle of the pin table (7 ns, 4.5 ns high). The RTL's delay cells, clock gate and
 drivers are kept as they are, and no clock tree is built behind the clock gate, because every net there is
 part of the self-timed chain. `scripts/sequencer_flow.sh` runs the flow in build/sequencer_flow in about
 two minutes on two cores, prints the figures of the sequencer rows and types the routed netlist out as
-SPICE (scripts/sequencer_routed.py). The typed-out subcircuit has the 54 logic cells and, on each net, its
+SPICE (scripts/sequencer_routed.py). The typed-out subcircuit has the 57 logic cells and, on each net, its
 extracted wire capacitance to VSS (OpenROAD's extraction with the kit's calibre-derived nominal rules,
 ground and coupling together). The 30 tap and 262 filler cells have no devices and are left out, and the
 flow places no decap cells. The largest wire resistance times the net's capacitance is about 16 ps (RSTN),
@@ -139,35 +119,17 @@ so one capacitor per net is enough.
 The netlist is committed as spice/plumwell_sequencer.sp, and the macro, its benches and
 benches/blocks/sequencer_timing.sp include it. After a change of the RTL or the flow, `make
 sequencer-routed` runs the flow again and copies the new netlist over it. Two runs give the same netlist,
-so the sign-off's rebuilt check compares the committed one with the one that its sequencer_flow bench
-builds.
+so the sign-off's rebuilt check compares the committed one with the one that `make all` builds in
+build/sequencer_flow. The sequencer_flow bench runs the flow again in its own folder.
 
-With the routed sequencer the read is slower. The flow's synthesis gives the clock gate's output larger
-gates to drive (and3_2 and nand2_2 where the project's own synthesis chose and3_1 and nand2_1), and with
-their wire every strobe comes later (`signoff sim signoff/plumwell.toml access --corner ss`, extracted row,
-commit bbe3deb, against the same bench on commit 65aae35):
-
-| Access bench figure at ss, 1.62 V | Synthesised, -40 C | Routed, -40 C | Synthesised, 105 C | Routed, 105 C |
-|---|---|---|---|---|
-| read_ns | 4.548 | 4.857 | 4.132 | 4.581 |
-| step_dec_en_ns | 0.652 | 0.888 | 0.633 | 0.851 |
-| step_wl_en_ns | 3.120 | 3.280 | 2.864 | 3.274 |
-| step_wl_50_ns | 3.614 | 3.788 | 3.313 | 3.720 |
-| step_sae_ns | 3.845 | 4.119 | 3.469 | 3.915 |
-| split_at_sae_mv | 385.2 | 600.0 | 193.5 | 260.3 |
-
-The whole macro at tt (`signoff sim signoff/plumwell.toml macro --corner tt`, extracted row, same commits)
-reads 32 bits wrong on the routed sequencer against none on the synthesised one. The reads of words 11
-and 14 keep the previous word. At tt, SAE still rises as the word line passes 50%, which is the open sense
-timing case. A scratch copy of the deck that also saves the bitlines and stops at 230 ns read both words
-right, with 55 to 80 mV between the bitlines of column 0 at SAE (24 to 304 mV on the synthesised
-sequencer), so the result turns on small numerical differences. The rail dips are unchanged (VFBB 9.3 mV,
-VRBB 40.6 mV).
-
-The write bench at ss writes in 0.631 ns and reads every bit back, and the power bench at tt draws
-324.2 uW, of which the sequencer's own supply VDDL carries 122.0 uW (`signoff sim signoff/plumwell.toml
-write --corner ss` and `power --corner tt`, extracted row, commit bbe3deb; 0.626 ns and 304.7 uW on
-commit 0398919).
+The first routed netlist read 0.31 ns slower at ss, -40 C than the synthesised one, and its latches
+reopened 1.56 ns after the next rising edge at the slow Liberty corner. The sequencer was then reworked (a
+double-strength clock gate, DEC_EN from one complex gate on the clock gate, one short release stage for the
+row select and the latches and a second for precharge, and an explicit NOR and buf_8 for the latches' gate,
+see the design notes, sequencer flow). The flow now reads 0 violations, a setup slack of 0.00 ns (the input
+latches borrow, and the worst latch-to-output path has 0.27 ns) and a hold slack of 0.134 ns, and DEC_EN
+rises 0.393 ns after CLK at ss, -40 C (0.888 ns on the first routed netlist; `scripts/sequencer_flow.sh`
+and `signoff sim signoff/plumwell.toml access --corner ss` on commit c16e0a5, extracted row).
 
 ## Pins
 
@@ -176,7 +138,7 @@ commit 0398919).
 | CLK | input | VDD | access clock; an access runs while CLK is high |
 | RSTN | input | VDD | sequencer reset, active low |
 | CEN, WEN | input | VDD | access and write requests, active low, set up before the rising CLK edge |
-| TRIM | input | VDD | static; high adds one delay cell to the wake-up chain (safe setting) |
+| TRIM | input | VDD | static; high adds one short stage to the wake-up chain (safe setting) |
 | A[3:0], D[15:0] | input | VDD | word address and write data, set up before the rising CLK edge |
 | Q[15:0] | output | VDD | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V | core supply, n-wells and deep n-well |
@@ -209,8 +171,9 @@ signoff sim signoff/plumwell.toml model --corner tt
 ```
 
 One bench takes about 2.5 minutes of one core at any corner (126 to 157 s at the five corners, the whole
-macro's read access about 100 s of it). The model's standby ratio is held to 0.6 at ff, 105 C, 1.98 V by a row
-of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
+macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.07%,
+1.83%, 0.40%, 1.56% and 0.30% at tt, ss, ff, sf and fs (model bench on commit c16e0a5). The model's standby
+ratio is held to 0.6 at ff, 105 C, 1.98 V by a row of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
 0.15 um in the bitcell (tests/faults/pullup_minimum_length.patch), raises it to 0.992 there, because every
 cell's standby channel power grows to 15.6 nW. The drawn row is untouched, so the transistor standby bench,
 which simulates it, does not see the slip.
@@ -297,7 +260,7 @@ AQ and DQ follow A and D whenever the latches are open, so they may move in a cy
 figure `failures` sums the typical and fast SDF runs. The slow run is printed as `failures_slow_sdf` and
 judged by no row, because the kit's ss Liberty puts WL_EN 4.6 ns after the rising CLK edge, past the 4.5 ns
 high time, against 3.12 ns in the transistor-level access bench at ss, -40 C, and the core runs at its typical
-figures (doc/notes_seq.md gives the runs). The reset test (tb/plumwell_sequencer_reset_tb.sv) starts with RSTN
+figures (the design notes, sequencer bench, give the runs). The reset test (tb/plumwell_sequencer_reset_tb.sv) starts with RSTN
 low and every input unknown, CLK included, runs CLK in reset, releases it, and resets once more in an access
 with the inputs going unknown. It prints `unknown_outputs`, the output bits of the three netlists seen unknown
 once RSTN has been low. Each run takes about 6 s:
@@ -311,11 +274,11 @@ make sequencer-bench
 `make sequencer-bench` runs both into build/sequencer_bench and build/sequencer_reset, and
 `SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The planted
 fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench then
-counts 1076 failures, mostly other rows selected in the release window (`signoff sim signoff/plumwell.toml
-sequencer` on a copy of commit dc71f1b with the patch applied). Icarus leaves out the SDF's timing checks
+counts 990 failures, mostly other rows selected in the release window (`signoff sim signoff/plumwell.toml
+sequencer` on a copy of commit 393906e with the patch applied). Icarus leaves out the SDF's timing checks
 (setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays collapse into
-one, which does not matter because S is the static TRIM. doc/notes_seq.md lists these and the other
-workarounds.
+one, which does not matter because S is the static TRIM. The design notes (sequencer bench) list these and
+the other workarounds.
 
 `make crossings` runs each block's shortest bench (the decks in benches/blocks/ and the bitcell's hold and read
 benches) at the crossings of the supply, temperature and R and C ranges, two ngspice runs at once, and writes

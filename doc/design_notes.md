@@ -383,7 +383,11 @@ second clkdlybuf4s15 after the release tap. It is off the latches' path, and the
 nand2_2, an or2b_1 and the buf_4 between the clock gate and DEC_EN, and the safe setting then read in
 5.136 ns at ss, -40 C. DEC_EN now comes from one a21o_4 on the clock gate's output, the gated clock from an
 and2_4, and the TRIM stage is a plain buf_2 (about 0.2 ns) rather than a clkdlybuf4s15 (0.48 ns at ss,
--40 C). RESULT_ACCESS
+-40 C). DEC_EN now rises 0.393 ns after CLK at ss, -40 C (0.847 ns before), the read takes 4.634 ns
+at -40 C and 4.334 ns at 105 C, and with TRIM high 4.935 ns and 4.628 ns (`signoff sim
+signoff/plumwell.toml access --corner ss` and `access_safe --corner ss` on commit c16e0a5, extracted
+layout). The wells settle 1.4 ns before the word line reaches 10%, so the safe setting's extra stage is a
+margin for silicon rather than for the models.
 
 ## Simulation cost
 
@@ -519,6 +523,15 @@ Before these attempts three earlier entries corrected the well diode's card and 
 NMOS to the 0.18 um bin (first cut: 1.429 / 1.245 at tt with the kit's diode card, 1.479 / 1.279 without its
 series resistance, 1.457 / 1.255 with the select inverter moved). They are measurement fixes and one resize,
 not design changes.
+
+**The standby figures after the gmin fix.** The figures of the attempts above carry ngspice's default gmin.
+With it cut to 1 fS in the standby deck (a measurement fix, see Measurement) the ratio reads 0.922 / 0.802 at
+tt, 1.471 / 1.291 at ss, 1.687 / 1.535 at fs, 0.492 / 0.451 at ff and 0.500 / 0.450 at sf (105 C, 1.62 V /
+1.98 V, `signoff sim signoff/plumwell.toml standby --corner C` on commit c16e0a5, extracted row). The analysis
+stands. At tt, 1.62 V the sixteen cells of a row alone draw 0.608 of the grounded cells, so no controller or
+well could bring the row below 0.6 there, and at ss and fs the biased cells alone draw 0.98 and 0.99 of the
+grounded ones. The row is therefore out of reach at tt, ss and fs within the specification's architecture,
+and stays listed with these best figures.
 
 **Run times.** Wall times of `signoff sim signoff/plumwell.toml BENCH --corner C` on the design as it stands,
 measured by `/usr/bin/time -v` on an 8-core machine with up to seven ngspice runs at once, one thread each:
