@@ -191,12 +191,12 @@ A finding whose part is not built yet says so, and its rule is written into that
    * - L8
      - At the fastest cycle the reverse rail was estimated to dip by 50 mV at tt and 68 mV at ff.
      - moderate
-     - The macro bench, which runs the fastest cycle, prints both rails' dips, and VRBB carries twelve MIM
-       units. With VRBB at -0.3 V it moves by 40.6 mV at tt and 42.2 mV at ff on the drawn row (same CI run), mostly the
-       average current of back-to-back accesses through the 1 kOhm feed, so the row is open; at 50 MHz the
-       dip is 23.5 mV.
-     - ``forward_rail_dip_fastest`` and ``reverse_rail_dip_fastest`` rows at tt and ff (the second open,
-       listed as pending).
+     - The macro bench, which runs the fastest cycle, prints both rails' dips. Most of the VRBB dip is the
+       average current of back-to-back accesses through the 1 kOhm feed, so VRBB now carries twenty MIM
+       units (about 37 pF). With VRBB at -0.3 V it moves by 38.48 mV at tt and 39.45 mV at ff, and VFBB by
+       9.81 and 8.50 mV (``signoff sim signoff/plumwell.toml macro --corner tt`` and ``--corner ff`` on
+       commit b0f44ec, extracted row).
+     - ``forward_rail_dip_fastest`` and ``reverse_rail_dip_fastest`` rows at tt and ff.
    * - L9
      - The power-up bench tied the sequencer's outputs low and read only the final state.
      - serious

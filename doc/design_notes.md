@@ -475,8 +475,18 @@ the reverse rail, and at 4.5 ns high and 2.5 ns low the macro bench reads a dip 
 at ff with eight MIM units (CI run on commit 0398919). Twelve units bring it to 40.6 and 42.2 mV (`signoff sim
 signoff/plumwell.toml macro --corner tt` and `--corner ff`). Half again the capacitance takes off less than a
 tenth, because most of the dip is the average current of back-to-back accesses through the 1 kOhm feed, not
-one access's charge. At 50 MHz the dip is 23.5 mV. The row stays open. A bias source of lower impedance, or
-shallower VRBB at the fastest cycle, would meet it, and the datasheet will give the sink current.
+one access's charge. At 50 MHz the dip is 23.5 mV. A bias source of lower impedance, or shallower VRBB at
+the fastest cycle, would meet it.
+
+**Twenty MIM units meet the row.** On the sequencer of commit 393906e, with twelve units, the dip read
+42.6 mV at ff and 42.7 mV at fs (`signoff sim signoff/plumwell.toml macro --corner ff` and `--corner fs`,
+extracted row). VRBB at -0.25 V instead of -0.3 V brought ff to 41.27 mV (`--at vrbb=-0.25`), not enough,
+and it would cost the standby ratio at ff and sf, so the rail stays at -0.3 V. Twenty units (about 37 pF,
+typed out by scripts/make_netlists.py) bring the dip to 38.48 mV at tt and 39.45 mV at ff, and the forward
+rail's to 9.81 and 8.50 mV. Every bit reads right at tt and ff, and with TRIM high at tt (VRBB dip 34.6 mV),
+on commit b0f44ec (`signoff sim signoff/plumwell.toml macro --corner tt`, `--corner ff` and `macro_safe
+--corner tt`, extracted row). The margin is under 2 mV at ff, so a bias source for VRBB should have an output
+impedance below the 1 kOhm the benches assume.
 
 ## Standby leakage ratio
 
