@@ -4,10 +4,10 @@
 .subckt plumwell_predecode A0 A1 P0 P1 P2 P3 VDD VSS
 XIA0 A0 A0B VDD VSS plumwell_dec_inv
 XIA1 A1 A1B VDD VSS plumwell_dec_inv
-XN0 A0B A1B P0B VDD VSS plumwell_dec_nand2
-XN1 A0 A1B P1B VDD VSS plumwell_dec_nand2
-XN2 A0B A1 P2B VDD VSS plumwell_dec_nand2
-XN3 A0 A1 P3B VDD VSS plumwell_dec_nand2
+XN0 A0B A1B P0B VDD VSS plumwell_dec_nand2h
+XN1 A0 A1B P1B VDD VSS plumwell_dec_nand2h
+XN2 A0B A1 P2B VDD VSS plumwell_dec_nand2h
+XN3 A0 A1 P3B VDD VSS plumwell_dec_nand2h
 XI0 P0B P0 VDD VSS plumwell_dec_inv4
 XI1 P1B P1 VDD VSS plumwell_dec_inv4
 XI2 P2B P2 VDD VSS plumwell_dec_inv4
@@ -16,7 +16,7 @@ XI3 P3B P3 VDD VSS plumwell_dec_inv4
 
 * one row: match, row select and word line
 .subckt plumwell_decrow PA PB DEC_EN WL_EN RS WL VDD VSS
-XMATCH PA PB SELB VDD VSS plumwell_dec_nand2
+XMATCH PA PB SELB VDD VSS plumwell_dec_nand2h
 XSEL SELB SEL VDD VSS plumwell_dec_inv
 XRSN SEL DEC_EN RSB VDD VSS plumwell_dec_nand2
 XRS RSB RS VDD VSS plumwell_dec_inv4
@@ -42,6 +42,17 @@ XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.
 XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=1.14 pd=2.26 $ stack of two, so twice minimum
 XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=1.14 $ stack of two, so twice minimum
 .ends plumwell_dec_nand2
+
+* NAND2 whose stack node is held at VDD while B is low. Both inputs of the predecoder and match gates
+* can fall together, which leaves the node of a plain NAND2 floating between two off devices, and the
+* inputs' edges then push it outside the rails.
+.subckt plumwell_dec_nand2h A B Y VDD VSS
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
+XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=1.14 pd=2.26 $ stack of two, so twice minimum
+XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=1.14 $ stack of two, so twice minimum
+XMPH MID B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, holds the stack node
+.ends plumwell_dec_nand2h
 
 .subckt plumwell_decoder AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
