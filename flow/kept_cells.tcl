@@ -1,4 +1,5 @@
-# The RTL's delay cells, clock gate and drivers, which no step may size or remove
+# The RTL's delay cells, clock gate and drivers, which no step may size or remove, and the gates whose
+# pin order the RTL sets for their stack nodes, which no step may swap
 proc kept_cells {} {
   set kept {}
   foreach master {
@@ -11,6 +12,9 @@ proc kept_cells {} {
     sky130_fd_sc_hd__a21o_4
     sky130_fd_sc_hd__and2_4
     sky130_fd_sc_hd__nor2_4
+    sky130_fd_sc_hd__or2_4
+    sky130_fd_sc_hd__nand2_1
+    sky130_fd_sc_hd__and3_2
   } {
     set instances [get_cells -quiet -filter "ref_name == $master" *]
     if { [llength $instances] == 0 } {

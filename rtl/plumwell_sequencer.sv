@@ -25,7 +25,7 @@ module plumwell_sequencer (
   logic gated_raw, gclk, release_tap, release_late, dec_en_int, precharge_tap, precharge_off;
   logic latch_open_raw, latch_open, latch_reset_n, write_q, write_req;
   logic wake;
-  logic sense_tap, sense;
+  logic sense_tap, sense_n, sense;
   logic we_int;
 
   // Clock gate and reset. The gated clock fans out to the wake-up chain, the release delay and DEC_EN,
@@ -51,8 +51,10 @@ module plumwell_sequencer (
   assign precharge_off = dec_en_int | precharge_tap;
 
   // Input latches stay closed from the rising CLK edge until DEC_EN has fallen. The gated clock only rises
-  // after CLK and falls before the release tap, so CLK and the release tap are enough.
-  sky130_fd_sc_hd__nor2_4 u_latch_open_nor (.A(CLK), .B(release_tap), .Y(latch_open_raw));
+  // after CLK and falls before the release tap, so CLK and the release tap are enough. The release tap
+  // takes the A pin, whose PMOS sits at the rail: on the B pin, the NOR's falling output pulled the tap
+  // 0.19 V below VSS through both devices' overlap as CLK rose at power-up (tt).
+  sky130_fd_sc_hd__nor2_4 u_latch_open_nor (.A(release_tap), .B(CLK), .Y(latch_open_raw));
 
   // The bare NOR is too slow to open 21 latch gates within the 2.5 ns CLK low time at ss, -40 C
   sky130_fd_sc_hd__buf_8 u_latch_open_buffer (.A(latch_open_raw), .X(latch_open));
@@ -60,7 +62,10 @@ module plumwell_sequencer (
 
   // Reset reaches the latches only once DEC_EN has fallen. A reset inside an access would otherwise move
   // AQ to row 0 while DEC_EN is still high, and row 0 would be selected, even with its word line up.
-  assign latch_reset_n = RSTN | dec_en_int;
+  // RSTN | dec_en_int reduces to RSTN | release_late, since the gated clock is low while RSTN is. RSTN
+  // takes the PMOS at the rail. It is high in operation, and at the output side it left the stack node
+  // between it and the release device floating at VDD, where the release edge pushed it above VDD.
+  sky130_fd_sc_hd__or2_4 u_latch_reset_gate (.A(RSTN), .B(release_late), .X(latch_reset_n));
 
   sky130_fd_sc_hd__dlrtp_1 u_latch_wen (.D(write_req), .GATE(latch_open), .RESET_B(latch_reset_n), .Q(write_q));
 
@@ -100,10 +105,18 @@ module plumwell_sequencer (
 
   // Sense delay from WL_EN, reads only
   sky130_fd_sc_hd__clkdlybuf4s15_1 u_sense (.A(wake), .X(sense_tap));
-  assign sense = gclk & sense_tap & ~write_q;
 
-  // Write drivers only once the buffered precharge control is off
-  assign we_int = gclk & PCH_N & write_q;
+  // In the NMOS stacks below, the input that falls first sits next to VSS and the one that falls last
+  // next to the output, so no stack node is left at VSS between two off devices when an input falls.
+  // The kit's netlists give these nodes no junction, and the falling gate then pulls them 0.5 V below
+  // VSS. The sense tap falls one delay after the gated clock.
+  sky130_fd_sc_hd__nand2_1 u_sense_gate (.A(sense_tap), .B(gclk), .Y(sense_n));
+  assign sense = ~(sense_n | write_q);
+
+  // Write drivers only once the buffered precharge control is off. The gated clock falls first and
+  // precharge last. The write request is low through a read, so it takes the device next to VSS,
+  // and the nodes above it never sit at VSS.
+  sky130_fd_sc_hd__and3_2 u_write_gate (.A(PCH_N), .B(gclk), .C(write_q), .X(we_int));
 
   // Output drivers into the decoder and the 16 columns
   // DEC_EN straight from the clock gate in one complex gate, which starts the row select two gate delays
