@@ -98,10 +98,15 @@ module plumwell_sequencer (
       end else begin : g_next
         sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
       end
-      assign out = gclk & tap;
+      // The tap falls one stage after the gated clock, so it takes the AND's upper NMOS (A)
+      if (stage < 5) begin : g_gate
+        sky130_fd_sc_hd__and2_2 u_gate (.A(tap), .B(gclk), .X(out));
+      end else begin : g_last
+        assign out = gclk & tap;
+      end
     end
   endgenerate
-  assign wake = TRIM ? g_wake[5].out : g_wake[4].out;
+  assign wake = gclk & (TRIM ? g_wake[5].tap : g_wake[4].tap);
 
   // Sense delay from WL_EN, reads only
   sky130_fd_sc_hd__clkdlybuf4s15_1 u_sense (.A(wake), .X(sense_tap));
@@ -111,7 +116,9 @@ module plumwell_sequencer (
   // The kit's netlists give these nodes no junction, and the falling gate then pulls them 0.5 V below
   // VSS. The sense tap falls one delay after the gated clock.
   sky130_fd_sc_hd__nand2_1 u_sense_gate (.A(sense_tap), .B(gclk), .Y(sense_n));
-  assign sense = ~(sense_n | write_q);
+  // The write request holds the NOR's PMOS at the rail, since it stays high through a write while
+  // the sense gate still pulses; at the output side it left the PMOS stack node floating at VDD.
+  sky130_fd_sc_hd__nor2_1 u_sense_out (.A(write_q), .B(sense_n), .Y(sense));
 
   // Write drivers only once the buffered precharge control is off. The gated clock falls first and
   // precharge last. The write request is low through a read, so it takes the device next to VSS,
