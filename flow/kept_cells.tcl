@@ -16,7 +16,6 @@ proc kept_cells {} {
     sky130_fd_sc_hd__nand2_1
     sky130_fd_sc_hd__and3_2
     sky130_fd_sc_hd__and2_2
-    sky130_fd_sc_hd__nor2_1
   } {
     set instances [get_cells -quiet -filter "ref_name == $master" *]
     if { [llength $instances] == 0 } {

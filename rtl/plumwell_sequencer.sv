@@ -116,9 +116,7 @@ module plumwell_sequencer (
   // The kit's netlists give these nodes no junction, and the falling gate then pulls them 0.5 V below
   // VSS. The sense tap falls one delay after the gated clock.
   sky130_fd_sc_hd__nand2_1 u_sense_gate (.A(sense_tap), .B(gclk), .Y(sense_n));
-  // The write request holds the NOR's PMOS at the rail, since it stays high through a write while
-  // the sense gate still pulses; at the output side it left the PMOS stack node floating at VDD.
-  sky130_fd_sc_hd__nor2_1 u_sense_out (.A(write_q), .B(sense_n), .Y(sense));
+  assign sense = ~(sense_n | write_q);
 
   // Write drivers only once the buffered precharge control is off. The gated clock falls first and
   // precharge last. The write request is low through a read, so it takes the device next to VSS,

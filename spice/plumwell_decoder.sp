@@ -1,17 +1,13 @@
 * Plumwell row decoder and word-line driver
 
 * 2-to-4 predecoder, active-high outputs
-* Each low output comes from a pass gate rather than a NAND2. Both address bits of a NAND2 fall together
-* on some address changes, and their edges pulled the stack node below VSS even with a holding device.
-* A pass gate has no node between two devices.
 .subckt plumwell_predecode A0 A1 P0 P1 P2 P3 VDD VSS
 XIA0 A0 A0B VDD VSS plumwell_dec_inv
 XIA1 A1 A1B VDD VSS plumwell_dec_inv
-XTA0 A0B A0T VDD VSS plumwell_dec_inv
-XN0 A0T A1B A1 P0B VDD VSS plumwell_dec_passnand
-XN1 A0B A1B A1 P1B VDD VSS plumwell_dec_passnand
-XN2 A0T A1 A1B P2B VDD VSS plumwell_dec_passnand
-XN3 A0B A1 A1B P3B VDD VSS plumwell_dec_passnand
+XN0 A0B A1B P0B VDD VSS plumwell_dec_nand2h
+XN1 A0 A1B P1B VDD VSS plumwell_dec_nand2h
+XN2 A0B A1 P2B VDD VSS plumwell_dec_nand2h
+XN3 A0 A1 P3B VDD VSS plumwell_dec_nand2h
 XI0 P0B P0 VDD VSS plumwell_dec_inv4
 XI1 P1B P1 VDD VSS plumwell_dec_inv4
 XI2 P2B P2 VDD VSS plumwell_dec_inv4
@@ -57,13 +53,6 @@ XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=1.1
 XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=1.14 $ stack of two, so twice minimum
 XMPH MID B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, holds the stack node
 .ends plumwell_dec_nand2h
-
-* NOT(A and B) as Y = B ? AB : VDD, with AB the complement of A and BB that of B
-.subckt plumwell_dec_passnand AB B BB Y VDD VSS
-XMN Y B AB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ passes a low AB, as a NAND2 stack would
-XMP Y BB AB VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ passes a high AB
-XMU Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ output high while B is low, as a NAND2 PMOS
-.ends plumwell_dec_passnand
 
 .subckt plumwell_decoder AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
