@@ -52,8 +52,8 @@ module plumwell_sequencer (
 
   // Input latches stay closed from the rising CLK edge until DEC_EN has fallen. The gated clock only rises
   // after CLK and falls before the release tap, so CLK and the release tap are enough. The release tap
-  // takes the A pin, whose PMOS sits at the rail: on the B pin, the NOR's falling output pulled the tap
-  // 0.19 V below VSS through both devices' overlap as CLK rose at power-up (tt).
+  // takes the A pin, whose PMOS sits at the rail. On the B pin, the NOR's falling output pulled the tap
+  // below VSS through both devices' overlap as CLK rose at power-up.
   sky130_fd_sc_hd__nor2_4 u_latch_open_nor (.A(release_tap), .B(CLK), .Y(latch_open_raw));
 
   // The bare NOR is too slow to open 21 latch gates within the 2.5 ns CLK low time at ss, -40 C
@@ -113,7 +113,7 @@ module plumwell_sequencer (
 
   // In the NMOS stacks below, the input that falls first sits next to VSS and the one that falls last
   // next to the output, so no stack node is left at VSS between two off devices when an input falls.
-  // The kit's netlists give these nodes no junction, and the falling gate then pulls them 0.5 V below
+  // The kit's netlists give these nodes no junction, and the falling gate then pulls them well below
   // VSS. The sense tap falls one delay after the gated clock.
   sky130_fd_sc_hd__nand2_1 u_sense_gate (.A(sense_tap), .B(gclk), .Y(sense_n));
   assign sense = ~(sense_n | write_q);
