@@ -274,8 +274,8 @@ make sequencer-bench
 `make sequencer-bench` runs both into build/sequencer_bench and build/sequencer_reset, and
 `SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The planted
 fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench then
-counts 990 failures, mostly other rows selected in the release window (`signoff sim signoff/plumwell.toml
-sequencer` on a copy of commit 393906e with the patch applied). Icarus leaves out the SDF's timing checks
+counts 1211 failures, mostly other rows selected in the release window (`signoff sim signoff/plumwell.toml
+sequencer` on a copy of commit f426128 with the patch applied). Icarus leaves out the SDF's timing checks
 (setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays collapse into
 one, which does not matter because S is the static TRIM. The design notes (sequencer bench) list these and
 the other workarounds.
