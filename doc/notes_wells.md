@@ -24,8 +24,8 @@ thick switches start to conduct. The figures of the unchanged macro are below. T
 
 No device that takes its gate drive from VDD can hold a well near the rail early in the ramp. A driver
 well is above 30 mV once VDD passes about 40 mV, where even a native device gated at VDD carries tens of
-nanoamperes against the microampere or so that the junction feeds it. We therefore use native NMOS (nfet_05v0_nvt, on the substrate), which conduct microamperes
-from about 0.15 V of gate drive, gated by one power-on node PON per array. PON is coupled to VDD by a
+nanoamperes against the microampere or so that the junction feeds it. We therefore use native NMOS
+(nfet_05v0_nvt, on the substrate), which conduct microamperes from about 0.15 V of gate drive, gated by one power-on node PON per array. PON is coupled to VDD by a
 15 um x 15 um MIM capacitor and pulled to VRBB by a thick NMOS whose gate is VDD, so it follows VDD at
 about 0.8 while no thick device conducts and sits at VRBB once VDD is up. Off, it draws nothing. PON is
 spice/plumwell_poweron.sp, one per array. The attempts put their per-row devices in
@@ -33,7 +33,8 @@ spice/plumwell_wellclamp.sp, and the kept keeper is spice/plumwell_wlkeeper.sp. 
 them (scripts/make_netlists.py), and the drawn row is unchanged.
 
 Each word line gets a native keeper to VSS with its gate on PON. Once PON is at VRBB its gate is 0.3 V
-below its source, so it neither slows the word line nor leaks.
+below its source, so it does not fight the driver in an access and draws nothing in standby. Its drain and
+overlap still load the word line a little (see the bitline split below).
 
 ## Attempt 1: native clamps on both wells and the word lines
 
