@@ -28,7 +28,9 @@ controller), which is drawn and extracted, and the sequencer, which is placed an
 standard cells and simulated as transistors with its extracted wire capacitance. Every bench of the macro
 simulates the extracted row with the well loads measured from its drawn wells. The rails sit at VFBB = 0.33 V
 and VRBB = -0.3 V (benches/common/rails.sp). The sense amplifiers fire when both the sequencer's request and a
-replica word line (spice/plumwell_replica.sp) are high.
+replica word line (spice/plumwell_replica.sp) are high. While VDD ramps, a native keeper on every word line,
+held on by one power-on node per array, keeps the word lines low (spice/plumwell_wlkeeper.sp and
+spice/plumwell_poweron.sp).
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its view and run. The worst cases are
 below. Unless a row says otherwise, its figure comes from `signoff sim signoff/plumwell.toml BENCH --corner C`
@@ -192,7 +194,7 @@ few points, with three ngspice runs at once. Each writes a table and a plot into
 | Folder | Contents |
 |---|---|
 | layout/ | the drawn row leaf, one Magic Tcl script on the kit's device generators; `make layout` writes build/gds/plumwell_row.gds and the well loads measured from it (build/plumwell_wells.sp by python/plumwell/wellload.py) |
-| spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier), the well load, the array, baseline and macro levels typed out by scripts/make_netlists.py, and the routed sequencer typed out by scripts/sequencer_routed.py |
+| spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier, replica word line, power-on node, word-line keeper), the well load, the array, baseline and macro levels typed out by scripts/make_netlists.py, and the routed sequencer typed out by scripts/sequencer_routed.py |
 | rtl/ | the sequencer in SystemVerilog |
 | model/ | the real-number model of the macro (plumwell_model, with the core in plumwell_core) and its Icarus bench |
 | tb/ | the sequencer's gate-level testbench and reset test for Icarus |
