@@ -34,7 +34,9 @@ CELLS, ROWS = 256, 16
 
 def revision():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout
+    # the records themselves are left out, so that one target's output does not mark the next as local
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/model_*"],
+                           cwd=ROOT, capture_output=True, text=True).stdout
     return head + ("+local changes" if dirty.strip() else "")
 
 
