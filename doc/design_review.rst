@@ -29,9 +29,9 @@ A finding whose part is not built yet says so, and its rule is written into that
      - serious
      - No half-cycle path is left. WL_EN and SAE come from chains of kit delay cells inside the
        CLK high phase.
-     - ``sequencer_setup_slack`` and ``sequencer_hold_slack`` rows: 0.00 ns (the input latches borrow, worst
-       latch-to-output path 0.27 ns) and 0.134 ns at the slow and fast Liberty corners with a 5% derate
-       (``scripts/sequencer_flow.sh`` on commit c16e0a5, flow).
+     - ``sequencer_setup_slack`` and ``sequencer_hold_slack`` rows: 0.00 ns (the input latches borrow) and
+       0.1248 ns at the slow and fast Liberty corners with a 5% derate (``scripts/sequencer_flow.sh`` on
+       commit 764d186, flow).
    * - R3
      - The first read budget left out clock insertion and output buffers (4.6 ns rather than 3.7 ns).
      - moderate
@@ -103,7 +103,7 @@ A finding whose part is not built yet says so, and its rule is written into that
      - serious
      - The fast setting is removed. TRIM adds one delay cell to the wake-up chain and needs a longer
        CLK high time, which the pin table gives.
-     - ``read_access_safe_trim`` row (4.935 ns at ss, -40 C, extracted, access_safe bench on commit c16e0a5)
+     - ``read_access_safe_trim`` row (4.778 ns at ss, -40 C, extracted, access_safe bench on commit 764d186)
        and ``function_safe_trim`` row (0 errors at ss, macro_safe bench on commit 393906e). The sense
        enable now also waits for a replica word line, which the ``bitline_split_at_sae_fast`` and
        ``bitline_split_at_sae_fs_cold`` rows cover.
@@ -172,9 +172,9 @@ A finding whose part is not built yet says so, and its rule is written into that
        both wells.
      - moderate
      - The drawn leaf replaces its schematic in every bench of the macro by its layout key, without the
-       estimated wire loads. Read access on the extracted row with the routed sequencer is 4.634 ns at ss,
-       -40 C and 4.334 ns at 105 C, and the wells settle 1.4 ns before the word line reaches 10% (access bench
-       on commit c16e0a5).
+       estimated wire loads. Read access on the extracted row with the routed sequencer is 4.478 ns at ss,
+       -40 C and 4.280 ns at 105 C, and the wells settle 1.3 ns before the word line reaches 10% (access bench
+       on commit ac5307d).
      - ``read_access``, ``bitline_split_at_sae`` and the access-order rows on the extracted row;
        ``row_wake`` in signoff/plumwell_row.toml.
    * - L7
@@ -183,8 +183,12 @@ A finding whose part is not built yet says so, and its rule is written into that
      - moderate
      - The access and power-up benches save every net of every thin-oxide device of the netlist that ran and
        print the largest gate-source, gate-drain and drain-source voltage; a net not saved fails the post.
-       Floating stack nodes of the standard cells and the decoder exceed 1.98 V (2.533 V at ss, -40 C, access
-       bench on commit c16e0a5), so the rows are open. The standby bench prints the same figure, which its
+       Floating stack nodes exceeded 1.98 V (2.533 V at ss, -40 C, access bench on commit c16e0a5). Three
+       design attempts (a held stack node in the decoder's NAND2s, the pin order of the sequencer's gates set
+       in the RTL, a pass-gate predecoder) brought the access figures to 2.069 V and 2.000 V at ss and the
+       power-up figure at tt to 1.941 V (access and power-up benches on commit ac5307d). What is left sits
+       inside the kit's cells, whose netlists carry no junctions, and at ff on the power-up bench, where the
+       supply equals the limit, so the rows stay open (design notes, thin-oxide device voltage). The standby bench prints the same figure, which its
        row holds to 1.98 V.
      - ``access_device_voltage``, ``access_device_voltage_fs_cold`` and ``powerup_device_voltage`` rows
        (open, listed as pending); ``standby_device_voltage`` row (met).
@@ -203,10 +207,13 @@ A finding whose part is not built yet says so, and its rule is written into that
      - The synthesised sequencer sits on the ramp with RSTN low and CLK low and then high, and the post
        judges the wells' and word lines' peaks over every ramp. The wells follow VDD up to 0.56 to 0.80 V
        (access) and 0.43 to 0.73 V (driver) before any thick-oxide device can hold them, and the word lines
-       float to 17 to 37% of VDD (same CI run, extracted layout), so the peak rows are open; every row is in
+       floated to 17 to 37% of VDD. A native keeper on every word line, held on by a power-on node while VDD
+       is low, now holds them below 7.4% of VDD at every corner (power-up bench on commit ac5307d, extracted
+       row). Clamps of the wells to VRBB were tried and left out, because they cost standby power or the
+       reverse rail's dip (design notes, power-up clamps), so the well peak rows are open. Every row is in
        standby at the end.
-     - ``startup`` row; ``powerup_access_well_peak``, ``powerup_driver_well_peak`` and
-       ``powerup_word_line_peak`` rows (open, listed as pending).
+     - ``startup`` and ``powerup_word_line_peak`` rows; ``powerup_access_well_peak`` and
+       ``powerup_driver_well_peak`` rows (open, listed as pending).
    * - L10
      - The VFBB switch's sizing case, fs at -40 C, had no figure.
      - moderate

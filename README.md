@@ -43,8 +43,8 @@ differ in no circuit or deck), with the extracted row.
 | standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.500 | sf, 1.62 V | missed, gates nothing |
 | hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf | met |
 | read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf | met |
-| read_access | at most 5 ns | 4.634 ns (105 C: 4.334 ns) | ss, -40 C | met |
-| read_access_stretch | at most 3 ns (stretch) | 4.634 ns | ss, -40 C | missed, gates nothing |
+| read_access | at most 5 ns | 4.478 ns (105 C: 4.280 ns) | ss, -40 C | met |
+| read_access_stretch | at most 3 ns (stretch) | 4.478 ns | ss, -40 C | missed, gates nothing |
 | write_time | at most 3 ns | 0.625 ns | ss, -40 C | met |
 | average_power | at most 400 uW | 340.9 uW | tt | met |
 | function_typical, function_corners | 0 errors | 0 | every corner | met |
@@ -53,8 +53,8 @@ differ in no circuit or deck), with the extracted row.
 | sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty | met |
 | sequencer_reset | 0 unknown outputs | 0 | gate level | met |
 | sequencer_route | 0 violations | 0 | flow | met |
-| sequencer_setup_slack | at least 0 | 0.00 ns (latches borrow; worst latch to output 0.27 ns) | slow Liberty | met |
-| sequencer_hold_slack | at least 0 | 0.134 ns | fast and slow Liberty | met |
+| sequencer_setup_slack | at least 0 | 0.00 ns (the input latches borrow) | slow Liberty | met |
+| sequencer_hold_slack | at least 0 | 0.1248 ns | fast and slow Liberty | met |
 
 The sequencer's figures come from `signoff sim signoff/plumwell.toml sequencer`, `sequencer_reset` and
 `sequencer_flow` on commit c16e0a5. Rows of our own, from the design reviews, are in the datasheet. All of
@@ -128,10 +128,12 @@ The first routed netlist read 0.31 ns slower at ss, -40 C than the synthesised o
 reopened 1.56 ns after the next rising edge at the slow Liberty corner. The sequencer was then reworked (a
 double-strength clock gate, DEC_EN from one complex gate on the clock gate, one short release stage for the
 row select and the latches and a second for precharge, and an explicit NOR and buf_8 for the latches' gate,
-see the design notes, sequencer flow). The flow now reads 0 violations, a setup slack of 0.00 ns (the input
-latches borrow, and the worst latch-to-output path has 0.27 ns) and a hold slack of 0.134 ns, and DEC_EN
-rises 0.393 ns after CLK at ss, -40 C (0.888 ns on the first routed netlist; `scripts/sequencer_flow.sh`
-and `signoff sim signoff/plumwell.toml access --corner ss` on commit c16e0a5, extracted row).
+see the design notes, sequencer flow). Later the pin order of the sense, write, wake-up and latch gates was
+set in the RTL, so that no stack node of theirs is left at a rail between two off devices (design notes,
+thin-oxide device voltage). The flow now reads 0 violations, a setup slack of 0.00 ns (the input latches
+borrow) and a hold slack of 0.1248 ns, and DEC_EN rises 0.374 ns after CLK at ss, -40 C (0.888 ns on the
+first routed netlist; `make all`, which runs `scripts/sequencer_flow.sh`, on commit 764d186, and `signoff
+sim signoff/plumwell.toml access --corner ss` on commit ac5307d, extracted row).
 
 ## Pins
 

@@ -1,0 +1,294 @@
+# Plumwell datasheet
+
+Plumwell is a 16-word by 16-bit SRAM macro in SKY130 for an industrial microcontroller, with a retention
+standby that biases the bodies of its cells row by row. Each row of sixteen 6T cells sits in its own deep
+n-well with two p-wells, one under the access devices (PWA) and one under the drivers (PWD). An idle row
+holds both wells at the reverse rail VRBB. When a row is addressed, its controller moves PWA to the forward
+rail VFBB and PWD to VSS, and only then does the word line rise, so the access device is strong and the
+driver keeps the read margin. Both wells return to VRBB after the word line has fallen.
+
+An access is self-timed inside the high phase of CLK. The sequencer latches the inputs as CLK rises, and a
+chain of delay cells then enables the decoder, wakes the wells, raises the word line and fires the sense
+amplifiers. The sense amplifiers fire only when both the sequencer's request and a replica word line are
+high, so SAE follows the word line over the corners. Q holds the last word read.
+
+## Main figures
+
+| Quantity | Figure | Conditions | View, run |
+|---|---|---|---|
+| Organisation | 16 words x 16 bits | | |
+| Supply | 1.62 to 1.98 V | -40 to 105 C | |
+| Read access, decoder clock edge to sense output | 4.478 ns (4.280 ns at 105 C) | ss, 1.62 V, -40 C | extracted row, run A |
+| Write, word line rise to 90% of the cell's final level | 0.625 ns | ss, 1.62 V, -40 C | extracted row, run B |
+| Average power | 340.9 uW | tt, 1.8 V, 27 C, 50 MHz, reads and writes alternating | extracted row, run B |
+| Standby power a bit, biased | 37.2 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run C |
+| Standby ratio against grounded bodies | 0.922 at tt, 0.492 at ff | 105 C, 1.62 V | extracted row, run C |
+| Hold SNM, mean less 3 sigma | 508.5 mV at sf (632.4 mV at tt) | 30 samples | schematic cell, run B |
+| Read SNM, mean less 3 sigma | 223.4 mV at sf (282.5 mV at tt) | 30 samples, PWA at VFBB | schematic cell, run B |
+| Drawn row | 85.7 um x 6.8 um | sixteen cells and their controller | layout |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| CLK | input | VDD | access clock; an access runs while CLK is high |
+| RSTN | input | VDD | sequencer reset, active low |
+| CEN | input | VDD | access request, active low |
+| WEN | input | VDD | write request, active low (high reads) |
+| TRIM | input | VDD | static; high adds one delay stage to the wake-up chain |
+| A[3:0] | input | VDD | word address |
+| D[15:0] | input | VDD | write data |
+| Q[15:0] | output | VDD | read data, held until the next read |
+| VDD | supply | 1.62 to 1.98 V | core supply, n-wells and deep n-wells |
+| VSS | supply | 0 V | ground, driver well of the selected row |
+| VFBB | bias rail | 0.33 V, at most 0.45 V | access well of the selected row |
+| VRBB | bias rail | -0.3 V, not below -0.4 V | both wells of idle rows, the controllers' p-well |
+
+The bias rails come from off the macro. VFBB must not exceed 0.45 V, above which the access well's
+junctions to the cells' n+ begin to conduct. VRBB must not go below -0.4 V, because the kit's nfet_01v8
+model holds no gate-induced drain leakage (GIDL), so the cost of deeper reverse bias is not proven by any
+simulation here. Both rails feed a MIM capacitance on the macro (7.4 pF on VFBB, 37 pF on VRBB).
+
+## Operation
+
+An access begins when CLK rises with CEN low. The steps at ss, -40 C, 1.62 V, from the access bench (run A,
+extracted row), in ns after CLK rises:
+
+| Step | Event | Time (ns) |
+|---|---|---|
+| 1 | DEC_EN rises, the decoder is enabled | 0.374 |
+| 2 | RS of the addressed row at 50% | 0.908 |
+| 3 | PWD within 30 mV of VSS | 2.043 |
+| 4 | PWA at VFBB - 0.15 V | 2.157 |
+| 5 | WL_EN rises | 3.101 |
+| 6 | word line at 10% and 50% | 3.472 and 3.593 |
+| 7 | SAE rises | 3.828 |
+| 8 | sense output valid | 4.478 |
+
+```
+CLK      ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________/‾‾‾
+CEN,A,D  ==X== valid (setup 1 ns, hold 3 ns) ==X=========================
+DEC_EN   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________
+RS       _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+PWA      VRBB____/‾‾‾‾‾‾‾ VFBB ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__ VRBB ___
+PWD      VRBB____/‾‾‾‾‾‾‾ VSS ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__ VRBB ___
+WL_EN    _______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+WL       ________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________
+SAE      ______________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________ (reads)
+Q        ==================================X== new word =================
+```
+
+DEC_EN, RS and the wells stay up until CLK falls and the word line is down, then the release delay returns
+the row to standby and precharges the bitlines. A write drives the bitlines through the write drivers while
+the word line is up, and SAE stays low. The input latches reopen once DEC_EN has fallen.
+
+![Read access at ss, -40 C](access_ss.png)
+
+The plot is the access bench at ss, -40 C, 1.62 V (run A, extracted row), drawn by scripts/plot_results.py.
+
+## Timing requirements
+
+| Parameter | TRIM low | TRIM high |
+|---|---|---|
+| CLK high, at least | 4.5 ns | 5.5 ns |
+| CLK low, at least | 2.5 ns | 2.5 ns |
+| CEN, WEN, A, D set up before CLK rises | 1 ns | 1 ns |
+| CEN, WEN, A, D held after CLK rises | 3 ns | 3 ns |
+| RSTN changes after CLK falls, at least | 0.5 ns | 0.5 ns |
+| RSTN changes before CLK rises, at least | 1 ns | 1 ns |
+
+TRIM high is the safe setting. It adds one delay stage between the wells' wake and WL_EN, for parts whose
+wells turn out slower than the corners simulated here. The plan's faster setting (one stage less) is not
+offered, because at ss the word line would rise before the driver well had settled. The macro's function
+bench runs back-to-back accesses at the shortest CLK high and low of each setting.
+
+## Power-up
+
+The supplies and both rails may come up in any order. RSTN must be low until all of them are up, and CLK
+may then start. A native keeper on every word line, held on by a power-on node that follows VDD while no
+thick-oxide device conducts, keeps the word lines below POWERUP_WL of the final VDD during the ramp. The wells
+are not held until VDD reaches about 1 V, when the controllers' thick-oxide switches take them to VRBB.
+Until then they follow the deep n-well up to POWERUP_PWA (access wells) and POWERUP_PWD (driver wells). No
+data is held before the first power-up, and every row is in standby once the supplies are up (power-up
+bench, six supply orders each ramped in 100 ns, run B, extracted row).
+
+## How the figures were made
+
+Every figure names its view and its run. The views are:
+
+- extracted row: the macro with the drawn row leaf extracted (devices and wiring capacitance) and the well
+  loads measured from the drawn wells, the other blocks as transistor schematics, and the sequencer as its
+  routed netlist with its extracted wire capacitance;
+- schematic: a block or the cell as a transistor schematic;
+- model: the real-number SystemVerilog model, fitted from block simulations at the corner.
+
+The runs are:
+
+| Run | Command | Commit |
+|---|---|---|
+| A | `signoff sim signoff/plumwell.toml access --corner ss` | ac5307d |
+| B | `signoff run signoff/plumwell.toml`, the sign-off as CI runs it | RUN_B_COMMIT |
+| C | `signoff sim signoff/plumwell.toml standby --corner C` | c16e0a5 |
+| D | `signoff run signoff/plumwell_row.toml` | b0f44ec |
+| E | `make model-leakage`, `make model-bias-grid` and `make model-supply` | 764d186 |
+
+The corners are the kit's tt, ss, ff, sf and fs at 1.8, 1.62, 1.98, 1.62 and 1.62 V. Unless a row gives its
+temperature, ss and sf run at -40 C, ff and fs at 105 C and tt at 27 C.
+
+## Rows at every corner
+
+Each row of the specification and of our own (from the design review) with its figure at every corner and
+temperature it is judged at. The specification's rows are the first seventeen.
+
+<!-- rows: begin, typed out by scripts/datasheet_rows.py; do not edit -->
+<!-- rows: end -->
+
+## Standby
+
+In standby every row has both wells at VRBB and its controller idle. The standby bench simulates the biased
+macro and a grounded-body array of the same cells side by side at 105 C, and splits the power into the cells'
+channels, their junctions, the controllers and the wells (run C, extracted row, VRBB -0.3 V):
+
+| Corner | Ratio, 1.62 V | Ratio, 1.98 V | Biased a bit, 1.62 V | Grounded a bit, 1.62 V |
+|---|---|---|---|---|
+| tt | 0.922 | 0.802 | 37.2 pW | 40.4 pW |
+| ss | 1.471 | 1.291 | 29.4 pW | 20.0 pW |
+| ff | 0.492 | 0.451 | 72.6 pW | 147.4 pW |
+| sf | 0.500 | 0.450 | 80.9 pW | 161.8 pW |
+| fs | 1.687 | 1.535 | 36.0 pW | 21.3 pW |
+
+Reverse bias cuts the cells' channel current, which dominates at ff and sf, and raises the current of their
+n+ junctions to the wells, which dominates at tt, ss and fs. At tt, 1.62 V the sixteen cells of a row alone
+draw 0.608 of the grounded cells, so the ratio of 0.6 is out of reach there whatever the controllers draw.
+The controllers take 0.218 of the baseline and the wells' junctions 0.088 at tt.
+
+The ratio against temperature and VRBB comes from the model (run E), fitted from the standby block deck on
+the schematic leaves at each corner. Against temperature at 1.8 V and VRBB -0.3 V:
+
+| Corner | -40 C | 20 C | 65 C | 105 C |
+|---|---|---|---|---|
+| tt | 0.326 | 0.344 | 0.454 | 0.838 |
+| ss | 0.503 | 0.514 | 0.685 | 1.370 |
+| ff | 0.289 | 0.310 | 0.353 | 0.453 |
+| sf | 0.293 | 0.324 | 0.367 | 0.459 |
+| fs | 0.578 | 0.594 | 0.793 | 1.482 |
+
+Against VRBB at 105 C and 1.62 V:
+
+| Corner | -0.1 V | -0.2 V | -0.3 V | -0.4 V |
+|---|---|---|---|---|
+| tt | 1.069 | 0.937 | 0.904 | 0.950 |
+| ss | 1.397 | 1.399 | 1.459 | 1.571 |
+| ff | 0.785 | 0.576 | 0.477 | 0.455 |
+| sf | 0.835 | 0.591 | 0.487 | 0.491 |
+| fs | 1.459 | 1.490 | 1.558 | 1.656 |
+
+![Standby power against temperature, model](model_leakage.png)
+
+The model's ratio below about 50 C rests on operating points near the simulator's current floor, and the
+block column of doc/model_leakage.md gives the ratio straight from the block runs at -40, 27 and 105 C.
+
+## Bias rails
+
+A bias generator for the rails must supply the currents below. VRBB sinks current, because the junctions of
+the wells and the controllers' p-well to the deep n-wells at VDD flow into it. In standby at 105 C (run C,
+extracted row, the rails' powers divided by their levels):
+
+| Corner, supply | VDD | VFBB | VRBB |
+|---|---|---|---|
+| tt, 1.62 V | 4.53 nA | 0.091 nA | 7.22 nA |
+| tt, 1.98 V | 5.28 nA | 0.091 nA | 7.25 nA |
+| ss, 1.62 V | 3.57 nA | 0.082 nA | 5.70 nA |
+| ff, 1.62 V | 9.48 nA | 0.110 nA | 10.62 nA |
+| ff, 1.98 V | 12.06 nA | 0.110 nA | 10.71 nA |
+| sf, 1.62 V | 9.46 nA | 0.152 nA | 17.8 nA |
+| fs, 1.62 V | 4.59 nA | 0.082 nA | 5.83 nA |
+
+In operation at tt, 1.8 V, with reads and writes alternating at 50 MHz, the power bench reads VFBB_UW uW from VFBB and VRBB_UW uW
+into VRBB (run B), that is VFBB_UA uA and VRBB_UA uA on average. Each access moves the selected row's wells
+by about 0.6 V. Through a 1 kOhm feed, with the macro's MIM capacitance, the rails dip by:
+
+| Bench | VFBB dip | VRBB dip | Run |
+|---|---|---|---|
+DIP_ROWS
+
+A bias generator with an output impedance below 1 kOhm at the access rate keeps both dips smaller.
+
+## Margins
+
+The hold and read butterflies of the nominal cell at tt, 1.8 V (run B, schematic cell). The read butterfly
+has PWA at VFBB and PWD at VSS, as in an access.
+
+![Hold butterfly at tt](hold_butterfly_tt.png) ![Read butterfly at tt](read_butterfly_tt.png)
+
+| Corner | Hold SNM, mean less 3 sigma | Read SNM, mean less 3 sigma |
+|---|---|---|
+| tt | 632.4 mV | 282.5 mV |
+| ss | 593.0 mV | 294.5 mV |
+| ff | 628.1 mV | 228.9 mV |
+| sf | 508.5 mV | 223.4 mV |
+| fs | 630.4 mV | 277.6 mV |
+
+The sense amplifier's offset (30 samples, mean plus and minus 3 sigma) is +27.8 mV and -29.2 mV at ss, +28.0 mV and -28.4 mV at fs (run B, schematic),, well
+inside the smallest bitline split at SAE.
+
+## Drawn row
+
+The row leaf is 85.7 um x 6.8 um. The sixteen cells sit in one deep n-well with PWA above and PWD below the
+pull-ups' n-well stripe, with p-taps every two cells. The controller's thick-oxide NMOS have their own p-well
+at VRBB in the same deep n-well.
+
+![Drawn row](plumwell_row.png)
+
+| Well | Area | Edge | Width | Resistance at tt, 30 C |
+|---|---|---|---|---|
+| PWA | 59.04 um2 | 83.79 um | 1.46 um | 399 Ohm |
+| PWD | 61.46 um2 | 83.91 um | 1.52 um | 383 Ohm |
+| controller (VRBB) | 106.79 um2 | | | junction only |
+
+The wake from RS at 50% to the slower well at its access level (run D, extracted row):
+
+| Corner | -40 C | 105 C |
+|---|---|---|
+| tt, 1.80 V | 0.710 ns | 0.822 ns |
+| ss, 1.62 V | 1.262 ns | 1.279 ns |
+| ff, 1.98 V | 0.457 ns | 0.580 ns |
+| sf, 1.62 V | 1.090 ns | 0.990 ns |
+| fs, 1.62 V | 1.048 ns | 1.176 ns |
+
+## Model
+
+The real-number model (model/) runs in Icarus and gives the access step by step, the standby power of each
+source against corner, temperature, supply and the rails, and the hold and read margins. Its read access is
+within MODEL_ERRORS of the transistors' at tt, ss, ff, sf and fs (run B, model against extracted row). Read
+access against supply from the model (run E):
+
+![Read access against supply, model](model_supply.png)
+
+The model's bitline split at SAE follows its one-column path deck, not the whole macro. At ss, -40 C the
+model reads 1179 mV and the path deck 1096 mV, while the access bench reads about 0.41 V on the macro
+(`signoff sim signoff/plumwell.toml model --corner ss` on commit 6329e0e), so the model's split and
+wrong-bit figures are not margins.
+
+## What is not met
+
+Five rows of our own and one of the specification are not met. Each has had three recorded design attempts,
+and the design notes give the attempts, their figures at every corner and the analysis.
+
+| Row | Limit | Best figure, kept circuit | Why it is out of reach |
+|---|---|---|---|
+| standby_leakage_ratio | at most 0.6 | STANDBY_OPEN | The cells' n+ junction current, which reverse bias raises, carries most of their power at tt, ss and fs. At tt, 1.62 V the cells alone draw 0.608 of the grounded cells. Met at ff and sf. |
+| access_device_voltage | at most 1.98 V | ACCESS_DV | Nodes inside the kit's latches, clock gate and delay cells, whose netlists carry no junctions, the sequencer's sense NOR and the column's write driver. |
+| access_device_voltage_fs_cold | at most 1.98 V | ACCESS_DV_FS | The same nodes. The figure itself is a one-step jump inside a latch with no input moving. With a tighter charge tolerance the same circuit reads 2.051 V. |
+| powerup_device_voltage | at most 1.98 V | POWERUP_DV | At ff the supply is 1.98 V, the limit itself, and the latches' clock node and cells of the array ring above it. Met at tt, ss, sf and fs. |
+| powerup_access_well_peak | at most 0.4 V | POWERUP_PWA_OPEN | The wells follow the deep n-well up with VDD until the thick-oxide switches conduct. A clamp to VRBB meets the row but adds 0.9 nW of standby power at 105 C, which the standby ratio cannot afford. |
+| powerup_driver_well_peak | at most 30 mV | POWERUP_PWD_OPEN | The driver wells couple up by 100 to 190 mV before any device can conduct, and then follow VRBB, which their junction current lifts by 63 to 100 mV through its feed. |
+
+The stretch goals for standby (0.45) and read access (3 ns) are missed and gate nothing. In the gate-level
+sequencer bench the kit's ss Liberty puts WL_EN after the 4.5 ns CLK high time, so that run fails
+(failures_slow_sdf) and is judged by no row. The transistor-level access bench at ss, -40 C raises WL_EN
+3.10 ns after CLK (run A).
+
+The kit's nfet_01v8 model holds no gate-induced drain leakage. Deeper reverse bias than the -0.3 V of VRBB
+cuts the cells' channel current further at ff and sf in simulation, but its cost in GIDL is not modelled, so
+VRBB below -0.4 V is not proven and the pin table forbids it.
