@@ -242,7 +242,9 @@ def access_deck(corner):
     (folder / "plumwell_array_body.sp").write_text(_body(ROOT / "spice/plumwell_array.sp") + "\n")
     (folder / "plumwell_macro_body.sp").write_text(_body(ROOT / "spice/plumwell_macro.sp") + "\n")
     lines = _preamble(corner, "Plumwell read access for the model: CLK at the pin to Q, whole macro")
+    # the array's power-on node and word-line keepers come with the array, as its well loads do
     lines += [f".include {KIT_CELLS}", f".include {ROOT / 'build/plumwell_wells.sp'}",
+              f".include {ROOT / 'spice/plumwell_poweron.sp'}", f".include {ROOT / 'spice/plumwell_wlkeeper.sp'}",
               f".include {ROOT / 'spice/plumwell_sequencer.sp'}", ".include plumwell_array_body.sp",
               ".include plumwell_macro_body.sp", ".option klu", f".include {ROOT / 'benches/common/macro_supplies.sp'}"]
     lines += stimulus.pwl_sources(ACCESS_SEQUENCE, ACCESS_CLOCKING)
