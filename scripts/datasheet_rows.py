@@ -6,6 +6,7 @@ usage: datasheet_rows.py RUN_LABEL DATASHEET CONFIG:VALUES_CSV [CONFIG:VALUES_CS
 The table replaces the lines between the two markers in DATASHEET.
 """
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -42,7 +43,7 @@ def specs(config):
         if name.endswith(".toml"):
             rows.update(specs(name))
     for spec in data.get("spec", []):
-        rows[spec["name"]] = spec
+        rows[spec["name"]] = dict(spec, source="specification" if config.endswith(".limits.toml") else "own")
     return rows
 
 
@@ -73,22 +74,35 @@ def pending_rows():
 def table(label, sources):
     open_rows = pending_rows()
     lines = [BEGIN, "", f"Figures from {label}.", "",
-             "| Row | Limit | Figure by corner | View | Status |", "|---|---|---|---|---|"]
+             "| Row | From | Limit | Figure by corner | View | Status |", "|---|---|---|---|---|---|"]
     for config, values in sources:
         limits = specs(config)
         views = bench_views(config)
         found = {}
         with open(values, newline="") as handle:
             for record in csv.DictReader(handle):
-                found.setdefault(record["row"], []).append(record)
+                if record["row"] != "row":
+                    found.setdefault(record["row"], []).append(record)
         for name, records in found.items():
             spec = limits[name]
             cells = []
             misses = 0
+            places = {}
             for record in records:
-                value = float(record["value"])
+                where = re.sub(r" sample \d+$", "", record["where"])
+                places.setdefault(where, []).append(float(record["value"]))
+            # samples and the two ends of a spread share a place; the one the limit judges is kept
+            for where, values in places.items():
+                value = max(values) if "max" in spec else min(values)
                 misses += not met(spec, value)
-                cells.append(f"{record['where']}: {value:.4g}")
+                spread = re.match(r"(\w+), 3sigma of (\d+) samples$", where)
+                if spread:
+                    side = "plus" if "max" in spec else "less"
+                    where = f"{spread[1]}, mean {side} 3 sigma of {spread[2]}"
+                elif len(values) > 1:
+                    where = f"{where}, worst of {len(values)}"
+                cells.append(f"{where}: {value:.4g}")
+            records = list(places)
             view = views[spec["figure"].split(".")[0]]
             if not misses:
                 status = "met"
@@ -98,7 +112,7 @@ def table(label, sources):
                 status = f"missed at {misses} of {len(records)}, open"
             else:
                 status = f"missed at {misses} of {len(records)}"
-            lines.append(f"| {name} | {limit(spec)} | {'; '.join(cells)} | {view} | {status} |")
+            lines.append(f"| {name} | {spec['source']} | {limit(spec)} | {'; '.join(cells)} | {view} | {status} |")
     lines += ["", END]
     return "\n".join(lines)
 

@@ -33,44 +33,44 @@ held on by one power-on node per array, keeps the word lines low (spice/plumwell
 spice/plumwell_poweron.sp).
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its view and run. The worst cases are
-below. Unless a row says otherwise, its figure comes from `signoff sim signoff/plumwell.toml BENCH --corner C`
-on commit 393906e, or on c16e0a5 for the access, access_safe, standby and model benches (the two commits
-differ in no circuit or deck), with the extracted row.
+below. Unless a row says otherwise, its figure comes from the sign-off as CI runs it (`signoff run
+signoff/plumwell.toml` from .ci/run on a clean clone of commit 01ee6fb), with the extracted row. The model
+rows come from `signoff sim signoff/plumwell.toml model --corner C` at every corner on commit b47cc62, which
+corrected the model bench's netlist after that run and differs from 01ee6fb in no circuit.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
-| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.492, sf 0.500; tt 0.922, ss 1.471, fs 1.687 | 1.62 V | met at ff and sf; out of reach at tt, ss and fs, pending |
+| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.492, sf 0.500; tt 0.922, ss 1.472, fs 1.688 | 1.62 V | met at ff and sf; out of reach at tt, ss and fs, pending |
 | standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.500 | sf, 1.62 V | missed, gates nothing |
 | hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf | met |
 | read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf | met |
 | read_access | at most 5 ns | 4.478 ns (105 C: 4.280 ns) | ss, -40 C | met |
 | read_access_stretch | at most 3 ns (stretch) | 4.478 ns | ss, -40 C | missed, gates nothing |
-| write_time | at most 3 ns | 0.625 ns | ss, -40 C | met |
-| average_power | at most 400 uW | 340.9 uW | tt | met |
+| write_time | at most 3 ns | 0.622 ns | ss, -40 C | met |
+| average_power | at most 400 uW | 341.1 uW | tt | met |
 | function_typical, function_corners | 0 errors | 0 | every corner | met |
 | startup | 0 rows forward | 0 | every corner | met |
-| model_read_access | within 15% of transistors | 1.83% | ss | met at every corner |
+| model_read_access | within 15% of transistors | 1.49% | sf | met at every corner |
 | sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty | met |
 | sequencer_reset | 0 unknown outputs | 0 | gate level | met |
 | sequencer_route | 0 violations | 0 | flow | met |
 | sequencer_setup_slack | at least 0 | 0.00 ns (the input latches borrow) | slow Liberty | met |
 | sequencer_hold_slack | at least 0 | 0.1248 ns | fast and slow Liberty | met |
 
-The sequencer's figures come from `signoff sim signoff/plumwell.toml sequencer`, `sequencer_reset` and
-`sequencer_flow` on commit c16e0a5. Rows of our own, from the design reviews, are in the datasheet. All of
-them are met except the device-voltage rows of the access and power-up benches and the power-up peaks of the
-wells and word lines, which are listed in signoff/pending with their figures and reasons.
+Rows of our own, from the design reviews, are in the datasheet. All of them are met except the device-voltage
+rows of the access and power-up benches and the power-up peaks of the wells, which are listed in
+signoff/pending with their figures, their three design attempts and the reasons.
 
 The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and out of reach where
 their n+ junctions carry most of the power (tt, ss and fs). The design notes keep the three design attempts
 at every corner, the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`) and the analysis. At VRBB -0.3 V,
-105 C and 1.62 V the biased array draws 37.2 pW a bit at tt against 40.4 pW for the grounded-body array, and
-72.6 pW against 147.4 pW at ff (standby bench, extracted).
+105 C and 1.62 V the biased array draws 37.3 pW a bit at tt against 40.4 pW for the grounded-body array, and
+72.6 pW against 147.4 pW at ff (standby bench in the same CI run, extracted row).
 
 ![Read access at ss, -40 C](doc/access_ss.png)
 ![Hold butterfly at tt](doc/hold_butterfly_tt.png) ![Read butterfly at tt](doc/read_butterfly_tt.png)
 
-scripts/plot_results.py draws these from the access bench at ss (commit c16e0a5) and the nominal cell's
+scripts/plot_results.py draws these from the access bench at ss (commit ac5307d) and the nominal cell's
 butterflies at tt (`signoff sim signoff/plumwell.toml hold --corner tt --samples 0` and `read`, commit
 393906e, schematic).
 
@@ -175,11 +175,11 @@ signoff sim signoff/plumwell.toml model --corner tt
 ```
 
 One bench takes about 2.5 minutes of one core at any corner (126 to 157 s at the five corners, the whole
-macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.07%,
-1.83%, 0.40%, 1.56% and 0.30% at tt, ss, ff, sf and fs (model bench on commit c16e0a5). The model's standby
+macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.60%,
+0.35%, 0.22%, 1.49% and 0.30% at tt, ss, ff, sf and fs (model bench on commit b47cc62). The model's standby
 ratio is held to 0.6 at ff, 105 C, 1.98 V by a row of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
 0.15 um in the bitcell (tests/faults/pullup_minimum_length.patch), raises it to 0.992 there, because every
-cell's standby channel power grows to 15.6 nW. The drawn row is untouched, so the transistor standby bench,
+cell's standby channel power grows to 15.6 nW (model bench at ff on a patched copy of commit b47cc62). The drawn row is untouched, so the transistor standby bench,
 which simulates it, does not see the slip.
 
 Three records too long for CI come from the model, each fitted from block runs on the schematic leaves at a

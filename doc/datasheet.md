@@ -19,10 +19,10 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 | Organisation | 16 words x 16 bits | | |
 | Supply | 1.62 to 1.98 V | -40 to 105 C | |
 | Read access, decoder clock edge to sense output | 4.478 ns (4.280 ns at 105 C) | ss, 1.62 V, -40 C | extracted row, run A |
-| Write, word line rise to 90% of the cell's final level | 0.625 ns | ss, 1.62 V, -40 C | extracted row, run B |
-| Average power | 340.9 uW | tt, 1.8 V, 27 C, 50 MHz, reads and writes alternating | extracted row, run B |
-| Standby power a bit, biased | 37.2 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run C |
-| Standby ratio against grounded bodies | 0.922 at tt, 0.492 at ff | 105 C, 1.62 V | extracted row, run C |
+| Write, word line rise to 90% of the cell's final level | 0.622 ns | ss, 1.62 V, -40 C | extracted row, run B |
+| Average power | 341.1 uW | tt, 1.8 V, 27 C, 50 MHz, reads and writes alternating | extracted row, run B |
+| Standby power a bit, biased | 37.3 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run B |
+| Standby ratio against grounded bodies | 0.922 at tt, 0.492 at ff | 105 C, 1.62 V | extracted row, run B |
 | Hold SNM, mean less 3 sigma | 508.5 mV at sf (632.4 mV at tt) | 30 samples | schematic cell, run B |
 | Read SNM, mean less 3 sigma | 223.4 mV at sf (282.5 mV at tt) | 30 samples, PWA at VFBB | schematic cell, run B |
 | Drawn row | 85.7 um x 6.8 um | sixteen cells and their controller | layout |
@@ -106,9 +106,9 @@ bench runs back-to-back accesses at the shortest CLK high and low of each settin
 
 The supplies and both rails may come up in any order. RSTN must be low until all of them are up, and CLK
 may then start. A native keeper on every word line, held on by a power-on node that follows VDD while no
-thick-oxide device conducts, keeps the word lines below POWERUP_WL of the final VDD during the ramp. The wells
+thick-oxide device conducts, keeps the word lines below 7.4% of the final VDD during the ramp. The wells
 are not held until VDD reaches about 1 V, when the controllers' thick-oxide switches take them to VRBB.
-Until then they follow the deep n-well up to POWERUP_PWA (access wells) and POWERUP_PWD (driver wells). No
+Until then they follow the deep n-well up to 0.81 V (access wells) and 730 mV (driver wells). No
 data is held before the first power-up, and every row is in standby once the supplies are up (power-up
 bench, six supply orders each ramped in 100 ns, run B, extracted row).
 
@@ -127,8 +127,8 @@ The runs are:
 | Run | Command | Commit |
 |---|---|---|
 | A | `signoff sim signoff/plumwell.toml access --corner ss` | ac5307d |
-| B | `signoff run signoff/plumwell.toml`, the sign-off as CI runs it | RUN_B_COMMIT |
-| C | `signoff sim signoff/plumwell.toml standby --corner C` | c16e0a5 |
+| B | `signoff run signoff/plumwell.toml`, the sign-off as CI runs it (.ci/run on a clean clone) | 01ee6fb |
+| C | `signoff sim signoff/plumwell.toml model --corner C`, every corner | b47cc62 |
 | D | `signoff run signoff/plumwell_row.toml` | b0f44ec |
 | E | `make model-leakage`, `make model-bias-grid` and `make model-supply` | 764d186 |
 
@@ -138,24 +138,77 @@ temperature, ss and sf run at -40 C, ff and fs at 105 C and tt at 27 C.
 ## Rows at every corner
 
 Each row of the specification and of our own (from the design review) with its figure at every corner and
-temperature it is judged at. The specification's rows are the first seventeen.
+temperature it is judged at. The From column says whether the row is the specification's or our own.
 
 <!-- rows: begin, typed out by scripts/datasheet_rows.py; do not edit -->
+
+Figures from the sign-off run of .ci/run on a clean clone of commit 01ee6fb, and for the model rows `signoff sim signoff/plumwell.toml model --corner C` on commit b47cc62 (the two commits differ in no circuit).
+
+| Row | From | Limit | Figure by corner | View | Status |
+|---|---|---|---|---|---|
+| row_wake | specification | at most 1.6 ns | tt temp=-40: 0.7101; tt temp=105: 0.8224; ss temp=-40: 1.262; ss temp=105: 1.279; ff temp=-40: 0.4569; ff temp=105: 0.5803; sf temp=-40: 1.09; sf temp=105: 0.9896; fs temp=-40: 1.048; fs temp=105: 1.176 | extracted row | met |
+| standby_leakage_ratio | specification | at most 0.6 | tt temp=105 vdd=1.62: 0.9221; tt temp=105 vdd=1.98: 0.8025; ss temp=105 vdd=1.62: 1.472; ss temp=105 vdd=1.98: 1.292; ff temp=105 vdd=1.62: 0.4924; ff temp=105 vdd=1.98: 0.4511; sf temp=105 vdd=1.62: 0.5002; sf temp=105 vdd=1.98: 0.45; fs temp=105 vdd=1.62: 1.688; fs temp=105 vdd=1.98: 1.536 | extracted row | missed at 6 of 10, open |
+| standby_leakage_ratio_stretch | specification | at most 0.45 | tt temp=105 vdd=1.62: 0.9221; tt temp=105 vdd=1.98: 0.8025; ss temp=105 vdd=1.62: 1.472; ss temp=105 vdd=1.98: 1.292; ff temp=105 vdd=1.62: 0.4924; ff temp=105 vdd=1.98: 0.4511; sf temp=105 vdd=1.62: 0.5002; sf temp=105 vdd=1.98: 0.45; fs temp=105 vdd=1.62: 1.688; fs temp=105 vdd=1.98: 1.536 | extracted row | stretch goal, missed at 9 of 10, gates nothing |
+| hold_snm | specification | at least 300 mV | tt, mean less 3 sigma of 30: 632.4; ss, mean less 3 sigma of 30: 593; ff, mean less 3 sigma of 30: 628.1; sf, mean less 3 sigma of 30: 508.5; fs, mean less 3 sigma of 30: 630.4 | schematic | met |
+| read_snm | specification | at least 100 mV | tt, mean less 3 sigma of 30: 282.5; ss, mean less 3 sigma of 30: 294.5; ff, mean less 3 sigma of 30: 228.9; sf, mean less 3 sigma of 30: 223.4; fs, mean less 3 sigma of 30: 277.6 | schematic | met |
+| read_access | specification | at most 5 ns | ss temp=-40: 4.478; ss temp=105: 4.28 | extracted row | met |
+| read_access_stretch | specification | at most 3 ns | ss temp=-40: 4.478; ss temp=105: 4.28 | extracted row | stretch goal, missed at 2 of 2, gates nothing |
+| write_time | specification | at most 3 ns | ss: 0.6219 | extracted row | met |
+| average_power | specification | at most 400 uW | tt: 341.1 | extracted row | met |
+| function_typical | specification | at most 0 | tt: 0 | extracted row | met |
+| function_corners | specification | at most 0 | tt: 0; ss: 0; ff: 0; sf: 0; fs: 0 | extracted row | met |
+| startup | specification | at most 0 | tt: 0; ss: 0; ff: 0; sf: 0; fs: 0 | extracted row | met |
+| sequencer_bench | specification | at most 0 | tt: 0 | gate level | met |
+| sequencer_reset | specification | at most 0 | tt: 0 | gate level | met |
+| sequencer_route | specification | at most 0 | tt: 0 | routed flow | met |
+| sequencer_setup_slack | specification | at least 0 ns | tt: 0 | routed flow | met |
+| sequencer_hold_slack | specification | at least 0 ns | tt: 0.1248 | routed flow | met |
+| wells_in_order | own | at most 0 | ss temp=-40: 0; ss temp=105: 0 | extracted row | met |
+| driver_well_at_wl10 | own | at most 30 mV | ss temp=-40: 0.8037; ss temp=105: 0.6483 | extracted row | met |
+| access_well_at_wl10 | own | at least 0.25 V | ss temp=-40: 0.3357; ss temp=105: 0.3231 | extracted row | met |
+| bitline_split_at_sae | own | at least 150 mV | ss temp=-40: 385.7; ss temp=105: 336.3 | extracted row | met |
+| bitline_split_at_sae_fast | own | at least 100 mV | ff temp=-40: 148.6; ff temp=105: 226.1 | extracted row | met |
+| bitline_split_at_sae_fs_cold | own | at least 100 mV | fs temp=-40: 259.9 | extracted row | met |
+| write_read_back | own | at most 0 | ss: 0 | extracted row | met |
+| reverse_rail_dip | own | at most 40 mV | tt: 17.06 | extracted row | met |
+| forward_rail_dip | own | at most 40 mV | tt: 5.79 | extracted row | met |
+| read_access_safe_trim | own | at most 5 ns | ss temp=-40: 4.778; ss temp=105: 4.514 | extracted row | met |
+| function_safe_trim | own | at most 0 | tt: 0; ss: 0 | extracted row | met |
+| sense_offset_high | own | at most 50 mV | ss, mean plus 3 sigma of 30: 27.77; fs, mean plus 3 sigma of 30: 27.96 | schematic | met |
+| sense_offset_low | own | at least -50 mV | ss, mean less 3 sigma of 30: -29.22; fs, mean less 3 sigma of 30: -28.37 | schematic | met |
+| write_mismatch | own | at most 3 ns | sf, worst of 30: 0.4726 | schematic | met |
+| well_peak | own | at most 0.45 V | ss temp=-40: 0.4416; ss temp=105: 0.4458 | extracted row | met |
+| well_peak_fs_cold | own | at most 0.45 V | fs temp=-40: 0.4385 | extracted row | met |
+| wells_in_order_fs_cold | own | at most 0 | fs temp=-40: 0 | extracted row | met |
+| driver_well_at_wl10_fs_cold | own | at most 30 mV | fs temp=-40: 0.5322 | extracted row | met |
+| access_well_at_wl10_fs_cold | own | at least 0.25 V | fs temp=-40: 0.3133 | extracted row | met |
+| access_device_voltage | own | at most 1.98 V | ss temp=-40: 2.069; ss temp=105: 2 | extracted row | missed at 2 of 2, open |
+| access_device_voltage_fs_cold | own | at most 1.98 V | fs temp=-40: 2.61 | extracted row | missed at 1 of 1, open |
+| powerup_device_voltage | own | at most 1.98 V | tt: 1.94; ss: 1.871; ff: 2.103; sf: 1.758; fs: 1.734 | extracted row | missed at 1 of 5, open |
+| standby_device_voltage | own | at most 1.98 V | tt temp=105 vdd=1.62: 1.62; tt temp=105 vdd=1.98: 1.98; ss temp=105 vdd=1.62: 1.62; ss temp=105 vdd=1.98: 1.98; ff temp=105 vdd=1.62: 1.62; ff temp=105 vdd=1.98: 1.98; sf temp=105 vdd=1.62: 1.62; sf temp=105 vdd=1.98: 1.98; fs temp=105 vdd=1.62: 1.62; fs temp=105 vdd=1.98: 1.98 | extracted row | met |
+| powerup_access_well_peak | own | at most 0.4 V | tt: 0.7413; ss: 0.8052; ff: 0.5674; sf: 0.7774; fs: 0.717 | extracted row | missed at 5 of 5, open |
+| powerup_driver_well_peak | own | at most 30 mV | tt: 603.5; ss: 729.5; ff: 428; sf: 697; fs: 452.9 | extracted row | missed at 5 of 5, open |
+| powerup_word_line_peak | own | at most 10 % | tt: 3.828; ss: 7.34; ff: 1.724; sf: 4.305; fs: 3.818 | extracted row | met |
+| forward_rail_dip_fastest | own | at most 40 mV | tt: 9.78; ff: 8.449 | extracted row | met |
+| reverse_rail_dip_fastest | own | at most 40 mV | tt: 38.32; ff: 39.43 | extracted row | met |
+| model_read_access | specification | at most 15 % | tt: 0.6044; ss: 0.3473; ff: 0.215; sf: 1.487; fs: 0.2961 | model and extracted row | met |
+| model_standby_ratio | own | at most 0.6 | ff: 0.4375 | model and extracted row | met |
+
 <!-- rows: end -->
 
 ## Standby
 
 In standby every row has both wells at VRBB and its controller idle. The standby bench simulates the biased
 macro and a grounded-body array of the same cells side by side at 105 C, and splits the power into the cells'
-channels, their junctions, the controllers and the wells (run C, extracted row, VRBB -0.3 V):
+channels, their junctions, the controllers and the wells (run B, extracted row, VRBB -0.3 V):
 
 | Corner | Ratio, 1.62 V | Ratio, 1.98 V | Biased a bit, 1.62 V | Grounded a bit, 1.62 V |
 |---|---|---|---|---|
-| tt | 0.922 | 0.802 | 37.2 pW | 40.4 pW |
-| ss | 1.471 | 1.291 | 29.4 pW | 20.0 pW |
+| tt | 0.922 | 0.802 | 37.3 pW | 40.4 pW |
+| ss | 1.472 | 1.292 | 29.4 pW | 20.0 pW |
 | ff | 0.492 | 0.451 | 72.6 pW | 147.4 pW |
 | sf | 0.500 | 0.450 | 80.9 pW | 161.8 pW |
-| fs | 1.687 | 1.535 | 36.0 pW | 21.3 pW |
+| fs | 1.688 | 1.536 | 36.0 pW | 21.3 pW |
 
 Reverse bias cuts the cells' channel current, which dominates at ff and sf, and raises the current of their
 n+ junctions to the wells, which dominates at tt, ss and fs. At tt, 1.62 V the sixteen cells of a row alone
@@ -191,33 +244,43 @@ block column of doc/model_leakage.md gives the ratio straight from the block run
 ## Bias rails
 
 A bias generator for the rails must supply the currents below. VRBB sinks current, because the junctions of
-the wells and the controllers' p-well to the deep n-wells at VDD flow into it. In standby at 105 C (run C,
+the wells and the controllers' p-well to the deep n-wells at VDD flow into it. In standby at 105 C (run B,
 extracted row, the rails' powers divided by their levels):
 
 | Corner, supply | VDD | VFBB | VRBB |
 |---|---|---|---|
 | tt, 1.62 V | 4.53 nA | 0.091 nA | 7.22 nA |
 | tt, 1.98 V | 5.28 nA | 0.091 nA | 7.25 nA |
-| ss, 1.62 V | 3.57 nA | 0.082 nA | 5.70 nA |
-| ff, 1.62 V | 9.48 nA | 0.110 nA | 10.62 nA |
-| ff, 1.98 V | 12.06 nA | 0.110 nA | 10.71 nA |
+| ss, 1.62 V | 3.58 nA | 0.082 nA | 5.70 nA |
+| ff, 1.62 V | 9.48 nA | 0.110 nA | 10.63 nA |
+| ff, 1.98 V | 12.07 nA | 0.110 nA | 10.71 nA |
 | sf, 1.62 V | 9.46 nA | 0.152 nA | 17.8 nA |
 | fs, 1.62 V | 4.59 nA | 0.082 nA | 5.83 nA |
 
-In operation at tt, 1.8 V, with reads and writes alternating at 50 MHz, the power bench reads VFBB_UW uW from VFBB and VRBB_UW uW
-into VRBB (run B), that is VFBB_UA uA and VRBB_UA uA on average. Each access moves the selected row's wells
+In operation at tt, 1.8 V, with reads and writes alternating at 50 MHz, the power bench reads 0.756 uW from VFBB and 2.598 uW
+into VRBB (run B), that is 2.29 uA and 8.66 uA on average. Each access moves the selected row's wells
 by about 0.6 V. Through a 1 kOhm feed, with the macro's MIM capacitance, the rails dip by:
 
-| Bench | VFBB dip | VRBB dip | Run |
+| Bench, corner | VFBB dip | VRBB dip | Cycle |
 |---|---|---|---|
-DIP_ROWS
+| power, tt | 5.79 mV | 17.06 mV | 50 MHz, reads and writes alternating |
+| macro, tt | 9.78 mV | 38.32 mV | fastest (4.5 ns high, 2.5 ns low) |
+| macro, ss | 11.19 mV | 36.57 mV | fastest |
+| macro, ff | 8.45 mV | 39.43 mV | fastest |
+| macro, sf | 8.17 mV | 32.94 mV | fastest |
+| macro, fs | 11.50 mV | 37.79 mV | fastest |
+
+All from run B, extracted row. The rows hold both dips to 40 mV, so VRBB at the fastest cycle has under 1 mV
+to spare at ff.
 
 A bias generator with an output impedance below 1 kOhm at the access rate keeps both dips smaller.
 
 ## Margins
 
-The hold and read butterflies of the nominal cell at tt, 1.8 V (run B, schematic cell). The read butterfly
-has PWA at VFBB and PWD at VSS, as in an access.
+The hold and read butterflies of the nominal cell at tt, 1.8 V (`signoff sim signoff/plumwell.toml hold
+--corner tt --samples 0` and `read`, commit 393906e, schematic cell, drawn by scripts/plot_results.py). The
+read butterfly has PWA at VFBB and PWD at VSS, as in an access. The margins under mismatch (run B, schematic
+cell):
 
 ![Hold butterfly at tt](hold_butterfly_tt.png) ![Read butterfly at tt](read_butterfly_tt.png)
 
@@ -229,7 +292,7 @@ has PWA at VFBB and PWD at VSS, as in an access.
 | sf | 508.5 mV | 223.4 mV |
 | fs | 630.4 mV | 277.6 mV |
 
-The sense amplifier's offset (30 samples, mean plus and minus 3 sigma) is +27.8 mV and -29.2 mV at ss, +28.0 mV and -28.4 mV at fs (run B, schematic),, well
+The sense amplifier's offset (30 samples, mean plus and minus 3 sigma) is +27.8 mV and -29.2 mV at ss, +28.0 mV and -28.4 mV at fs (run B, schematic), well
 inside the smallest bitline split at SAE.
 
 ## Drawn row
@@ -239,6 +302,8 @@ pull-ups' n-well stripe, with p-taps every two cells. The controller's thick-oxi
 at VRBB in the same deep n-well.
 
 ![Drawn row](plumwell_row.png)
+
+The wells as measured from the drawn row by `make layout` (layout view):
 
 | Well | Area | Edge | Width | Resistance at tt, 30 C |
 |---|---|---|---|---|
@@ -260,15 +325,14 @@ The wake from RS at 50% to the slower well at its access level (run D, extracted
 
 The real-number model (model/) runs in Icarus and gives the access step by step, the standby power of each
 source against corner, temperature, supply and the rails, and the hold and read margins. Its read access is
-within MODEL_ERRORS of the transistors' at tt, ss, ff, sf and fs (run B, model against extracted row). Read
-access against supply from the model (run E):
+within 0.60%, 0.35%, 0.22%, 1.49% and 0.30% of the transistors' at tt, ss, ff, sf and fs (run C, model
+against extracted row). Read access against supply from the model (run E):
 
 ![Read access against supply, model](model_supply.png)
 
 The model's bitline split at SAE follows its one-column path deck, not the whole macro. At ss, -40 C the
-model reads 1179 mV and the path deck 1096 mV, while the access bench reads about 0.41 V on the macro
-(`signoff sim signoff/plumwell.toml model --corner ss` on commit 6329e0e), so the model's split and
-wrong-bit figures are not margins.
+model reads 1073 mV and the path deck 1081 mV (run C), while the access bench reads 386 mV on the macro
+(run A), so the model's split and wrong-bit figures are not margins.
 
 ## What is not met
 
@@ -277,12 +341,12 @@ and the design notes give the attempts, their figures at every corner and the an
 
 | Row | Limit | Best figure, kept circuit | Why it is out of reach |
 |---|---|---|---|
-| standby_leakage_ratio | at most 0.6 | STANDBY_OPEN | The cells' n+ junction current, which reverse bias raises, carries most of their power at tt, ss and fs. At tt, 1.62 V the cells alone draw 0.608 of the grounded cells. Met at ff and sf. |
-| access_device_voltage | at most 1.98 V | ACCESS_DV | Nodes inside the kit's latches, clock gate and delay cells, whose netlists carry no junctions, the sequencer's sense NOR and the column's write driver. |
-| access_device_voltage_fs_cold | at most 1.98 V | ACCESS_DV_FS | The same nodes. The figure itself is a one-step jump inside a latch with no input moving. With a tighter charge tolerance the same circuit reads 2.051 V. |
-| powerup_device_voltage | at most 1.98 V | POWERUP_DV | At ff the supply is 1.98 V, the limit itself, and the latches' clock node and cells of the array ring above it. Met at tt, ss, sf and fs. |
-| powerup_access_well_peak | at most 0.4 V | POWERUP_PWA_OPEN | The wells follow the deep n-well up with VDD until the thick-oxide switches conduct. A clamp to VRBB meets the row but adds 0.9 nW of standby power at 105 C, which the standby ratio cannot afford. |
-| powerup_driver_well_peak | at most 30 mV | POWERUP_PWD_OPEN | The driver wells couple up by 100 to 190 mV before any device can conduct, and then follow VRBB, which their junction current lifts by 63 to 100 mV through its feed. |
+| standby_leakage_ratio | at most 0.6 | tt 0.922 / 0.802, ss 1.472 / 1.292, fs 1.688 / 1.536 (105 C, 1.62 / 1.98 V) | The cells' n+ junction current, which reverse bias raises, carries most of their power at tt, ss and fs. At tt, 1.62 V the cells alone draw 0.608 of the grounded cells. Met at ff and sf. |
+| access_device_voltage | at most 1.98 V | 2.069 V at ss, -40 C, 2.000 V at 105 C | Nodes inside the kit's latches, clock gate and delay cells, whose netlists carry no junctions, the sequencer's sense NOR and the column's write driver. |
+| access_device_voltage_fs_cold | at most 1.98 V | 2.610 V | The same nodes. The figure itself is a one-step jump inside a latch with no input moving. With a tighter charge tolerance the same circuit reads 2.051 V. |
+| powerup_device_voltage | at most 1.98 V | 2.103 V at ff | At ff the supply is 1.98 V, the limit itself, and the latches' clock node and cells of the array ring above it. Met at tt, ss, sf and fs. |
+| powerup_access_well_peak | at most 0.4 V | 0.805 V at ss | The wells follow the deep n-well up with VDD until the thick-oxide switches conduct. A clamp to VRBB meets the row but adds 0.9 nW of standby power at 105 C, which the standby ratio cannot afford. |
+| powerup_driver_well_peak | at most 30 mV | 729 mV at ss | The driver wells couple up by 100 to 190 mV before any device can conduct, and then follow VRBB, which their junction current lifts by 63 to 100 mV through its feed. |
 
 The stretch goals for standby (0.45) and read access (3 ns) are missed and gate nothing. In the gate-level
 sequencer bench the kit's ss Liberty puts WL_EN after the 4.5 ns CLK high time, so that run fails

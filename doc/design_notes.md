@@ -1269,3 +1269,12 @@ rose, against 142 and 120 mV on transistors, so ff's model read gave an unknown 
 linearly over a ramp (t_cell_ramp_ns, twice the delay at which the straight part meets zero), and the model's
 split at SAE is 184, 1051, 137, 1681 and 187 mV at tt, ss, ff, sf and fs against 142, 1086, 120, 1453 and
 175 mV on transistors.
+
+**The model bench's access deck lost the keepers' leaves.** The model bench builds the whole macro from
+signoff's leaves and drops the generated netlists' includes, so once the array gained its power-on node and
+word-line keepers, ngspice stopped on an unknown subcircuit at every corner in the sign-off run of .ci/run on
+commit 01ee6fb, and the model rows and the planted pull-up fault gave no figure. The access deck now includes
+both leaves beside the well loads, as the array does. The same run found the two planted fault patches out of
+date: the well-swap patch no longer applied to scripts/make_netlists.py after the keepers were added to it,
+and the latch patch had lost its first lines when it was typed out again for the reordered latch NOR. Both
+are patched against the current sources (commit b47cc62).
