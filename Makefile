@@ -77,7 +77,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one run needs about 2.6 GB, so the runs at once are limited by memory as well as by cores
-SIGNOFF_CORES ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ {m = int($$2 / 3000000); if (m < 1) m = 1; print (m < n ? m : n)}' /proc/meminfo)
+SIGNOFF_CORES ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ {m = int($$2 / 3200000); if (m < 1) m = 1; print (m < n ? m : n)}' /proc/meminfo)
 
 signoff: all
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

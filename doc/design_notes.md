@@ -397,7 +397,10 @@ scratch deck of identical nfet_01v8 instances held 30 MB with 10 of them, 119 MB
 400, and 330 MB with 400 in the kit's compatibility mode. The largest resident sizes measured by
 `/usr/bin/time -v` around `signoff sim` were 2.58 to 2.61 GB for the power, access, standby and macro
 benches. Nine or ten such runs at once on a 24 GB machine had one of them killed for memory, so CI and
-`make signoff` pass `signoff run -j` a core count limited to one run per 3 GB of available memory.
+`make signoff` pass `signoff run -j` a core count limited to one run per 3.2 GB of available memory. With the
+routed sequencer and the word-line keepers each whole-macro run holds 2.9 GB, and the sign-off run of .ci/run on
+commit 01ee6fb, at eight runs on 24 GB, left about 1 GB free while the five macro runs and the power-up runs
+overlapped, so the divisor was raised from 3 GB.
 
 **The whole-macro deck took 18 minutes at tt.** That was 1068 s of wall time with the default sparse
 solver, with four more macro runs beside it. On 40 ns of the same deck (scratch copies of the deck that
