@@ -76,7 +76,7 @@ $(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/
 test:
 	$(PYTHON) -m pytest -q tests
 
-# one run needs about 2.6 GB, so the runs at once are limited by memory as well as by cores
+# one whole-macro run needs about 2.9 GB, so the runs at once are limited by memory as well as by cores
 SIGNOFF_CORES ?= $(shell awk -v n=$$(nproc) '/^MemAvailable:/ {m = int($$2 / 3200000); if (m < 1) m = 1; print (m < n ? m : n)}' /proc/meminfo)
 
 signoff: all

@@ -141,6 +141,12 @@ def _body(path):
     return "\n".join(line for line in Path(path).read_text().splitlines() if not line.lower().startswith(".include"))
 
 
+def _includes(path):
+    """The files that a generated netlist includes, as paths from the project's root."""
+    return [Path(os.path.normpath(path.parent / line.split()[1])) for line in Path(path).read_text().splitlines()
+            if line.lower().startswith(".include")]
+
+
 def _rail_capacitors():
     """The MIM capacitors on the rails, as the array places them."""
     return [line.replace(" VSS ", " 0 ") for line in Path(ROOT / "spice/plumwell_array.sp").read_text().splitlines()
@@ -242,10 +248,9 @@ def access_deck(corner):
     (folder / "plumwell_array_body.sp").write_text(_body(ROOT / "spice/plumwell_array.sp") + "\n")
     (folder / "plumwell_macro_body.sp").write_text(_body(ROOT / "spice/plumwell_macro.sp") + "\n")
     lines = _preamble(corner, "Plumwell read access for the model: CLK at the pin to Q, whole macro")
-    # the array's power-on node and word-line keepers come with the array, as its well loads do
-    lines += [f".include {KIT_CELLS}", f".include {ROOT / 'build/plumwell_wells.sp'}",
-              f".include {ROOT / 'spice/plumwell_poweron.sp'}", f".include {ROOT / 'spice/plumwell_wlkeeper.sp'}",
-              f".include {ROOT / 'spice/plumwell_sequencer.sp'}", ".include plumwell_array_body.sp",
+    # the array's own includes (well loads, power-on node, word-line keepers) are not signoff's leaves
+    lines += [f".include {KIT_CELLS}"] + [f".include {path}" for path in _includes(ROOT / "spice/plumwell_array.sp")]
+    lines += [f".include {ROOT / 'spice/plumwell_sequencer.sp'}", ".include plumwell_array_body.sp",
               ".include plumwell_macro_body.sp", ".option klu", f".include {ROOT / 'benches/common/macro_supplies.sp'}"]
     lines += stimulus.pwl_sources(ACCESS_SEQUENCE, ACCESS_CLOCKING)
     nodes = ["clk", "vdd"] + [f"q{bit}" for bit in range(stimulus.BITS)] + ["xmacro.sae", "xmacro.wl_en"]

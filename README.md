@@ -90,14 +90,14 @@ the macro simulates the extracted leaf with the well loads measured from the dra
 | PWD | 61.46 um2 | 83.91 um | 1.52 um | 383 Ohm |
 | controller (VRBB) | 106.79 um2 | | | junction only |
 
-The wake from RS at 50% to the slower well at its access level (`signoff sim signoff/plumwell_row.toml
-row_wake`, extracted layout, VFBB 0.33 V, VRBB -0.3 V) is held to 1.6 ns by the row_wake row:
+The wake from RS at 50% to the slower well at its access level (the row_wake bench of
+`signoff run signoff/plumwell_row.toml` in the run of .ci/run on commit 23f6633, extracted layout, VFBB 0.33 V, VRBB -0.3 V) is held to 1.6 ns by the row_wake row:
 
 | Corner | -40 C | 105 C |
 |---|---|---|
 | tt, 1.80 V | 0.710 ns | 0.822 ns |
 | ss, 1.62 V | 1.262 ns | 1.279 ns |
-| ff, 1.98 V | 0.454 ns | 0.580 ns |
+| ff, 1.98 V | 0.457 ns | 0.580 ns |
 | sf, 1.62 V | 1.091 ns | 0.990 ns |
 | fs, 1.62 V | 1.048 ns | 1.176 ns |
 

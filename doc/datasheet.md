@@ -25,7 +25,7 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 | Standby ratio against grounded bodies | 0.922 at tt, 0.492 at ff | 105 C, 1.62 V | extracted row, run B |
 | Hold SNM, mean less 3 sigma | 508.5 mV at sf (632.4 mV at tt) | 30 samples | schematic cell, run B |
 | Read SNM, mean less 3 sigma | 223.4 mV at sf (282.5 mV at tt) | 30 samples, PWA at VFBB | schematic cell, run B |
-| Drawn row | 85.7 um x 6.8 um | sixteen cells and their controller | layout |
+| Drawn row | 85.7 um x 6.8 um | sixteen cells and their controller | layout, run D |
 
 ## Pins
 

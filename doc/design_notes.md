@@ -1281,3 +1281,11 @@ both leaves beside the well loads, as the array does. The same run found the two
 date: the well-swap patch no longer applied to scripts/make_netlists.py after the keepers were added to it,
 and the latch patch had lost its first lines when it was typed out again for the reordered latch NOR. Both
 are patched against the current sources (commit b47cc62).
+
+**The model records marked each other as local changes.** `make model-leakage`, `model-bias-grid` and
+`model-supply` name the commit they ran on and add "+local changes" when the tree differs from it. Run one
+after another, the second and third saw the first one's regenerated tables as changes, so records of a clean
+commit were labelled as local. scripts/model_records.py now leaves its own outputs (doc/model_*) out of that
+test (commit 764d186, where all three were run again). The model bench's access deck now takes the array's
+own includes from the array netlist instead of naming its leaves, so that a new array-level leaf cannot be
+left out again.
