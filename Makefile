@@ -8,9 +8,9 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/python
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plumwell_macro.sp
-STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp)
-DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
+GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plumwell_macro.sp spice/plumwell_macro_idle.sp
+STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp idle.sp)
+DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp idle.sp)
 
 .PHONY: all rtl routed sequencer-routed layout netlists stimuli decks test signoff signoff-cores sim-macro sequencer-bench plot-layout \
 	vrbb-sweep crossings model-leakage model-bias-grid model-supply clean

@@ -263,6 +263,50 @@ def standby():
     return "\n".join(lines)
 
 
+# The idle bench's sources: one a block on VDD's pieces, the sequencer's VDDL, both rails, and zero-volt probes
+# on the power-on node's VRBB and the keepers' ground. Names follow scripts/make_netlists.py.
+IDLE_BLOCK_SUPPLIES = ("vdda", "vddd", "vddr", "vddc", "vdds", "vddl", "vddp")
+IDLE_END_NS = 400
+
+
+def idle():
+    currents = [*IDLE_BLOCK_SUPPLIES, "vfbb", "vrbb", "vrbbp", "vssk"]
+    saved = " ".join(["v(clk) v(vdda) v(vfbb_src) v(vrbb_src)", OUTPUTS, *(f"i(v{name})" for name in currents)])
+    lines = [
+        "Plumwell idle: the whole macro at rest after a few accesses, each pin's and each block's current",
+        GENERATED,
+        KLU,
+        ".include ../spice/plumwell_macro_idle.sp",
+        ".include common/rails.sp",
+        ".include stimulus/idle.sp",
+        "",
+        "* ngspice puts gmin (1 pS by default) across every junction, which over the macro's junctions at 1.98 V",
+        "* carries tens of nanoamperes, as much as the figure itself, so it is cut to 1 fS.",
+        ".option gmin=1e-15",
+        "",
+        "* every block on a source of its own at VDD",
+        *[f"V{name} {name} 0 {{vdd}}" for name in IDLE_BLOCK_SUPPLIES],
+        "",
+        "* bias rails through 1 kOhm, the power-on node's share of VRBB on a probe",
+        "Vvfbb vfbb_src 0 {vfbb}",
+        "Rvfbb vfbb_src vfbb 1k",
+        "Vvrbb vrbb_src 0 {vrbb}",
+        "Rvrbb vrbb_src vrbb 1k",
+        "Vvrbbp vrbb vrbbp 0",
+        "Vvssk vssk 0 0",
+        "Vtrim trim_drive 0 0",
+        "Rtrim trim_drive TRIM 500",
+        "",
+        f"XMACRO CLK RSTN CEN WEN TRIM {each('A{}', 4)} {each('D{}')} {each('Q{}')} vfbb vrbb "
+        "vdda vddd vddr vddc vdds vddl 0 vddp vrbbp vssk plumwell_macro_idle",
+        "",
+        "* next stage on every Q",
+        *[f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)],
+        "",
+    ]
+    return "\n".join(lines) + control("idle.txt", saved, f"tran 20p {IDLE_END_NS}n 0 1n")
+
+
 POWER_UP_ORDERS = [("vdd", "fbb", "rbb"), ("vdd", "rbb", "fbb"), ("fbb", "vdd", "rbb"),
                    ("fbb", "rbb", "vdd"), ("rbb", "vdd", "fbb"), ("rbb", "fbb", "vdd")]
 
@@ -317,7 +361,7 @@ def powerup():
 
 
 DECKS = {"macro.sp": macro, "macro_safe.sp": macro_safe, "access.sp": access, "access_safe.sp": access_safe, "write.sp": write, "power.sp": power, "standby.sp": standby,
-         "powerup.sp": powerup}
+         "powerup.sp": powerup, "idle.sp": idle}
 
 
 def main(argv=None):

@@ -20,26 +20,34 @@ def buses(name, count=COLUMNS):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def array():
-    lines = [HEADER.format(title="Plumwell biased array: drawn rows with their well loads"),
-             "* The well loads are measured from the drawn row by python/plumwell/wellload.py (make all).",
-             ".include ../build/plumwell_wells.sp",
-             "* word-line keepers, held on by PON while VDD is low",
-             ".include plumwell_poweron.sp", ".include plumwell_wlkeeper.sp", "",
-             f".subckt plumwell_array {buses('BL')} {buses('BLB')} {buses('WL', ROWS)} {buses('RS', ROWS)} VFBB VRBB VDD VSS"]
+def _array_subckt(name, power_on=("VDD", "VRBB"), keeper_ground="VSS"):
+    """The biased array's rows, well loads, keepers, power-on node and rail capacitance as one subcircuit.
+    The idle bench's copy takes the power-on node and the keepers on supplies of their own."""
+    extra = [net for net in (*power_on, keeper_ground) if net not in ("VDD", "VRBB", "VSS")]
+    lines = [f".subckt {name} {buses('BL')} {buses('BLB')} {buses('WL', ROWS)} {buses('RS', ROWS)} VFBB VRBB VDD VSS"
+             + "".join(f" {net}" for net in extra)]
     for row in range(ROWS):
         lines += [f"* row {row}",
                   f"XROW{row} {buses('BL')} {buses('BLB')} WL{row} RS{row} PWAT{row} PWDT{row} PWA{row} PWD{row} VFBB VRBB VDD VSS plumwell_row",
                   f"XWELLA{row} PWAT{row} PWA{row} VDD plumwell_wellload_pwa",
                   f"XWELLD{row} PWDT{row} PWD{row} VDD plumwell_wellload_pwd",
                   f"XWELLR{row} VRBB VDD plumwell_welljunction_vrbb",
-                  f"XKEEP{row} PON WL{row} VSS plumwell_wlkeeper"]
-    lines += ["* power-on node for the keepers", "XPON PON VDD VRBB VSS plumwell_poweron"]
+                  f"XKEEP{row} PON WL{row} {keeper_ground} plumwell_wlkeeper"]
+    lines += ["* power-on node for the keepers", f"XPON PON {power_on[0]} {power_on[1]} VSS plumwell_poweron"]
     lines += ["* bias rail capacitance"]
     lines += [f"XCFBB{unit} VFBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for unit in range(FORWARD_RAIL_MIM)]
     lines += [f"XCRBB{unit} VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for unit in range(REVERSE_RAIL_MIM)]
-    lines += [".ends plumwell_array", ""]
-    return "\n".join(lines)
+    lines += [f".ends {name}", ""]
+    return lines
+
+
+def array():
+    lines = [HEADER.format(title="Plumwell biased array: drawn rows with their well loads"),
+             "* The well loads are measured from the drawn row by python/plumwell/wellload.py (make all).",
+             ".include ../build/plumwell_wells.sp",
+             "* word-line keepers, held on by PON while VDD is low",
+             ".include plumwell_poweron.sp", ".include plumwell_wlkeeper.sp", ""]
+    return "\n".join(lines + _array_subckt("plumwell_array"))
 
 
 def baseline():
@@ -55,29 +63,51 @@ def baseline():
     return "\n".join(lines)
 
 
-def macro():
-    lines = [HEADER.format(title="Plumwell macro"),
-             ".include plumwell_array.sp",
-             ".include plumwell_sequencer.sp", "",
-             f".subckt plumwell_macro CLK RSTN CEN WEN TRIM {buses('A', 4)} {buses('D')} {buses('Q')} VFBB VRBB VDD VDDL VSS",
+# The idle bench feeds every block from a source of its own, so that it can split the macro's idle power.
+# The nets on the left are VDD's pieces, and VRBBP and VSSK carry the power-on node's and keepers' rail currents.
+IDLE_SUPPLIES = {"array": "VDDA", "power_on": "VDDP", "decoder": "VDDD", "replica": "VDDR",
+                 "columns": "VDDC", "sense": "VDDS"}
+
+
+def _macro_body(name, supplies, array_name="plumwell_array", array_extra=""):
+    """The macro's blocks, each on the VDD net that supplies gives it."""
+    ports = " ".join(dict.fromkeys(supplies[block] for block in ("array", "decoder", "replica", "columns", "sense")))
+    lines = [f".subckt {name} CLK RSTN CEN WEN TRIM {buses('A', 4)} {buses('D')} {buses('Q')} VFBB VRBB {ports} VDDL VSS{array_extra}",
              "* VDDL feeds the sequencer alone, so that benches can tell its share",
              f"XSEQ CLK RSTN CEN WEN TRIM {buses('A', 4)} {buses('D')} DEC_EN WL_EN SAE_REQ PCH_N WE {buses('AQ', 4)} {buses('DQ')} VDDL VSS plumwell_sequencer",
-             "XREP WL_EN SAE_REQ SAE VDD VSS plumwell_replica",
-             f"XDEC {buses('AQ', 4)} DEC_EN WL_EN {buses('RS', ROWS)} {buses('WL', ROWS)} VDD VSS plumwell_decoder",
-             f"XARRAY {buses('BL')} {buses('BLB')} {buses('WL', ROWS)} {buses('RS', ROWS)} VFBB VRBB VDD VSS plumwell_array"]
+             f"XREP WL_EN SAE_REQ SAE {supplies['replica']} VSS plumwell_replica",
+             f"XDEC {buses('AQ', 4)} DEC_EN WL_EN {buses('RS', ROWS)} {buses('WL', ROWS)} {supplies['decoder']} VSS plumwell_decoder",
+             f"XARRAY {buses('BL')} {buses('BLB')} {buses('WL', ROWS)} {buses('RS', ROWS)} VFBB VRBB {supplies['array']} VSS{array_extra} {array_name}"]
     for column in range(COLUMNS):
-        lines += [f"XCOL{column} BL{column} BLB{column} PCH_N WE DQ{column} VDD VSS plumwell_column",
-                  f"XSA{column} BL{column} BLB{column} SAE Q{column} VDD VSS plumwell_sense"]
+        lines += [f"XCOL{column} BL{column} BLB{column} PCH_N WE DQ{column} {supplies['columns']} VSS plumwell_column",
+                  f"XSA{column} BL{column} BLB{column} SAE Q{column} {supplies['sense']} VSS plumwell_sense"]
     lines += ["* control wires across the columns"]
     lines += [f"CW{name} {name} VSS {CONTROL_WIRE}" for name in ("SAE", "PCH_N", "WE", "DEC_EN", "WL_EN")]
     lines += [f"CWSAE_REQ SAE_REQ VSS {LOCAL_WIRE}"]
-    lines += [".ends plumwell_macro", ""]
+    lines += [f".ends {name}", ""]
+    return lines
+
+
+def macro():
+    lines = [HEADER.format(title="Plumwell macro"),
+             ".include plumwell_array.sp",
+             ".include plumwell_sequencer.sp", ""]
+    return "\n".join(lines + _macro_body("plumwell_macro", dict.fromkeys(IDLE_SUPPLIES, "VDD")))
+
+
+def macro_idle():
+    """The same macro with every block on its own supply pin, for the idle bench."""
+    lines = [HEADER.format(title="Plumwell macro with a supply pin a block, for the idle bench"),
+             ".include plumwell_macro.sp", ""]
+    lines += _array_subckt("plumwell_array_idle", power_on=(IDLE_SUPPLIES["power_on"], "VRBBP"), keeper_ground="VSSK")
+    lines += _macro_body("plumwell_macro_idle", IDLE_SUPPLIES, "plumwell_array_idle", " VDDP VRBBP VSSK")
     return "\n".join(lines)
 
 
 def main(argv=None):
     folder = Path(argv[0] if argv else "spice")
-    for name, text in (("plumwell_array.sp", array()), ("plumwell_baseline.sp", baseline()), ("plumwell_macro.sp", macro())):
+    for name, text in (("plumwell_array.sp", array()), ("plumwell_baseline.sp", baseline()), ("plumwell_macro.sp", macro()),
+                       ("plumwell_macro_idle.sp", macro_idle())):
         (folder / name).write_text(text)
     return 0
 

@@ -68,6 +68,8 @@ def test_clean_function_run_has_no_error(tmp_path, capsys):
     assert code == 0
     assert figures["errors"] == 0 and figures["wrong_bits"] == 0
     assert figures["least_pwa_at_wl10_v"] == pytest.approx(0.35)
+    # the addressed access well is the highest well of the run
+    assert figures["well_peak_v"] == pytest.approx(0.35) and figures["idle_pwa_peak_v"] == pytest.approx(-0.23)
 
 
 def test_one_wrong_bit_is_counted_once(tmp_path, capsys):

@@ -12,11 +12,37 @@ def test_checkerboard_and_inverse():
 
 def test_function_sequence_reads_every_word_twice():
     reads = stimulus.expected_reads(stimulus.SEQUENCES["function"])
-    assert len(reads) == 32
+    assert len(reads) == 35
     assert sorted({address for _, address, _ in reads}) == list(range(16))
-    first, second = reads[:16], reads[16:]
+    first, second = reads[:16], reads[-16:]
     assert all(data == stimulus.pattern(address) for _, address, data in first)
     assert all(data == stimulus.pattern(address, True) for _, address, data in second)
+
+
+def test_function_sequence_repeats_one_word_back_to_back():
+    accesses = stimulus.SEQUENCES["function"]
+    pairs = [(first.kind, second.kind) for first, second in zip(accesses, accesses[1:])
+             if first.address == second.address]
+    assert {("read", "read"), ("read", "write"), ("write", "read")} <= set(pairs)
+    # the word written between its reads returns the new data
+    reads = {index: data for index, address, data in stimulus.expected_reads(accesses) if address == stimulus.REPEATED_WORD}
+    assert sorted(set(reads.values())) == sorted({stimulus.pattern(7), stimulus.pattern(7, True)})
+
+
+def test_idle_sequence_returns_cen_and_wen_high():
+    accesses, clocking = stimulus.SEQUENCES["idle"], stimulus.CLOCKINGS["idle"]
+    lines = stimulus.pwl_sources(accesses, clocking, settle=True)
+    ends = {}
+    for pin in ("VCEN", "VWEN"):
+        [line] = [line for line in lines if line.startswith(pin)]
+        words = line[line.index("(") + 1:line.index(")")].split()
+        assert words[-1] == "{vdd}"
+        ends[pin] = float(words[-2])
+    # the sequence ends on a read, so only CEN moves at the edge that would follow it
+    assert ends["VCEN"] == pytest.approx(clocking.edge(len(accesses)) - clocking.setup + stimulus.EDGE)
+    assert ends["VWEN"] < clocking.edge(len(accesses) - 1)
+    [cen] = [line for line in stimulus.pwl_sources(accesses, clocking) if line.startswith("VCEN")]
+    assert cen[cen.index("(") + 1:cen.index(")")].split()[-1] == "0"
 
 
 def test_read_before_write_is_refused():

@@ -108,6 +108,7 @@ def function_figures(waves, name="function"):
     if states:
         figures["worst_pwd_at_wl10_mv"] = 1e3 * timing.worst((abs(state.driver_well) for state in states), max)
         figures["least_pwa_at_wl10_v"] = timing.worst((state.access_well for state in states), min)
+    figures |= well_peaks(waves, accesses, clocking)
     return figures
 
 
@@ -404,6 +405,78 @@ def powerup_figures(folder, orders):
             "word_line_peak_pct": 100 * word_line_peak}
 
 
+# The idle bench's sources: the pieces of VDD, one a block, then the sequencer's VDDL and the rails
+IDLE_VDD_BLOCKS = {"vdda": "array", "vddd": "decoder", "vddr": "replica", "vddc": "columns", "vdds": "sense",
+                   "vddp": "power_on"}
+# Both averaging windows lie at the end of the run, after the accesses, and must agree this closely; the rails
+# settle through 1 kOhm with a time constant of about 40 ns.
+IDLE_WINDOW = 100e-9
+IDLE_SETTLED_PCT = 2.0
+
+
+def _window_mean(waves, name, start, stop):
+    time = waves["time"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise WaveError(f"the window {start:.4g} to {stop:.4g} s holds fewer than two samples")
+    return float(np.trapezoid(vector(waves, name)[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def _idle_split(waves, start, stop):
+    """Power of every source and block, and each pin's current into the macro, averaged over the window."""
+    names = ["vdda", "vfbb_src", "vrbb_src", "i(vvddl)", "i(vvfbb)", "i(vvrbb)", "i(vvrbbp)", "i(vvssk)",
+             *(f"i(v{source})" for source in IDLE_VDD_BLOCKS)]
+    mean = {name: _window_mean(waves, name, start, stop) for name in names}
+    vdd = mean["vdda"]
+    delivered = {source: -vdd * mean[f"i(v{source})"] for source in (*IDLE_VDD_BLOCKS, "vddl")}
+    delivered["vfbb"] = -mean["vfbb_src"] * mean["i(vvfbb)"]
+    delivered["vrbb"] = -mean["vrbb_src"] * mean["i(vvrbb)"]
+    # the power-on node's current into VRBB comes back through its probe, from VRBBP to VRBB
+    power_on_rail = mean["vrbb_src"] * mean["i(vvrbbp)"]
+    blocks = {block: delivered[source] for source, block in IDLE_VDD_BLOCKS.items()}
+    blocks["array"] += delivered["vfbb"] + delivered["vrbb"] - power_on_rail
+    blocks["power_on"] += power_on_rail
+    blocks["sequencer"] = delivered["vddl"]
+    pins = {"vdd": -sum(mean[f"i(v{source})"] for source in IDLE_VDD_BLOCKS), "vddl": -mean["i(vvddl)"],
+            "vfbb": -mean["i(vvfbb)"], "vrbb": -mean["i(vvrbb)"]}
+    return sum(delivered.values()), blocks, pins, mean["i(vvssk)"]
+
+
+def idle_figures(waves):
+    accesses, clocking = stimulus.SEQUENCES["idle"], stimulus.CLOCKINGS["idle"]
+    end, last = waves["time"][-1], clocking.edge(len(accesses))
+    if end < last + 3 * IDLE_WINDOW:
+        raise WaveError(f"the run ends at {end:.4g} s, too soon after the last access ({last:.4g} s) to settle")
+
+    # the accesses before the idle time must have worked, or the idle state is not the macro's own
+    vdd = _supply_of(waves, "vdda")
+    for index, _, data in stimulus.expected_reads(accesses):
+        word = _read_bits(waves, _sample_time(clocking, index, end), vdd)
+        if word != data:
+            raise WaveError(f"read {index} returned {word:#06x}, not {data:#06x}, so the idle state is not a legal one")
+    held = _read_bits(waves, end, vdd)
+    if held != stimulus.expected_reads(accesses)[-1][2]:
+        raise WaveError(f"Q moved to {held:#06x} while the macro idled")
+
+    earlier, _, _, _ = _idle_split(waves, end - 2 * IDLE_WINDOW, end - IDLE_WINDOW)
+    total, blocks, pins, keepers = _idle_split(waves, end - IDLE_WINDOW, end)
+    if total <= 0:
+        raise WaveError(f"the macro delivers {total:.4g} W in idle, so a source or its sign is wrong")
+    drift = 100 * abs(total - earlier) / total
+    if drift > IDLE_SETTLED_PCT:
+        raise WaveError(f"the idle power still moves {drift:.3g}% between the last two {IDLE_WINDOW * 1e9:g} ns windows")
+    figures = {"idle_power_nw": 1e9 * total, "settling_pct": drift}
+    figures |= {f"{pin}_na": 1e9 * current for pin, current in pins.items()}
+    figures |= {f"{block}_nw": 1e9 * power for block, power in blocks.items()}
+    figures["keepers_na"] = 1e9 * keepers
+    figures["periphery_nw"] = 1e9 * sum(blocks[name] for name in ("decoder", "replica", "columns", "sense", "sequencer"))
+    return figures
+
+
+def _supply_of(waves, name):
+    return float(np.median(vector(waves, name)))
+
+
 # the six orders in which VDD, VFBB and VRBB can come up
 POWER_UP_RUNS = range(6)
 
@@ -415,6 +488,7 @@ BENCHES = {
     "write": lambda folder, unmeasured: write_figures(_relative(load(Path(folder, "write.txt")))),
     "write_mismatch": lambda folder, unmeasured: write_mismatch_figures(load(Path(folder, "write_mismatch.txt"))),
     "power": lambda folder, unmeasured: power_figures(_relative(load(Path(folder, "power.txt")))),
+    "idle": lambda folder, unmeasured: idle_figures(load(Path(folder, "idle.txt"))),
     "standby": lambda folder, unmeasured: standby_tables(folder) | devices.folder_figures(folder, ["standby_nodes.raw"]),
     "powerup": lambda folder, unmeasured: powerup_figures(folder, len(POWER_UP_RUNS))
     | devices.folder_figures(folder, [f"powerup{order}_nodes.raw" for order in range(1, len(POWER_UP_RUNS) + 1)]),
