@@ -266,7 +266,7 @@ def standby():
 # The idle bench's sources: one a block on VDD's pieces, the sequencer's VDDL, both rails, and zero-volt probes
 # on the power-on node's VRBB and the keepers' ground. Names follow scripts/make_netlists.py.
 IDLE_BLOCK_SUPPLIES = ("vdda", "vddd", "vddr", "vddc", "vdds", "vddl", "vddp")
-IDLE_END_NS = 400
+IDLE_END_NS = 1000
 
 
 def idle():
@@ -281,8 +281,9 @@ def idle():
         ".include stimulus/idle.sp",
         "",
         "* ngspice puts gmin (1 pS by default) across every junction, which over the macro's junctions at 1.98 V",
-        "* carries tens of nanoamperes, as much as the figure itself, so it is cut to 1 fS.",
-        ".option gmin=1e-15",
+        "* carries tens of nanoamperes, as much as the figure itself, so it is cut to 1 fS. The trapezoidal rule",
+        "* rings in the capacitors' currents by tens of nanoamperes once the steps grow, so the run uses gear.",
+        ".option gmin=1e-15 method=gear",
         "",
         "* every block on a source of its own at VDD",
         *[f"V{name} {name} 0 {{vdd}}" for name in IDLE_BLOCK_SUPPLIES],
@@ -304,7 +305,7 @@ def idle():
         *[f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)],
         "",
     ]
-    return "\n".join(lines) + control("idle.txt", saved, f"tran 20p {IDLE_END_NS}n 0 1n")
+    return "\n".join(lines) + control("idle.txt", saved, f"tran 20p {IDLE_END_NS}n 0 2n")
 
 
 POWER_UP_ORDERS = [("vdd", "fbb", "rbb"), ("vdd", "rbb", "fbb"), ("fbb", "vdd", "rbb"),

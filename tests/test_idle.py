@@ -13,9 +13,9 @@ RAIL_RBB = -6e-9      # VRBB sinks the wells' current
 POWER_ON_RAIL = -0.2e-9  # the power-on node's part of it
 
 
-def idle_table(drift=0.0, wrong_read=False, q_moves=False, end=400e-9):
+def idle_table(drift=0.0, wrong_read=False, q_moves=False, end=1000e-9):
     accesses, clocking = stimulus.SEQUENCES["idle"], stimulus.CLOCKINGS["idle"]
-    time = np.arange(0, end + 1e-12, 0.2e-9)
+    time = np.arange(0, end + 1e-12, 0.5e-9)
     table = {"time": time, "v(clk)": np.zeros_like(time), "v(vdda)": np.full_like(time, VDD),
              "v(vfbb_src)": np.full_like(time, VFBB), "v(vrbb_src)": np.full_like(time, VRBB)}
     table |= {f"v(q{bit})": np.zeros_like(time) for bit in range(16)}
@@ -32,7 +32,7 @@ def idle_table(drift=0.0, wrong_read=False, q_moves=False, end=400e-9):
     if q_moves:
         table["v(q15)"][time >= end - 50e-9] = VDD - table["v(q15)"][time >= end - 50e-9]
     # a slow decay on the decoder's current, relative to its settled value
-    decay = 1 + drift * np.exp(-(time - 40e-9) / 100e-9)
+    decay = 1 + drift * np.exp(-(time - 40e-9) / 300e-9)
     for source, current in DRAWN.items():
         table[f"i(v{source})"] = np.full_like(time, -current) * (decay if source == "vddd" else 1)
     table["i(vvfbb)"] = np.full_like(time, -RAIL_FBB)
@@ -69,7 +69,7 @@ def test_idle_split_gives_each_block_its_sources(tmp_path, capsys):
 
 
 def test_idle_that_has_not_settled_fails(tmp_path, capsys):
-    code, figures = run_idle(tmp_path, capsys, idle_table(drift=2.0))
+    code, figures = run_idle(tmp_path, capsys, idle_table(drift=10.0))
     assert code == 1 and "idle_power_nw" not in figures
 
 
@@ -89,7 +89,7 @@ def test_idle_with_q_moving_fails(tmp_path, capsys):
 
 
 def test_idle_run_too_short_to_settle_fails(tmp_path, capsys):
-    code, _ = run_idle(tmp_path, capsys, idle_table(end=200e-9))
+    code, _ = run_idle(tmp_path, capsys, idle_table(end=500e-9))
     assert code == 1
 
 

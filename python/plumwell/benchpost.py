@@ -408,9 +408,9 @@ def powerup_figures(folder, orders):
 # The idle bench's sources: the pieces of VDD, one a block, then the sequencer's VDDL and the rails
 IDLE_VDD_BLOCKS = {"vdda": "array", "vddd": "decoder", "vddr": "replica", "vddc": "columns", "vdds": "sense",
                    "vddp": "power_on"}
-# Both averaging windows lie at the end of the run, after the accesses, and must agree this closely; the rails
-# settle through 1 kOhm with a time constant of about 40 ns.
-IDLE_WINDOW = 100e-9
+# Both averaging windows lie at the end of the run, after the accesses, and must agree this closely. VRBB
+# settles through 1 kOhm with a time constant of about 50 ns, and the sense amplifiers' tail nodes slower.
+IDLE_WINDOW = 200e-9
 IDLE_SETTLED_PCT = 2.0
 
 
