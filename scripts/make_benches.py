@@ -113,7 +113,8 @@ def access(trim=""):
              f"{each('v(xmacro.rs{})')} {ACCESS_WELLS} {DRIVER_WELLS} {each('v(xmacro.bl{})')} {each('v(xmacro.blb{})')}")
     title = "Plumwell read access" + (" with TRIM high" if trim else "") + ": CLK at the pin to Q, with the wells waking"
     text = macro_deck(title, "access") + trim
-    return text + control("access.txt", saved, "tran 10p 110n 0 100p", nodes=device_nets(text), raw="access_nodes.raw")
+    # Halving this step moves the timing figures by less than 0.5% and the split at SAE by 2.4% (design notes, access time step)
+    return text + control("access.txt", saved, "tran 5p 110n 0 25p", nodes=device_nets(text), raw="access_nodes.raw")
 
 
 def access_safe():
