@@ -1289,3 +1289,39 @@ commit were labelled as local. scripts/model_records.py now leaves its own outpu
 test (commit 764d186, where all three were run again). The model bench's access deck now takes the array's
 own includes from the array netlist instead of naming its leaves, so that a new array-level leaf cannot be
 left out again.
+
+## Access time step
+
+**The access bench read 7% slow at its 100 ps step.** The kit's delay cells drive long, slow edges inside the
+sequencer, and with the largest step at 100 ps the simulator walked through them coarsely. One run of the access
+bench at each step at ss, -40 C, 1.62 V on the landed circuit (`signoff sim signoff/plumwell.toml access --corner
+ss --at temp=-40` on commit 24f42a2 with only the tran line changed, extracted row):
+
+| Largest step | read_ns | step_wl_en_ns | step_sae_ns | split_at_sae_mv | pwa_at_wl10_v | pwd_at_wl10_mv | well_peak_v | device_voltage_v | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| 100 ps | 4.4775 | 3.1012 | 3.8277 | 385.7 | 0.3357 | 0.80 | 0.4416 | 2.0691 | 263 s |
+| 50 ps | 4.2050 | 2.8826 | 3.5968 | 296.9 | 0.3356 | 1.47 | 0.4436 | 2.0242 | 393 s |
+| 25 ps | 4.1707 | 2.8765 | 3.5696 | 279.2 | 0.3365 | 1.80 | 0.4440 | 2.0193 | 562 s |
+| 12.5 ps | 4.1533 | 2.8648 | 3.5532 | 272.6 | 0.3362 | 1.90 | 0.4439 | 2.0271 | 1174 s |
+
+The wall times are with seven other ngspice runs on the machine. Between 100 and 50 ps the read time moved by 6%,
+WL_EN by 7% and the split at SAE by 23%, so the coarse step had flattered the split and the wells' lead over the
+word line. From 25 to 12.5 ps every time moves by under 0.5%, the wells at WL 10% and their peak by under 0.1% (the
+driver well by 0.1 mV against its 30 mV row), the device voltage by 0.4%, and the split at SAE by 2.4%. The
+split is the difference of two moving bitlines read at the SAE edge, so it amplifies the small shift of that
+edge. It converges from above (89, 18 and 7 mV between successive steps), so at 25 ps it reads about 3% above
+the converged value, which is 270 mV against the 150 mV row at this corner. The access and access_safe benches
+now run at 25 ps, and so do the model bench's transistor decks, which are compared with the access bench. A
+halving of 12.5 ps was not run, because a run at that step takes about 20 minutes on a loaded machine. The macro
+bench stays at 200 ps, and its wells' order check is not covered by this study.
+
+## Back-to-back accesses of one word
+
+The function sequence of the macro bench now reads word 7, reads it again, writes it and reads it once more,
+at the fastest cycle, between the checkerboard and the inverse passes (68 accesses, 486 ns). The second access
+of each pair starts 2.5 ns after the first one's word line fell, while its own wells are still going back to
+VRBB. At ss, 1.62 V, -40 C on the landed circuit the run has no wrong bit, no access out of order, the driver
+well at most 6.8 mV from VSS and the access well at least 0.331 V when the word line reaches 10%
+(`signoff sim signoff/plumwell.toml macro --corner ss` on commit dc5b774, extracted row). The macro post now also
+prints the wells' peaks, and the access well of the row just released reads 0.400 V in the next access's window,
+because its wells had not left VFBB yet.
