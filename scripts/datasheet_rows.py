@@ -15,7 +15,7 @@ BEGIN = "<!-- rows: begin, typed out by scripts/datasheet_rows.py; do not edit -
 END = "<!-- rows: end -->"
 BENCH_VIEWS = {"model": "model and extracted row", "sequencer": "gate level", "sequencer_reset": "gate level",
                "sequencer_flow": "routed flow"}
-WHOLE_MACRO = ("plumwell_macro.sp", "plumwell_array.sp")
+WHOLE_MACRO = ("plumwell_macro.sp", "plumwell_macro_idle.sp", "plumwell_array.sp")
 
 
 def bench_views(config):

@@ -1325,3 +1325,39 @@ well at most 6.8 mV from VSS and the access well at least 0.331 V when the word 
 (`signoff sim signoff/plumwell.toml macro --corner ss` on commit dc5b774, extracted row). The macro post now also
 prints the wells' peaks, and the access well of the row just released reads 0.400 V in the next access's window,
 because its wells had not left VFBB yet.
+
+## The macro idle at its pins
+
+**The landed macro idled at 140 to 700 times its array.** The idle bench (benches/idle.sp) runs the whole macro
+with every block on a supply source of its own: three accesses at the fastest cycle give every latch, the
+output latches and the data path a state, then CLK stays low and CEN and WEN high for 1 us at 105 C. The post
+averages each source's power over the last 200 ns and refuses a run whose total still moves by more than 2%
+against the 200 ns before, or whose read came back wrong. On the landed circuit, in nW (`signoff sim
+signoff/plumwell.toml idle --at temp=105 --at vdd=1.62,1.98` on commit 24f42a2, extracted row):
+
+| Corner, supply | Macro | Array and controllers | Decoder | Replica | Columns | Sense | Sequencer |
+|---|---|---|---|---|---|---|---|
+| tt, 1.62 V | 1410.3 | 8.2 | 1300.8 | 84.7 | 3.0 | 10.0 | 3.7 |
+| tt, 1.98 V | 2916.7 | 10.9 | 2702.5 | 178.6 | 4.7 | 13.0 | 7.2 |
+| ss, 1.62 V | 264.4 | 6.5 | 234.4 | 12.8 | 1.2 | 8.3 | 1.2 |
+| ss, 1.98 V | 520.6 | 8.3 | 471.0 | 26.2 | 1.9 | 10.3 | 2.8 |
+| ff, 1.62 V | 7960.7 | 15.2 | 7329.6 | 540.7 | 9.9 | 17.4 | 47.8 |
+| ff, 1.98 V | 19100 | 21.8 | 17615 | 1329.5 | 15.8 | 24.8 | 92.7 |
+| sf, 1.62 V | 430.9 | 16.1 | 356.1 | 25.6 | 10.0 | 13.6 | 9.5 |
+| sf, 1.98 V | 944.9 | 21.9 | 812.6 | 58.9 | 16.0 | 19.3 | 16.2 |
+| fs, 1.62 V | 4419.4 | 8.1 | 4119.0 | 240.8 | 2.4 | 17.5 | 31.5 |
+| fs, 1.98 V | 8781.1 | 10.6 | 8205.6 | 487.3 | 3.5 | 23.1 | 51.0 |
+
+The power-on node draws 5 to 6 pW and the keepers carry under 0.03 nA. The decoder's and replica's
+minimum-length PMOS that are off with VDD across them (word-line drivers, RS buffers, the select inverters of
+the rows not addressed, the second stage of the DEC_EN and WL_EN buffers, the replica driver and the SAE driver)
+carry almost all of it.
+
+**The first idle runs did not settle.** With the trapezoidal rule, a 1 ns largest step and 400 ns of run, the
+block currents rang by tens of nanoamperes from one window to the next (the columns' source even changed sign),
+and VRBB was still recovering through its 1 kOhm feed from the accesses' dip, so at tt, ss and sf the total
+moved by 2.3% to 33% between the last two 100 ns windows. The deck now integrates with gear, whose damping
+removes the ringing, allows a 2 ns step and idles for 1 us. At ss, 1.62 V the total then moves by 0.8% over the
+last two 200 ns windows, and the sense amplifiers' tail nodes, which charge through the input pair, are the
+slowest part left. ngspice's gmin is cut to 1 fS in this deck, as in the standby bench, because 1 pS across
+every junction of the macro would carry tens of nanoamperes at 1.98 V.
