@@ -306,7 +306,7 @@ def idle():
         *[f"CQ{bit} Q{bit} 0 20f" for bit in range(BITS)],
         "",
     ]
-    return "\n".join(lines) + control("idle.txt", saved, f"tran 20p {IDLE_END_NS}n 0 2n")
+    return "\n".join(lines) + control("idle.txt", saved, f"tran 20p {IDLE_END_NS}n 0 5n")
 
 
 POWER_UP_ORDERS = [("vdd", "fbb", "rbb"), ("vdd", "rbb", "fbb"), ("fbb", "vdd", "rbb"),

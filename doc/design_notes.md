@@ -1357,7 +1357,9 @@ carry almost all of it.
 block currents rang by tens of nanoamperes from one window to the next (the columns' source even changed sign),
 and VRBB was still recovering through its 1 kOhm feed from the accesses' dip, so at tt, ss and sf the total
 moved by 2.3% to 33% between the last two 100 ns windows. The deck now integrates with gear, whose damping
-removes the ringing, allows a 2 ns step and idles for 1 us. At ss, 1.62 V the total then moves by 0.8% over the
+removes the ringing, allows a 5 ns step and idles for 1 us. At ss, 1.62 V the total then moves by 0.8% over the
 last two 200 ns windows, and the sense amplifiers' tail nodes, which charge through the input pair, are the
-slowest part left. ngspice's gmin is cut to 1 fS in this deck, as in the standby bench, because 1 pS across
+slowest part left. The table above was run with a 2 ns step. With 5 ns the same deck reads 264.41 and 1410.3 nW
+at ss and tt, 1.62 V, against 264.43 and 1410.3 nW, in about 15% less time (same command with `--corner ss` and
+`--corner tt`, commit 24f42a2 with only the step changed). ngspice's gmin is cut to 1 fS in this deck, as in the standby bench, because 1 pS across
 every junction of the macro would carry tens of nanoamperes at 1.98 V.
