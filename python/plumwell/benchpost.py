@@ -108,6 +108,7 @@ def function_figures(waves, name="function"):
     if states:
         figures["worst_pwd_at_wl10_mv"] = 1e3 * timing.worst((abs(state.driver_well) for state in states), max)
         figures["least_pwa_at_wl10_v"] = timing.worst((state.access_well for state in states), min)
+    figures |= well_peaks(waves, accesses, clocking)
     return figures
 
 
