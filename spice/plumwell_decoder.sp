@@ -21,21 +21,26 @@ XSEL SELB SEL VDD VSS plumwell_dec_inv
 XRSN SEL DEC_EN RSB VDD VSS plumwell_dec_nand2
 XRS RSB RS VDD VSS plumwell_dec_inv4
 XWLN SEL WL_EN WLB VDD VSS plumwell_dec_nand2
-XWLP WL WLB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ WL 10-90% in 0.3 ns at ss into 32 access gates
+XWLP WL WLB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ off in idle, so high-Vt; left at 2 um, so WL 10-90% takes 0.4 ns at ss and kicks the access well less
 XWLN2 WL WLB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds idle WL at VSS against coupling
 .ends plumwell_decrow
 
+* Every PMOS that is off in idle with VDD across it is the high-Vt device. At ff, 105 C, 1.98 V the
+* standard PMOS passes about 90 nA per um of width at L = 0.15 um, the high-Vt one about 0.3 nA per um
+* below 1 um of width, 0.04 nA per um from 1 to 3 um, and 0.015 nA per um at L = 0.18 um.
+
 .subckt plumwell_dec_inv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ twice the NMOS for equal edges
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ off in idle for a high input; settles while CLK is low, so 0.18 um high-Vt at 85% of the old drive
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum; off for a low input, but 0.04 nA at ff, 105 C
 .ends plumwell_dec_inv
 
 * drives four row NAND inputs and the predecode wire, or a row controller input (about 35 fF)
 .subckt plumwell_dec_inv4 A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ fan-out of four rows
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62 $ off in idle on RS, DECL, WLEL and three predecode lines; high-Vt, 1.5 times wider for the old drive
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ fan-out of four rows
 .ends plumwell_dec_inv4
 
+* B is DEC_EN or WL_EN, low in idle, so Y is high and neither PMOS has a voltage across it
 .subckt plumwell_dec_nand2 A B Y VDD VSS
 XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
 XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
@@ -47,11 +52,11 @@ XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2
 * can fall together, which leaves the node of a plain NAND2 floating between two off devices, and the
 * inputs' edges then push it outside the rails.
 .subckt plumwell_dec_nand2h A B Y VDD VSS
-XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
-XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
+XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ off in idle on the addressed line; settles while CLK is low, so 0.18 um high-Vt
+XMPB Y B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.18 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 $ as XMPA
 XMNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.2436 ps=1.14 pd=2.26 $ stack of two, so twice minimum
 XMNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=1.14 $ stack of two, so twice minimum
-XMPH MID B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, holds the stack node
+XMPH MID B VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ minimum, holds the stack node; off in idle while B is high
 .ends plumwell_dec_nand2h
 
 .subckt plumwell_decoder AQ0 AQ1 AQ2 AQ3 DEC_EN WL_EN RS0 RS1 RS2 RS3 RS4 RS5 RS6 RS7 RS8 RS9 RS10 RS11 RS12 RS13 RS14 RS15

@@ -3,9 +3,9 @@
 .subckt plumwell_replica WL_EN SAE_REQ SAE VDD VSS
 
 * WL_EN buffer pair, as the decoder's
-XBUF1P WLEB WL_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as the decoder's inv4
+XBUF1P WLEB WL_EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62 $ same as the decoder's inv4
 XBUF1N WLEB WL_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as the decoder's inv4
-XBUF2P WLEL WLEB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 $ same as the decoder's inv4
+XBUF2P WLEL WLEB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62 $ same as the decoder's inv4
 XBUF2N WLEL WLEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ same as the decoder's inv4
 
 * replica row NAND, its select input held high
@@ -15,7 +15,7 @@ XRNNA WLRB WLEL RMID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.126 ad=0.243
 XRNNB RMID VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.126 ps=2.26 pd=1.14 $ same as the row's NAND2
 
 * replica word-line driver, as the rows'
-XRWP WLR WLRB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as the row's driver
+XRWP WLR WLRB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same as the row's driver
 XRWN WLR WLRB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same as the row's driver
 
 * Replica load: the drawn row's 32 access gates and its 13.3 fF of word-line wiring. Half the gates see a
@@ -58,11 +58,11 @@ XRW WLR VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ the drawn row's word-line w
 * last at the fast corners, so it drives the devices next to the output.
 XSNPA SAEB WLR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
 XSNPB SAEB SAE_REQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ one PMOS pulls up alone
-XSNNA SAEB WLR SMID VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.189 ad=0.3654 ps=1.56 pd=3.1 $ stack of two into the driver's gate
-XSNNB SMID SAE_REQ VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.189 ps=3.1 pd=1.56 $ stack of two into the driver's gate
+XSNNA SAEB WLR SMID VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 as=0.315 ad=0.609 ps=2.4 pd=4.78 $ stack of two into the wider high-Vt driver, which turns on later on SAEB's edge
+XSNNB SMID SAE_REQ VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 as=0.609 ad=0.315 ps=4.78 pd=2.4 $ stack of two into the wider high-Vt driver, which turns on later on SAEB's edge
 
 * SAE driver into 16 sense amplifiers and the wire across them (about 120 fF)
-XSDP SAE SAEB VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 as=1.218 ad=1.218 ps=8.98 pd=8.98 $ SAE edge under 0.15 ns at ss
+XSDP SAE SAEB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6.3 l=0.15 as=1.827 ad=1.827 ps=13.18 pd=13.18 $ off in idle, so high-Vt, 1.5 times wider to keep SAE's edge (10-90% in 0.4 ns at ss)
 XSDN SAE SAEB VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 as=0.609 ad=0.609 ps=4.78 pd=4.78 $ half the PMOS, falling edge ends the read only
 
 .ends plumwell_replica
