@@ -13,7 +13,7 @@ STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp 
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp)
 
 .PHONY: all rtl routed sequencer-routed layout netlists stimuli decks test signoff signoff-cores sim-macro sequencer-bench plot-layout \
-	vrbb-sweep crossings model-leakage model-bias-grid model-supply clean
+	vrbb-sweep crossings block-leakage model-leakage model-bias-grid model-supply clean
 
 all: rtl routed build/plumwell_pw2dn.spice layout netlists stimuli decks
 
@@ -103,6 +103,11 @@ vrbb-sweep: all
 # runs at once; not part of CI, and its table goes to build/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# idle current of the column and the sense amplifier at 105 C, every corner and both supplies, two ngspice
+# runs at once (about a minute); its table goes to build/block_leakage.md
+block-leakage:
+	$(PYTHON) scripts/block_leakage.py
 
 # records of the real-number model, fitted from block runs on the schematic leaves, three ngspice runs at once;
 # each writes a table and a plot into doc/

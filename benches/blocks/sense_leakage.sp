@@ -3,11 +3,15 @@
 .temp 105
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include ../../spice/plumwell_sense.sp
-.csparam supply={vdd}
 
-* separate supplies so each amplifier's current is read alone
+* The default gmin of 1 pS a junction carries about as much as the devices themselves, so it is cut.
+.option gmin=1e-15 abstol=1e-16
+
+* one supply an amplifier, so each current is read alone
 VDDH VDDH 0 {vdd}
 VDDL VDDL 0 {vdd}
+
+* idle: bitlines precharged, SAE low
 VBL BLS 0 {vdd}
 VBLB BLBS 0 {vdd}
 RBL BLS BL 2k
@@ -23,13 +27,13 @@ CQH QH 0 20f
 CQL QL 0 20f
 .ic v(xsh.qb)=0 v(xsh.qt)={vdd} v(xsl.qb)={vdd} v(xsl.qt)=0
 
-* The tail node floats while SAE is low and creeps up for tens of ns, so the current is read
-* after a long settle.
+* The tail node floats while SAE is low and creeps up for tens of ns, so the current is the mean of the last
+* 100 ns of 400 ns.
 .control
-set wr_singlescale
-tran 100p 400n
-meas tran i_high avg i(vddh) from=350n to=400n
-meas tran i_low avg i(vddl) from=350n to=400n
+set num_threads=1
+tran 0.5n 400n
+meas tran i_high avg i(vddh) from=300n to=400n
+meas tran i_low avg i(vddl) from=300n to=400n
 meas tran q_high find v(qh) at=400n
 meas tran q_low find v(ql) at=400n
 let idle_high = -1e9*i_high
