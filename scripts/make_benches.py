@@ -267,7 +267,7 @@ def standby():
 # The idle bench's sources: one a block on VDD's pieces, the sequencer's VDDL, both rails, and zero-volt probes
 # on the power-on node's VRBB and the keepers' ground. Names follow scripts/make_netlists.py.
 IDLE_BLOCK_SUPPLIES = ("vdda", "vddd", "vddr", "vddc", "vdds", "vddl", "vddp")
-IDLE_END_NS = 1000
+IDLE_END_NS = 2000
 
 
 def idle():

@@ -13,7 +13,7 @@ RAIL_RBB = -6e-9      # VRBB sinks the wells' current
 POWER_ON_RAIL = -0.2e-9  # the power-on node's part of it
 
 
-def idle_table(drift=0.0, wrong_read=False, q_moves=False, end=1000e-9):
+def idle_table(drift=0.0, wrong_read=False, q_moves=False, end=2000e-9, scale=1.0):
     accesses, clocking = stimulus.SEQUENCES["idle"], stimulus.CLOCKINGS["idle"]
     time = np.arange(0, end + 1e-12, 0.5e-9)
     table = {"time": time, "v(clk)": np.zeros_like(time), "v(vdda)": np.full_like(time, VDD),
@@ -32,12 +32,12 @@ def idle_table(drift=0.0, wrong_read=False, q_moves=False, end=1000e-9):
     if q_moves:
         table["v(q15)"][time >= end - 50e-9] = VDD - table["v(q15)"][time >= end - 50e-9]
     # a slow decay on the decoder's current, relative to its settled value
-    decay = 1 + drift * np.exp(-(time - 40e-9) / 300e-9)
+    decay = 1 + drift * np.exp(-(time - 40e-9) / 600e-9)
     for source, current in DRAWN.items():
-        table[f"i(v{source})"] = np.full_like(time, -current) * (decay if source == "vddd" else 1)
-    table["i(vvfbb)"] = np.full_like(time, -RAIL_FBB)
-    table["i(vvrbb)"] = np.full_like(time, -RAIL_RBB)
-    table["i(vvrbbp)"] = np.full_like(time, POWER_ON_RAIL)
+        table[f"i(v{source})"] = np.full_like(time, -current * scale) * (decay if source == "vddd" else 1)
+    table["i(vvfbb)"] = np.full_like(time, -RAIL_FBB * scale)
+    table["i(vvrbb)"] = np.full_like(time, -RAIL_RBB * scale)
+    table["i(vvrbbp)"] = np.full_like(time, POWER_ON_RAIL * scale)
     table["i(vvssk)"] = np.full_like(time, 1e-12)
     return table
 
@@ -74,8 +74,19 @@ def test_idle_that_has_not_settled_fails(tmp_path, capsys):
 
 
 def test_idle_that_settles_within_the_window_passes(tmp_path, capsys):
-    code, figures = run_idle(tmp_path, capsys, idle_table(drift=1e-4))
-    assert code == 0 and 0 < figures["settling_pct"] < 0.1
+    code, figures = run_idle(tmp_path, capsys, idle_table(drift=1e-3))
+    assert code == 0 and 0 < figures["settling_pct"] < 0.1 and figures["settling_nw"] > 0
+
+
+def test_small_idle_power_may_move_by_under_a_nanowatt(tmp_path, capsys):
+    # about 19 nW in all, the decoder's share still falling by about 0.4 nW over the last window
+    code, figures = run_idle(tmp_path, capsys, idle_table(drift=6.0, scale=0.1))
+    assert code == 0 and figures["settling_pct"] > 2 and 0 < figures["settling_nw"] < 1
+
+
+def test_small_idle_power_moving_by_more_than_a_nanowatt_fails(tmp_path, capsys):
+    code, figures = run_idle(tmp_path, capsys, idle_table(drift=15.0, scale=0.1))
+    assert code == 1 and "idle_power_nw" not in figures
 
 
 def test_idle_after_a_wrong_read_fails(tmp_path, capsys):
@@ -89,7 +100,7 @@ def test_idle_with_q_moving_fails(tmp_path, capsys):
 
 
 def test_idle_run_too_short_to_settle_fails(tmp_path, capsys):
-    code, _ = run_idle(tmp_path, capsys, idle_table(end=500e-9))
+    code, _ = run_idle(tmp_path, capsys, idle_table(end=600e-9))
     assert code == 1
 
 

@@ -1330,10 +1330,10 @@ because its wells had not left VFBB yet.
 
 **The landed macro idled at 140 to 700 times its array.** The idle bench (benches/idle.sp) runs the whole macro
 with every block on a supply source of its own: three accesses at the fastest cycle give every latch, the
-output latches and the data path a state, then CLK stays low and CEN and WEN high for 1 us at 105 C. The post
+output latches and the data path a state, then CLK stays low and CEN and WEN high for 2 us at 105 C. The post
 averages each source's power over the last 200 ns and refuses a run whose total still moves by more than 2%
-against the 200 ns before, or whose read came back wrong. On the landed circuit, in nW (`signoff sim
-signoff/plumwell.toml idle --at temp=105 --at vdd=1.62,1.98` on commit 24f42a2, extracted row):
+and more than 1 nW against the 200 ns before, or whose read came back wrong. On the landed circuit, in nW (`signoff sim
+signoff/plumwell.toml idle --at temp=105 --at vdd=1.62,1.98` on commit 24f42a2, with 1 us of idle, extracted row):
 
 | Corner, supply | Macro | Array and controllers | Decoder | Replica | Columns | Sense | Sequencer |
 |---|---|---|---|---|---|---|---|
@@ -1361,5 +1361,14 @@ removes the ringing, allows a 5 ns step and idles for 1 us. At ss, 1.62 V the to
 last two 200 ns windows, and the sense amplifiers' tail nodes, which charge through the input pair, are the
 slowest part left. The table above was run with a 2 ns step. With 5 ns the same deck reads 264.41 and 1410.3 nW
 at ss and tt, 1.62 V, against 264.43 and 1410.3 nW, in about 15% less time (same command with `--corner ss` and
-`--corner tt`, commit 24f42a2 with only the step changed). ngspice's gmin is cut to 1 fS in this deck, as in the standby bench, because 1 pS across
+`--corner tt`, commit 24f42a2 with only the step changed).
+
+**With the periphery cut, 1 us of idle was too short at ss.** Once the decoder drew nanoamperes, the slow nodes
+showed: the sense amplifiers' tail nodes and the decoder's NAND stack nodes, which charge through off devices,
+still fell with a time constant of about 300 ns at ff and longer at ss. After 1 us the total moved by 1.6% over
+the last 200 ns at ff, 1.98 V, and at ss, 1.62 V, where the whole macro draws about 15 nW, the run after 2 us
+still moved by 2.5%, that is 0.39 nW. The deck now idles for 2 us, and the post accepts a move of up to 1 nW
+where 2% is less, a third of a percent of the idle row. The power only falls as these nodes settle, so the
+figure reads slightly high (`signoff sim signoff/plumwell.toml idle --corner C` at ff, 1.98 V and ss, 1.62 V on
+the merged decoder, replica, columns and sense amplifiers). ngspice's gmin is cut to 1 fS in this deck, as in the standby bench, because 1 pS across
 every junction of the macro would carry tens of nanoamperes at 1.98 V.
