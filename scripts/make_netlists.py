@@ -24,8 +24,8 @@ def array():
     lines = [HEADER.format(title="Plumwell biased array: drawn rows with their well loads"),
              "* The well loads are measured from the drawn row by python/plumwell/wellload.py (make all).",
              ".include ../build/plumwell_wells.sp",
-             "* word-line keepers, held on by PON while VDD is low",
-             ".include plumwell_poweron.sp", ".include plumwell_wlkeeper.sp", "",
+             "* access-well clamps and word-line keepers, held on by PON while VDD is low",
+             ".include plumwell_poweron.sp", ".include plumwell_wellclamp.sp", ".include plumwell_wlkeeper.sp", "",
              f".subckt plumwell_array {buses('BL')} {buses('BLB')} {buses('WL', ROWS)} {buses('RS', ROWS)} VFBB VRBB VDD VSS"]
     for row in range(ROWS):
         lines += [f"* row {row}",
@@ -33,8 +33,9 @@ def array():
                   f"XWELLA{row} PWAT{row} PWA{row} VDD plumwell_wellload_pwa",
                   f"XWELLD{row} PWDT{row} PWD{row} VDD plumwell_wellload_pwd",
                   f"XWELLR{row} VRBB VDD plumwell_welljunction_vrbb",
+                  f"XCLAMP{row} PON PWAT{row} VRBB VDD plumwell_wellclamp",
                   f"XKEEP{row} PON WL{row} VSS plumwell_wlkeeper"]
-    lines += ["* power-on node for the keepers", "XPON PON VDD VRBB VSS plumwell_poweron"]
+    lines += ["* power-on node for the clamps and keepers", "XPON PON VDD VRBB VSS plumwell_poweron"]
     lines += ["* bias rail capacitance"]
     lines += [f"XCFBB{unit} VFBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for unit in range(FORWARD_RAIL_MIM)]
     lines += [f"XCRBB{unit} VRBB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for unit in range(REVERSE_RAIL_MIM)]
