@@ -1372,3 +1372,192 @@ where 2% is less, a third of a percent of the idle row. The power only falls as 
 figure reads slightly high (`signoff sim signoff/plumwell.toml idle --corner C` at ff, 1.98 V and ss, 1.62 V on
 the merged decoder, replica, columns and sense amplifiers). ngspice's gmin is cut to 1 fS in this deck, as in the standby bench, because 1 pS across
 every junction of the macro would carry tens of nanoamperes at 1.98 V.
+
+## Read path idle leakage
+
+**The decoder and the replica drew 9.57 uA at ff, 105 C, 1.98 V with the clock stopped.** The new block
+deck benches/blocks/readpath_idle.sp holds both blocks idle on their own supplies. DEC_EN, WL_EN and
+SAE_REQ are low through 100 Ohm and their wires, and the address moves to row 5 at 1 ns and stays there,
+as the sequencer's latches leave it after an access. Row 5's word line and row select drive the row leaf
+with its controller and well loads, every other word line drives its keeper and 40 fF (32 access gates
+and 13.3 fF of wiring), every other row select 25 fF, and SAE drives the 16 sense amplifiers on
+precharged bitlines. Each block's current is the mean of its supply current over the last 100 ns of a
+400 ns transient. The deck gives 8.896 uA for the decoder and 0.672 uA for the replica at ff, 1.98 V,
+which matches the review's periphery deck (8.88 and 0.68 uA).
+
+Almost all of it is minimum-length pfet_01v8 that is off in idle with VDD across it. In the same deck at
+ff, 1.98 V, the devices with more than 0.5 V across them split up as follows (`show m : id vds vgs` after
+the transient in a scratch copy of the deck, schematic, commit ac542c0):
+
+| Devices off in idle | Current |
+|---|---|
+| word-line driver PMOS, 16 rows | 3.11 uA |
+| RS inverter PMOS, 16 rows | about 2.7 uA |
+| select inverter PMOS, 15 rows | 1.13 uA |
+| predecoder (three output inverters, the input inverter and the addressed NAND2, each side) | 1.30 uA |
+| DECL and WLEL buffers | 0.33 uA |
+| addressed match NAND2 and its stack-node holder | 0.08 uA |
+| replica: SAE driver, word-line driver, WLEL buffer | 0.31, 0.19, 0.17 uA |
+| every NMOS together | under 1 nA |
+
+A PMOS whose output is high in idle has no voltage across it. That holds for both PMOS of the row NAND2s
+(RS and WL), whose B input is DEC_EN or WL_EN, for the replica's row NAND and for the SAE NAND, so those
+were left as they were.
+
+Off current and drive of single devices (operating points, one device each, commit ac542c0):
+
+| Device | Off at ff, 105 C, 1.98 V | Drive at ss, -40 C, 1.62 V |
+|---|---|---|
+| pfet_01v8, L 0.15 um, W 2 um | 97 nA/um | 106 uA/um |
+| pfet_01v8, L 0.18 um, W 2 um | 1.96 nA/um | 77 uA/um |
+| pfet_01v8_hvt, L 0.15 um, W 0.84 um | 0.32 nA/um | 64 uA/um |
+| pfet_01v8_hvt, L 0.15 um, W 2 um | 0.045 nA/um | 71 uA/um |
+| pfet_01v8_hvt, L 0.18 um, W 0.84 um | 0.016 nA/um | 53 uA/um |
+| pfet_01v8_hvt, L 0.18 um, W 2 um | 0.009 nA/um | 57 uA/um |
+| nfet_01v8, L 0.15 um, W 0.84 um | 0.096 nA/um | 348 uA/um |
+
+The kit bins pfet_01v8_hvt in width at 0.42, 0.55, 1, 3, 5 and 7 um and in length at 0.15, 0.18 and
+0.25 um. At L = 0.15 um the bin below 1 um leaks about seven times more per um than the one from 1 to 3 um,
+so the high-Vt devices are either wider than 1 um or 0.18 um long. We chose device by device:
+
+| Device | Was | Now | Why |
+|---|---|---|---|
+| word-line driver PMOS (row and replica) | pfet 2.0/0.15 | hvt 2.0/0.15 | off in idle; kept at 2 um for a slower edge (access well's peak, below) |
+| inv4 PMOS (RS, DECL, WLEL, predecode lines, replica buffers) | pfet 1.68/0.15 | hvt 2.52/0.15 | off in idle on RS and on the enable and predecode lines; 1.5 times wider for the old drive |
+| SAE driver PMOS | pfet 4.2/0.15 | hvt 6.3/0.15 | off in idle; 1.5 times wider for the old drive |
+| SAE NAND NMOS stack | 1.26/0.15 | 2.1/0.15 | pulls the wider high-Vt gate down, which turns on later on SAEB's edge |
+| input and select inverter PMOS | pfet 0.84/0.15 | hvt 1.26/0.18 | off for a high input; settles while CLK is low, so the slower 0.18 um device |
+| predecode and match NAND2 PMOS | pfet 0.84/0.15 | hvt 1.26/0.18 | off on the addressed line; settles while CLK is low |
+| stack-node holder of those NAND2s | pfet 0.42/0.15 | hvt 0.42/0.18 | off while its input is high |
+| every NMOS | | unchanged | under 1 nA for the two blocks at ff, 1.98 V |
+
+The same scratch copy on commit 0ae9f76 reads 3.99 nA in the devices with more than 0.5 V across them at
+ff, 1.98 V: 1.29 nA in the word-line drivers, about 1.2 nA in the RS inverters, 0.47 nA in the predecoders,
+0.13 nA in the select inverters, 0.15 nA in the DECL and WLEL buffers, 0.32 nA in the replica and about
+0.4 nA in the NMOS. The other 3.4 nA of the block total flows in devices with no voltage across their channel,
+which is mostly junction current of the diffusions at VDD and does not depend on the threshold.
+
+The decoder and replica now draw 7.42 nA together at ff, 105 C, 1.98 V, against about 25 nA targeted:
+
+| Corner, 105 C | Supply | Decoder before | Replica before | Decoder after | Replica after | Together after |
+|---|---|---|---|---|---|---|
+| tt | 1.62 V | 802.1 nA | 52.33 nA | 1.648 nA | 0.212 nA | 1.860 nA |
+| tt | 1.98 V | 1364.0 nA | 90.26 nA | 2.140 nA | 0.253 nA | 2.393 nA |
+| ss | 1.62 V | 144.1 nA | 7.964 nA | 1.062 nA | 0.159 nA | 1.221 nA |
+| ss | 1.98 V | 237.1 nA | 13.32 nA | 1.341 nA | 0.184 nA | 1.525 nA |
+| ff | 1.62 V | 4523.5 nA | 333.9 nA | 5.136 nA | 0.522 nA | 5.657 nA |
+| ff | 1.98 V | 8895.8 nA | 671.6 nA | 6.748 nA | 0.668 nA | 7.417 nA |
+| sf | 1.62 V | 219.0 nA | 15.86 nA | 2.621 nA | 0.279 nA | 2.900 nA |
+| sf | 1.98 V | 409.7 nA | 29.82 nA | 3.321 nA | 0.335 nA | 3.656 nA |
+| fs | 1.62 V | 2542.0 nA | 148.7 nA | 4.365 nA | 0.426 nA | 4.791 nA |
+| fs | 1.98 V | 4143.5 nA | 246.2 nA | 5.622 nA | 0.534 nA | 6.156 nA |
+
+benches/blocks/readpath_idle.sp with `ngspice -b` on a copy whose `.lib` corner and `.param vdd` were set
+for each row (kit .spiceinit lines `set ngbehavior=hsa`, `set ng_nomodcheck`), schematic. Before: the
+decoder and replica of commit ac542c0 with the deck of commit 8b239e1. After: commit 0ae9f76.
+
+## Read path timing with the high-Vt devices
+
+Each step was measured with `signoff sim signoff/plumwell.toml access --corner ss --at temp=-40` (extracted
+row, at the bench's earlier 100 ps step) on the tree named, and changes the one before it:
+
+| Step | read_ns | split_at_sae_mv | well_peak_v | Run |
+|---|---|---|---|---|
+| before | 4.4775 | 385.7 | 0.4416 | commit ac542c0 |
+| high-Vt PMOS at the old drive, word-line drivers hvt 3.15 um | 4.4948 | 351.9 | 0.4493 | uncommitted attempt on ac542c0 |
+| word-line drivers hvt 2.0 um | 4.5443 | 309.1 | 0.4315 | uncommitted attempt on a15349b |
+| and VFBB 0.28 V | 4.5438 | 296.3 | 0.3741 | same, `--at vfbb=0.28` |
+| and SAE NAND stack 2.1 um | 4.5114 | 243.0 | 0.3723 | commit 0ae9f76 |
+
+The high-Vt devices at their old drive cost 17 ps. The SAE driver's edge became the slow part: at the old
+drive SAE came 0.254 ns after SAEB instead of 0.186 ns, because the high-Vt gate turns on later on the NAND's
+falling edge, which the wider NAND stack took back (32 ps). The 2 um word-line driver costs 50 ps, because at
+ss, -40 C SAE waits for the replica word line (SAEB falls 0.09 to 0.10 ns after SAE_REQ), so the replica's
+slower edge moves SAE by about as much. The SAE edge itself takes 0.39 ns (10-90%) at ss, -40 C before
+and 0.40 ns after, so the driver's old comment (under 0.15 ns) was stale and now gives the measured edge. In total the read takes 34 ps more at ss, -40 C. The split at SAE falls at
+ss and at ff, 105 C because SAE now comes sooner after the word line, and it rises at ff, -40 C.
+
+## Access well peak
+
+**The addressed access well rose to 0.473 V at ff, 105 C.** The review measured the peak at ss only
+(0.4416 V at -40 C, 0.4458 V at 105 C, VFBB 0.33 V). At the other corners where the access bench runs it
+reads 0.4604 V at ff, -40 C, 0.4727 V at ff, 105 C and 0.4385 V at fs, -40 C. It is highest at ff, where the
+word line swings 1.98 V (`signoff sim signoff/plumwell.toml access --corner C --at temp=T`, extracted row, commit
+ac542c0). In the ff, -40 C waveform the reads peak 35 to 45 mV higher than the writes (0.457 and 0.460 V
+against 0.423 and 0.411 V), each within 20 ps of the word line's 50% point, and the well is back at VFBB
+about 0.8 ns later. The reads' word-line edge is also faster (10-90% in 0.17 ns against 0.21 ns).
+
+The two levers that we have outside the drawn row are the word line's edge and VFBB. The edge sets how much
+of the kick the well can shed while the word line rises:
+- High-Vt word-line drivers at 3.15 um (the old drive) raised the peak at ss, -40 C from 0.4416 to 0.4493 V.
+- At 2.0 um the peak read 0.4315 V at ss, -40 C and 0.4402 V at ff, -40 C (0.4604 V before), with the word
+  line's 10-90% time going from 0.29 to 0.40 ns at ss, -40 C and from 0.15 to 0.28 ns at ff, 105 C. It costs
+  50 ps of read access at ss, -40 C, and with the other high-Vt devices 0.10 ns at ff, -40 C (1.890 to 1.994 ns).
+- A still slower edge would cost the read access directly, because SAE follows the replica word line at ss.
+
+So the edge alone gives 10 to 20 mV, and VFBB has to come down by about 50 mV to keep the peak at 0.420 V
+at ff, 105 C. With VFBB at 0.28 V and the 2 um drivers the peak reads 0.4062 V at ff, 105 C (attempt run
+with `--at vfbb=0.28`, uncommitted on a15349b). VFBB is now 0.28 V (benches/common/rails.sp), which is the
+level the datasheet must give. The access well at the word line's 10% point still reads 0.280 V or more
+(fs, -40 C), against 0.25 V.
+
+Every row of the access bench at commit 0ae9f76 (extracted row, at the bench's earlier 100 ps step, see
+access time step):
+
+| Corner | read_ns | split_at_sae_mv | well_peak_v | pwa_at_wl10_v | pwd_at_wl10_mv | wells_out_of_order |
+|---|---|---|---|---|---|---|
+| ss, -40 C, before | 4.4775 | 385.74 | 0.44159 | 0.33571 | 0.804 | 0 |
+| ss, -40 C, after | 4.5114 | 242.99 | 0.37232 | 0.29310 | 1.369 | 0 |
+| ss, 105 C, before | 4.2800 | 336.28 | 0.44578 | 0.32308 | 0.648 | 0 |
+| ss, 105 C, after | 4.2809 | 195.07 | 0.38726 | 0.28221 | 0.613 | 0 |
+| ff, -40 C, before | 1.8898 | 148.56 | 0.46036 | 0.34883 | 1.265 | 0 |
+| ff, -40 C, after | 1.9629 | 205.85 | 0.38702 | 0.29783 | 0.680 | 0 |
+| ff, 105 C, before | 2.1016 | 226.10 | 0.47268 | 0.34114 | 1.178 | 0 |
+| ff, 105 C, after | 2.1305 | 140.28 | 0.39911 | 0.29518 | 0.783 | 0 |
+| fs, -40 C, before | 3.5413 | 259.94 | 0.43852 | 0.31332 | 0.532 | 0 |
+| fs, -40 C, after | 3.5795 | 217.10 | 0.38911 | 0.28006 | 0.563 | 0 |
+
+`signoff sim signoff/plumwell.toml access --corner C --at temp=T`, extracted row. Before: commit ac542c0.
+After: commit 0ae9f76.
+
+## Other rows at the new devices and VFBB 0.28 V
+
+| Row, bench | Before | After | Run |
+|---|---|---|---|
+| read_access_safe_trim, access_safe ss, -40 C | 4.7779 ns | 4.7887 ns | `signoff sim signoff/plumwell.toml access_safe --corner ss --at temp=-40` |
+| read_access_safe_trim, access_safe ss, 105 C | 4.5145 ns | 4.5378 ns | same, `--at temp=105` |
+| well_peak_v, access_safe ss, -40 / 105 C | 0.4441 / 0.4502 V | 0.3732 / 0.3895 V | same runs |
+| write_time, write ss | 0.6219 ns | 0.6971 ns | `signoff sim signoff/plumwell.toml write --corner ss` |
+| write_mismatch, sf, worst of 30 | | 0.5242 ns | `write_mismatch --corner sf --samples 30 -j 1` |
+| read_snm, sf, mean less 3 sigma of 30 | 223.4 mV (README) | 225.9 mV | `read --corner sf --samples 30 -j 1` |
+| standby_leakage_ratio, ff, 105 C, 1.62 / 1.98 V | 0.492 / 0.451 (README) | 0.4922 / 0.4510 | `standby --corner ff --at temp=105 --at vdd=1.62,1.98 -j 1` |
+| average_power, power tt | 341.1 uW (README) | 339.35 uW | `power --corner tt -j 1` |
+| reverse / forward rail dip, power tt | | 16.44 / 5.07 mV | same run |
+| function_typical, macro tt | 0 errors | 0 errors | `macro --corner tt` |
+| well_peak_v, macro tt | | 0.3737 V | same run |
+| function_corners, macro ff | 0 errors | 0 errors | `macro --corner ff` |
+| well_peak_v, macro ff | | 0.3940 V | same run |
+| reverse / forward rail dip at the fastest cycle, macro ff | 39.45 / 8.50 mV (design notes) | 38.97 / 7.48 mV | same run |
+| model_read_access, model tt | 0.60% (README, commit b47cc62) | 0.338% (read 2.7964 ns, model 2.787 ns) | `model --corner tt` |
+
+Every run is from the project's root, with the extracted row where the bench has one. Before: commit ac542c0, or the figure named.
+After: commit 0ae9f76 (cb28913 changes a comment of the rail file only). The write takes 75 ps longer at ss, from the slower word line and the weaker
+access device at the lower VFBB together (the two were not run apart). The model bench at tt also prints model_standby_ratio = 0.755, which its
+row judges at ff only. The macro bench at tt reads an idle access well as high as 0.139 V within an access
+(idle_pwa_peak_v), which is the previous row's well on its way back to VRBB at the fastest cycle. Note that the
+access_safe bench, whose well peak no row judges, already read 0.4502 V at ss, 105 C before.
+
+The decoder's own timing deck (benches/blocks/decoder_timing.sp at ss, -40 C, 1.62 V, `ngspice -b`,
+schematic row) reads, before (ac542c0) and after (0ae9f76):
+
+| Figure | Before | After |
+|---|---|---|
+| predecode_ns | 0.2110 | 0.2721 |
+| rs_rise_ns | 0.4623 | 0.4751 |
+| rs_fall_ns | 0.4162 | 0.4457 |
+| wl_delay_ns | 0.3787 | 0.3957 |
+| wl_rise_ns | 0.2052 | 0.2806 |
+| wl_fall_ns | 0.4790 | 0.4892 |
+
+The predecoder's 61 ps come out of the 0.834 ns by which the address settles before DEC_EN at ss, -40 C
+(crossing table, design notes).
