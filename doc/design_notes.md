@@ -1001,6 +1001,78 @@ through their upper NMOS, and the flow sized the latches differently, so WL_EN c
 0.17 ns earlier at fs, -40 C. The wells still settle 1.3 ns before the word line reaches 10% at ss, -40 C
 (wells_in_order 0, driver well 0.53 mV at WL 10%).
 
+### A tighter charge tolerance in the decks
+
+The access and power-up decks were run with `.option chgtol=1e-16` from scripts/make_benches.py, with 1e-15
+at two points, and as they are (default 1e-14), all on the circuit of commit 5d5c769. The wall times are from
+`/usr/bin/time -v` around `signoff sim signoff/plumwell.toml BENCH --corner C -j 1`, with one other run of
+ours and the other work on the machine beside it.
+
+| Bench, corner | Default: figure | wall | chgtol 1e-15: figure | wall | chgtol 1e-16: figure | wall |
+|---|---|---|---|---|---|---|
+| access, ss, -40 C | 2.0691 V | 3:25 | | | 2.0282 V | 8:32 (+150%) |
+| access, ss, 105 C | 2.0004 V | 3:41 | | | 2.0275 V | 7:50 (+113%) |
+| access, fs, -40 C | 2.6112 V | 5:10 | 2.0489 V | 8:13 (+59%) | 2.0510 V | 9:39 (+87%) |
+| powerup, tt | 1.9405 V | 4:02 | | | 1.9554 V | 6:00 (+49%) |
+| powerup, ss | 1.8712 V | 5:00 | | | 1.8771 V | 7:35 (+52%) |
+| powerup, ff | 2.1028 V | 3:15 | 2.0877 V | 4:46 (+47%) | 2.1067 V | 5:07 (+58%) |
+| powerup, sf | 1.7583 V | 4:49 | | | 1.8352 V | 5:10 (+7%) |
+| powerup, fs | 1.7341 V | 3:50 | | | 1.7726 V | 3:57 (+3%) |
+
+The standby bench is an operating point, which the charge tolerance does not touch. With the clamp it reads
+exactly the supply (1.62 V and 1.98 V) at every corner at 105 C, so standby_device_voltage is met.
+
+At 1e-16 the access bench takes 87% to 150% longer, and the power-up bench 49% to 58% longer at tt, ss
+and ff (7% and 3% at sf and fs). Even 1e-15 costs 47% to 59%. That is far more than the 30% that CI can
+give it, so the tolerance is not kept in the decks. It also moves figures that rows judge. At fs, -40 C
+WL_EN comes 0.23 ns earlier, the read 0.34 ns earlier, and the bitline split at SAE falls from 260 mV to
+182 mV. At ss the power-up word line peaks at 8.25% instead of 6.80%, and the access well at 0.219 V
+instead of 0.205 V.
+
+### What the tighter tolerance leaves
+
+The figures below are from the runs at chgtol 1e-16 in the table above. The device and node that set each
+were read from the run's own node table with the bench's device list.
+
+| Row | Point | Figure | Device and node that set it |
+|---|---|---|---|
+| access_device_voltage | ss, -40 C | 2.028 V | sense NOR (X_5_, nor2_1): its PMOS stack node at 2.029 V as the sense output falls |
+| access_device_voltage | ss, 105 C | 2.0275 V | clock gate (dlclkp_2): inner node a_601_413# at 2.030 V, 9.4 ns, as CLK rises |
+| access_device_voltage_fs_cold | fs, -40 C | 2.051 V | sense NOR, the same node at 2.052 V |
+| powerup_device_voltage | ff | 2.107 V | WEN latch (dlrtp_1): inner clock node a_193_47# at 2.107 V as CLK rises at 600 ns |
+| powerup_device_voltage | tt, ss, sf, fs | 1.955, 1.877, 1.835, 1.773 V | met |
+| standby_device_voltage | every corner, 105 C | 1.62 and 1.98 V | met (the supply itself) |
+
+Behind the first device of each access run stand more of the same kind, all in the sequencer. At ss,
+-40 C they are the TRIM mux2i (X_3_, an inner node at -0.293 V as its output rises, 2.021 V), the clock
+gate (2.018 V), the WEN latch (2.017 V) and the data latches (2.000 V). At fs, -40 C the same cells read
+2.045, 2.025, 2.014 and 2.003 V, and the wake-up nor2b 2.011 V. At ss, 105 C only the clock gate and the
+WEN latch (2.008 V) are over 1.98 V. The decoder (1.846 to 1.850 V), the column (1.884 to 1.906 V), the
+array, the sense amplifiers and the replica stay below 1.91 V at all three points. In the power-up run at ff
+every input latch reads 2.100 V on the same inner clock node at the same instant, because latch_open, from
+its buf_8, falls fast as CLK rises. There the supply is the limit itself, and the column, the decoder, the
+array, the sense amplifiers and the replica also reach 1.980 to 1.986 V.
+
+So the tighter tolerance removes the one-step jumps (the WEN latch's 2.611 V at fs, -40 C) but meets no
+further row. Which design changes could move the rest:
+
+- The sense NOR can be rebuilt as a NAND3 of the sense tap, the gated clock and the inverted write request
+  with an inverter, as the thin-oxide section proposes. That removes 2.028 and 2.051 V, but the next device
+  at both cold points is over 1.98 V.
+- The TRIM mux2i could become a gate whose stack nodes are held, since TRIM is static. Not tried.
+- The clock gate and the latches are the kit's cells, whose netlists give their inner nodes no junction.
+  Only another cell, a slower edge on CLK and latch_open (a smaller buffer than buf_8), or the cells'
+  junctions in the netlist (the sequencer extracted from its routed layout) can move them, and the clock
+  gate alone keeps both access rows missed.
+- At ff in the power-up bench any node that leaves the rails by a few millivolts fails, since VDD is
+  1.98 V. We see no design change that meets that row.
+
+The access bench now runs at a 25 ps step (access time step, below). There it reads 2.019 V at ss, -40 C and
+2.041 V at fs, -40 C on the merged circuit, so the finer step removes the one-step jump at fs, -40 C as the
+tighter tolerance did, and both rows stay missed by the same sequencer cells (`signoff sim
+signoff/plumwell.toml access --corner ss --at temp=-40` and `--corner fs --at temp=-40` on commit 86ff9a7,
+extracted row).
+
 ## Power-up clamps
 
 This section covers the power-up peak rows (powerup_access_well_peak, powerup_driver_well_peak and
@@ -1205,6 +1277,132 @@ subthreshold current drains it. With VDD ramped in 10 us at tt (scratch copy of 
 029f8d4, first order, the rails after VDD) PON follows VDD at 0.93 to 0.8 of it up to about 0.72 V and is
 at VSS by 0.9 V, when the decoder already holds the word lines. The word lines peak at 0.3% of VDD, and the
 wells at 0.54 V and 448 mV. Ramps slower than that and the other corners were not simulated.
+
+### Attempt 4: native clamps on the access wells, in the p-well at VRBB
+
+Attempt 2 met powerup_access_well_peak at every corner and was dropped for its standby power. That power
+does not come from the clamp's channel, which has no voltage across it in standby, but from its two
+diffusions. On the substrate they sit at VRBB, 0.3 V forward of VSS, and at 105 C each of them carries
+96 pA at every corner (operating point of a 0.42 um / 1.5 um nfet_05v0_nvt alone, drain, gate and source at
+-0.3 V, body at 0 V). Nearly all of it crosses the diffusion's edge against the field oxide. With that edge
+taken out of ps and pd the same device reads 5.9 pA a diffusion, so a shared source or a shorter diffusion
+would save little. Sixteen clamps make 0.92 nW, which is the 0.9 nW that attempt 2 added.
+
+We therefore took the clamps off the substrate. Each access well gets a native from its taps (PWAT) to
+VRBB with its gate on PON, as in attempt 2, but the device stands in the isolated p-well at VRBB that
+already holds PON's pull-down. In standby its diffusions, its body and its gate all sit at VRBB, so it
+draws nothing. What remains is its share of that p-well's junction to the deep n-well at VDD, which we give
+as 5 um2 and 5 um of edge a clamp (a 2 um strip, 2.5 um of it per clamp). Magic's extraction rules for the
+kit give nfet_05v0_nvt the body of the p-well it stands in, and the kit's KLayout DRC deck has no rule
+against a native device in deep n-well. When the array is drawn, the natives must stand inside that deep
+n-well. Its junction to the substrate is not modelled, as for the rows' own deep n-wells. The clamp is
+spice/plumwell_wellclamp.sp, one per row in the array (scripts/make_netlists.py), so the standby bench
+simulates it with the array. The keepers and PON are unchanged.
+
+The body at VRBB also helps in an access. The addressed row's clamp then has 0.63 V across it at zero
+gate drive, and on the substrate its body was 0.3 V forward of its source. In the p-well it is not, so a
+1 um channel leaks about as much as attempt 2's 1.5 um channel on the substrate and carries five times as
+much at ss, -40 C when it is on:
+
+| Device and body | Leakage, ff, 105 C | Leakage, sf, 105 C | On, ss, -40 C | On, fs, -40 C |
+|---|---|---|---|---|
+| 0.42 um / 1.5 um, substrate (attempt 2) | 119 nA | 181 nA | 0.18 uA | 0.09 uA |
+| 0.42 um / 1.5 um, p-well at VRBB | 26 nA | 43 nA | 0.18 uA | 0.09 uA |
+| 0.42 um / 1.0 um, p-well at VRBB (kept) | 112 nA | 207 nA | 0.94 uA | 0.47 uA |
+
+Operating points of the device alone with the corner's models. The leakage is with PWA at 0.33 V and gate
+and source at VRBB (-0.3 V), the on current with 0.3 V on drain and gate and the source at 0 V.
+
+| Corner | Access well | Driver well | Word line | Device voltage | rows_forward |
+|---|---|---|---|---|---|
+| tt | 0.157 V | 600.5 mV | 3.77% | 1.9405 V | 0 |
+| ss | 0.205 V | 736.7 mV | 6.80% | 1.8712 V | 0 |
+| ff | 0.117 V | 425.6 mV | 1.60% | 2.1028 V | 0 |
+| sf | 0.120 V | 706.1 mV | 4.21% | 1.7583 V | 0 |
+| fs | 0.194 V | 456.3 mV | 3.77% | 1.7341 V | 0 |
+
+`signoff sim signoff/plumwell.toml powerup --corner C -j 1`, extracted row, on a copy of commit 5d5c769.
+Before the clamp the same bench read 0.741 V and 603.5 mV at tt (commit ac542c0), and the open items give
+0.805 V at ss.
+
+powerup_access_well_peak is met at every corner, with 0.195 V to spare at ss, where attempt 2 read 0.281 V.
+The peak now comes early in the orders where VDD rises first (at ss 0.205 V, with VDD at 0.32 V in order 3),
+while PON gives the natives only about 0.2 V of gate drive, so a stronger clamp would not lower it much.
+Where VRBB comes first, the access wells never rise above VSS. The word line and device voltage rows keep
+their state, and startup stays at 0 rows forward.
+
+The driver wells are not clamped, and powerup_driver_well_peak stays missed (tt 600.5 mV, ss 736.7 mV,
+against 603.5 mV and 729 mV without the clamp). They peak late, at 1.24 to 1.34 V of VDD, after PON has let
+go and before the controllers' standby switches hold them.
+
+Standby at 105 C, with the clamp (standby bench, extracted row, on a copy of commit 5d5c769) and without it
+(commit ac542c0):
+
+| Corner, supply | Ratio without | Ratio with | A bit without | A bit with | Grounded a bit |
+|---|---|---|---|---|---|
+| tt, 1.62 V | 0.9221* | 0.9251 | 37.3 pW* | 37.382 pW | 40.41 pW |
+| tt, 1.98 V | 0.8025 | 0.8049 | 49.438 pW | 49.584 pW | 61.61 pW |
+| ss, 1.62 V | 1.472* | 1.4780 | 29.4 pW* | 29.547 pW | 19.99 pW |
+| ss, 1.98 V | 1.2922 | 1.2972 | 38.204 pW | 38.350 pW | 29.57 pW |
+| ff, 1.62 V | 0.4924 | 0.4932 | 72.575 pW | 72.698 pW | 147.39 pW |
+| ff, 1.98 V | 0.4511 | 0.4517 | 106.010 pW | 106.160 pW | 235.03 pW |
+| sf, 1.62 V | 0.5002* | 0.5010 | 80.9 pW* | 81.037 pW | 161.75 pW |
+| sf, 1.98 V | 0.4500 | 0.4506 | 113.990 pW | 114.140 pW | 253.32 pW |
+| fs, 1.62 V | 1.688* | 1.6936 | 36.0 pW* | 36.090 pW | 21.31 pW |
+| fs, 1.98 V | 1.5360 | 1.5408 | 46.861 pW | 47.007 pW | 30.51 pW |
+
+Starred figures are the sign-off run of .ci/run on commit 01ee6fb (datasheet, run B), which differs from
+ac542c0 in no circuit; the standby bench on ac542c0 at ff, 1.62 V gives the same 0.4924 and 72.58 pW. The
+other figures without the clamp are the standby bench on commit ac542c0. With the clamp the array draws 32
+to 38 pW more at every corner and supply (0.13 to 0.15 pW a bit), most of it from VDD through the clamps'
+p-well junction.
+
+Attempt 2 added 0.92 nW. standby_leakage_ratio stays met at ff and sf at both supplies, and moves by
+0.0006 to 0.006 elsewhere.
+
+Other rows with the clamp:
+
+| Row, bench | Without the clamp | With the clamp |
+|---|---|---|
+| reverse_rail_dip_fastest, macro, tt / ff | 38.32 / 39.43 mV | 37.93 / 39.70 mV |
+| forward_rail_dip_fastest, macro, tt / ff | 9.78 / 8.449 mV | 9.83 / 8.59 mV |
+| function rows, macro, tt / ff | 0 / 0 errors | 0 / 0 errors |
+| wells_in_order, access, ss, -40 / 105 C | 0 / 0 | 0 / 0 |
+| access_well_at_wl10, access, ss, -40 / 105 C | 0.3357 / 0.3231 V | 0.3356 / 0.3228 V |
+| driver_well_at_wl10, access, ss, -40 / 105 C | 0.804 mV at -40 C | 0.532 / 0.648 mV |
+| read_access, access, ss, -40 / 105 C | 4.4775 ns at -40 C | 4.4776 / 4.280 ns |
+| bitline split at SAE, access, ss, -40 C | 385.7 mV | 385.3 mV |
+| well_peak, access, ss, -40 / 105 C | 0.4416 V at -40 C | 0.4412 / 0.4453 V |
+
+`signoff sim signoff/plumwell.toml macro --corner C -j 1` and `access --corner ss --at temp=T -j 1`,
+extracted row, on a copy of commit 5d5c769. Without the clamp, the access figures at -40 C are the same
+bench on commit ac542c0, and the others are the sign-off run of .ci/run on commit 01ee6fb, which differs
+from ac542c0 in no circuit. A macro run took 22.5 min at ff and 26.4 min at tt here, beside three other
+whole-macro runs on the machine.
+
+reverse_rail_dip_fastest at ff is still met, but only 0.3 mV is left. The clamp of the addressed row leaks
+112 nA into VRBB in an access at ff, 105 C. A 1.5 um channel in the same p-well would leak 26 nA and should
+bring the access well to about attempt 2's 0.28 V at ss. It was not run, and it is the first thing to try
+if the dip row needs margin.
+
+### Attempt 5: a clamp on the driver wells as well
+
+A second native from each driver well's taps to VRBB, 0.42 um / 2 um in the same p-well (it leaks 15 nA at
+ff, 105 C with the driver well at VSS in an access, against 105 nA at 1 um), was tried on a copy of commit
+5d5c769. The power-up bench at ss read the driver wells at 303.1 mV instead of 736.7 mV and the access wells
+at 0.208 V, and at tt 253.2 mV and 0.160 V (`signoff sim signoff/plumwell.toml powerup --corner C -j 1`,
+extracted row). Where VRBB comes first the driver wells stay under 53 mV at ss, but where VDD comes first
+the long channel cannot keep up (303 mV with VDD at 0.58 V), so powerup_driver_well_peak stays far from 30
+mV. At tt the same run read 2.058 V of device voltage, against 1.9405 V without it: cell 2 of row 0 resolved
+in one step at 416.5 ns of order 5, as VFBB came up, with its Q at 2.043 V. That is the step-control event
+of a balanced cell described in the thin-oxide section, but it fails a row that was met, and the macro bench
+was not run on this attempt. It was not kept.
+
+### Result with attempt 4
+
+We keep attempt 4 (commit 5d5c769). powerup_access_well_peak is met at every corner, its open item can be
+taken out, and every other row keeps its state. The driver well row stays open as before. The real-number
+model has no term for the clamps' p-well, which is 0.13 to 0.15 pW a bit at 105 C.
 
 ## Real-number model
 
