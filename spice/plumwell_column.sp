@@ -13,7 +13,7 @@ XN11 DT DQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 as=0.1218 ad=0.1218 ps
 XP11 DT DQB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 $ high Vt and long for idle leakage, drives one stack gate
 
 * BL pull-down for DQ low
-XN1 BL WE NBL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ stack top on BL, alone holds off the precharged BL when its data device is on, so 0.18 (a sixth of the leakage, 12% less drive)
+XN1 BL WE NBL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 as=0.29 ad=0.58 ps=2.29 pd=4.58 $ stack top on BL, 0.18 because it alone holds off the precharged BL when its data device is on
 XN2 NBL DQB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=4.58 pd=2.29 $ data device, same width as XN1
 
 * BLB pull-down for DQ high
