@@ -1759,3 +1759,176 @@ schematic row) reads, before (ac542c0) and after (0ae9f76):
 
 The predecoder's 61 ps come out of the 0.834 ns by which the address settles before DEC_EN at ss, -40 C
 (crossing table, design notes).
+
+## Idle leakage of the columns and sense amplifiers
+
+Once the decoder is cut, the 16 columns and the 16 sense amplifiers are the next share of the macro's idle
+current at 105 C. In idle PCH_N is low, WE and SAE are low, DQ holds the last data and Q the last word read,
+so each block holds a few devices off with the whole supply across them. Their current is read from
+benches/blocks/column_leakage.sp and benches/blocks/sense_leakage.sp. Each deck holds two copies of its block
+on supplies of their own, one for each data value, and takes the mean supply current over the last 100 ns
+of a 400 ns transient, with gmin cut to 1 fS as in the standby bench. The tail node of the sense amplifier
+and the stack nodes of the write driver float in idle and settle over tens of nanoseconds, so neither an
+operating point nor a short run gives the settled figure. `make block-leakage` (scripts/block_leakage.py)
+runs both decks at every corner and both supplies at 105 C, two ngspice runs at once in about a minute and a
+half, and writes build/block_leakage.md. The total in the tables is 16 columns and 16 sense amplifiers, each
+at its worse data value.
+
+**Before.** On the blocks as they landed (commit 35e45b5, `make block-leakage`, schematic, 105 C):
+
+| Corner | VDD | Column, DQ low (nA) | Column, DQ high (nA) | Sense, Q high (nA) | Sense, Q low (nA) | Total (nA) |
+|---|---|---|---|---|---|---|
+| tt | 1.62 V | 0.0921 | 0.1259 | 0.2054 | 0.1953 | 5.301 |
+| tt | 1.98 V | 0.1127 | 0.1594 | 0.2466 | 0.2324 | 6.496 |
+| ss | 1.62 V | 0.0388 | 0.0490 | 0.1084 | 0.1084 | 2.519 |
+| ss | 1.98 V | 0.0453 | 0.0661 | 0.1264 | 0.1257 | 3.080 |
+| ff | 1.62 V | 0.2709 | 0.3706 | 0.5749 | 0.5109 | 15.128 |
+| ff | 1.98 V | 0.3401 | 0.4626 | 0.7182 | 0.6319 | 18.893 |
+| sf | 1.62 V | 0.2344 | 0.2376 | 0.4237 | 0.3715 | 10.582 |
+| sf | 1.98 V | 0.2930 | 0.3042 | 0.5328 | 0.4647 | 13.392 |
+| fs | 1.62 V | 0.0772 | 0.3419 | 0.4455 | 0.4641 | 12.896 |
+| fs | 1.98 V | 0.0897 | 0.4004 | 0.5114 | 0.5319 | 14.916 |
+
+The PMOS devices of both blocks that are off in idle were already drawn at 0.25 um, so the minimum-length
+pfet_01v8 figure of 116 nA per um does not appear here. What was left came from three places (each device's
+drain current saved over the same window in a scratch copy of the decks at ff, 1.98 V):
+- The minimum-length nfet_01v8 devices with VDD across them. At ff, 105 C a 2 um device at 0.15 um passes
+  0.256 nA and at 0.18 um 0.045 nA. The column's WE device (XN1 or XN3, whichever sits over the data device
+  that is on) gave 0.25 nA alone, the sense amplifier's tail 0.19 nA through its reset devices and the
+  input pair, and the 1 um set and reset devices of the output latch and the Q buffer's NMOS about 0.1 nA
+  each.
+- Narrow PMOS at 0.25 um. The kit's bin for 0.42 um to 0.55 um width and 0.25 um to 0.5 um length leaks far
+  more than its neighbours: a 0.42 um pfet_01v8 at 0.25 um passes 0.139 nA at ff and 0.354 nA at fs, against
+  0.016 nA and 0.043 nA at 0.84 um. The column's DQ inverter (XP10) and the output latch's keepers (XP34,
+  XP35) are of that size.
+- Everything else, mostly junctions and devices at 0.25 um, about 0.05 nA a block.
+
+A single-device deck at 105 C, 1.98 V (the kit's own corners, drain at VDD, gate and source at the rail)
+chose the sizes. Off currents at ff, with the drive at ss, -40 C, 1.62 V beside them:
+
+| Device | W / L (um) | Off, ff, 105 C (nA) | Off, fs, 105 C (nA) | On, ss, -40 C (uA) |
+|---|---|---|---|---|
+| nfet_01v8 | 2 / 0.15 | 0.256 | 0.034 | 771 |
+| nfet_01v8 | 2 / 0.18 | 0.045 | 0.011 | 676 |
+| nfet_01v8 | 0.42 / 0.15 | 0.034 | 0.002 | 124 |
+| nfet_01v8 | 0.42 / 0.18 | 0.006 | 0.002 | 118 |
+| pfet_01v8 | 0.42 / 0.25 | 0.139 | 0.354 | 22.1 |
+| pfet_01v8 | 0.42 / 0.5 | 0.003 | 0.004 | 11.5 |
+| pfet_01v8_hvt | 0.42 / 0.25 | 0.007 | 0.010 | 20.3 |
+
+nfet_01v8 has no high-Vt variant, and 0.18 um is where its leakage falls most: 0.25 um and 0.35 um at
+0.42 um width leak more than 0.18 um in the kit's bins. A stack was not needed anywhere, because the write
+driver already stacks its WE device on its data device, and only the branch whose data device is on leaves
+one device to hold the bitline.
+
+**The change.** Device by device (commit 194937e):
+
+| Block | Device | Was | Now | Why |
+|---|---|---|---|---|
+| column | XN1, XN3 (WE) | nfet 2 / 0.15 | nfet 2 / 0.18 | alone against the precharged bitline when the data device is on |
+| column | XN10, XN11 (DQ inverters) | nfet 0.42 / 0.15 | nfet 0.42 / 0.18 | one is off with VDD across it for either DQ |
+| column | XP10 (DQ inverter) | pfet 0.42 / 0.25 | pfet_01v8_hvt 0.42 / 0.25 | the leaky narrow bin; high Vt keeps the size and 92% of the drive |
+| column | XP11 | pfet 0.84 / 0.25 | pfet_01v8_hvt 0.84 / 0.25 | off with DQ low |
+| sense | XN0 (tail) | nfet 2 / 0.15 | nfet 2 / 0.18 | the idle tail sits near VDD through the input pair |
+| sense | XN32, XN33 (set, reset) | nfet 1 / 0.15 | nfet 1 / 0.18 | one is off with VDD across it for either Q |
+| sense | XN36, XN37 | nfet 0.42 / 0.15 | nfet 0.42 / 0.18 | off with S and R low |
+| sense | XN34, XN35 (keepers) | nfet 0.42 / 0.15 | nfet 0.42 / 0.18 | one is off for either Q |
+| sense | XP34, XP35 (keepers) | pfet 0.42 / 0.25 | pfet 0.42 / 0.5 | the leaky narrow bin; a keeper can be weak, and a weaker one is overpowered sooner |
+| sense | XN20 (Q buffer) | nfet 1 / 0.15 | nfet 1 / 0.18 | off while Q is high |
+
+**After.** The same decks on commit 194937e (`make block-leakage`, schematic, 105 C):
+
+| Corner | VDD | Column, DQ low (nA) | Column, DQ high (nA) | Sense, Q high (nA) | Sense, Q low (nA) | Total (nA) |
+|---|---|---|---|---|---|---|
+| tt | 1.62 V | 0.0332 | 0.0330 | 0.0958 | 0.0987 | 2.110 |
+| tt | 1.98 V | 0.0378 | 0.0420 | 0.1022 | 0.1052 | 2.356 |
+| ss | 1.62 V | 0.0251 | 0.0249 | 0.0837 | 0.0854 | 1.768 |
+| ss | 1.98 V | 0.0283 | 0.0330 | 0.0881 | 0.0898 | 1.965 |
+| ff | 1.62 V | 0.0632 | 0.0632 | 0.1373 | 0.1440 | 3.316 |
+| ff | 1.98 V | 0.0757 | 0.0798 | 0.1540 | 0.1613 | 3.858 |
+| sf | 1.62 V | 0.0697 | 0.0695 | 0.1357 | 0.1300 | 3.287 |
+| sf | 1.98 V | 0.0821 | 0.0863 | 0.1522 | 0.1449 | 3.816 |
+| fs | 1.62 V | 0.0222 | 0.0233 | 0.1243 | 0.1465 | 2.718 |
+| fs | 1.98 V | 0.0243 | 0.0301 | 0.1334 | 0.1588 | 3.021 |
+
+At ff, 1.98 V the 16 columns and 16 sense amplifiers went from 18.9 nA to 3.86 nA, and the worst corner is
+now ff at 3.86 nA. What remains in the sense amplifier is the reset path through XP7, XP8, the input pair and
+the tail (0.07 nA together), the S and R inverters' NMOS carrying their PMOS's leakage, and junctions. In the
+column it is the precharge devices' junctions and the two write stacks.
+
+The longer NMOS cost some speed in the read and almost none in the write (0.6228 ns at ss, -40 C against
+0.6219 ns in the datasheet's run). On the access bench at ss, -40 C the read
+went from 4.4775 ns to 4.5213 ns (+44 ps, of which 6 ps is SAE rising later behind the larger tail gate and
+the rest the slower tail and output stage), and at fs, -40 C from 3.541 ns to 3.600 ns (`signoff sim
+signoff/plumwell.toml access --corner ss --at temp=-40` on a copy of commit 35e45b5 and on commit 1e0563a,
+and `--corner fs --at temp=-40` on both, extracted row). Because SAE comes a little later, the split at SAE
+grew at ss, -40 C from 385.7 mV to 402.8 mV and at fs, -40 C from 259.9 mV to 270.0 mV. The remaining rows on
+commit 1e0563a (extracted row, the other blocks schematic):
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| read_access | at most 5 ns | 4.5213 ns at -40 C, 4.3234 ns at 105 C | `access --corner ss` |
+| bitline_split_at_sae | at least 150 mV | 402.8 mV at -40 C, 348.8 mV at 105 C | `access --corner ss` |
+| bitline_split_at_sae_fast | at least 100 mV | 164.8 mV at -40 C, 241.9 mV at 105 C | `access --corner ff` |
+| bitline_split_at_sae_fs_cold | at least 100 mV | 270.0 mV | `access --corner fs --at temp=-40` |
+| write_time, write_read_back | at most 3 ns, 0 | 0.6228 ns, 0 | `write --corner ss` |
+| write_mismatch | at most 3 ns, worst of 30 | 0.4676 ns at sf (mean 0.4364, sigma 0.0183), every sample flipped | `write_mismatch` |
+| average_power | at most 400 uW | 339.1 uW | `power --corner tt` |
+| function_typical | 0 errors | 0 (VRBB dip 37.87 mV, VFBB dip 9.78 mV) | `macro --corner tt` |
+
+The sense_offset rows read +33.2 / -29.0 mV at ss and +35.1 / -30.1 mV at fs (mean plus or minus 3 sigma of
+30, `signoff sim signoff/plumwell.toml sense_offset` on commit 194937e, schematic), against +27.8 / -29.2 mV
+and +28.0 / -28.4 mV before. The sense amplifier is not the cause. A copy of commit 35e45b5 with only the new
+sense amplifier reads +26.9 / -27.8 mV at fs in the same bench, and the block deck of 30 amplifiers on one
+ramp (benches/blocks/sense_offset.sp with the _mm models) gives a sigma of 8.93 mV against 9.30 mV at ss,
+-40 C, and 10.23 mV against 10.71 mV at fs, 105 C, new against old. The column sits ahead of the amplifier in
+the offset deck, and its two high-Vt devices draw their mismatch through another model card, so every device
+after them gets another draw of the fixed seed. The rows keep a margin of 15 mV.
+
+The access bench at ff reads an access-well peak of 0.461 V at -40 C and 0.474 V at 105 C, above the 0.45 V
+that the well_peak rows hold at ss and fs, and a device voltage of 2.759 V at ff, -40 C. Neither row is judged
+at ff, and neither figure comes from the column or the sense amplifier.
+
+## Write under mismatch at fs, -40 C
+
+The write_mismatch row runs at sf, -40 C, which its reason calls the weak access device against the strong
+pull-up. In this kit sf is the fast-NMOS corner, so the hardest write, a slow access device against a fast
+pull-up, is fs, -40 C, 1.62 V. benches/write_mismatch_fs_cold.sp is the same deck with the sequencer's edges
+at that corner. They come from the write bench at fs, -40 C, in a scratch copy of its deck that saved DEC_EN,
+PCH_N, WE and WL_EN and ran at a 20 ps step. The access bench at its 100 ps step puts WL_EN 2.399 ns after
+CLK at the same corner, 0.22 ns later, as the design review of the built macro found at ss. The finer figures
+are taken because they are nearer the circuit. The coarser ones would shorten the word line by about 0.22 ns,
+which is far less than the write's margin below. Each edge is placed from the CLK edge that
+starts it, at the fastest cycle (CLK 4.5 ns high, 2.5 ns low), with the ramp of its 10-90% time in that bench:
+
+| Edge | From | Delay (ns) | 10-90% (ps) |
+|---|---|---|---|
+| DEC_EN rising | CLK rising | 0.303 | 92 |
+| PCH_N rising | CLK rising | 0.740 | 331 |
+| WE rising | CLK rising | 1.216 | 410 |
+| WL_EN rising | CLK rising | 2.175 | 99 |
+| WL_EN falling | CLK falling | 0.598 | 66 |
+| WE falling | CLK falling | 0.701 | 155 |
+| DEC_EN falling | CLK falling | 0.768 | 70 |
+| PCH_N falling | CLK falling | 1.315 | 164 |
+
+The word line of row 0 is then high for 2.880 ns (50% to 50%, shortest of both writes and of 30 samples), and
+the deck prints it as word_line_high_ns. The bench is write_mismatch_fs_cold in the sign-off configuration,
+with the post of write_mismatch, and has no row yet.
+
+Over 30 samples at fs, -40 C, 1.62 V every cell flipped both ways, and the write time (word line at 50% to
+90% of the rising node's final level) was 0.4316 ns at worst, 0.4043 ns on average, with a sigma of
+0.0151 ns (`signoff sim signoff/plumwell.toml write_mismatch_fs_cold --corner fs --at temp=-40 --samples
+30` on commit 1e0563a, schematic). The nominal cell takes 0.402 ns. That is about 2.45 ns inside the word
+line's high time.
+
+fs is nonetheless not the corner of the longest write time. The same bench at sf reads 0.4676 ns at worst
+(mean 0.4364 ns), because after the cell has flipped, the rising node is pulled the rest of the way by the
+cell's long pull-up, which is slow at sf. The flip itself is later at fs. From the same runs' waveforms, the
+word line at 50% to the point where Q and QB cross takes 0.140 ns at worst and 0.129 ns on average at fs,
+against 0.120 ns and 0.093 ns at sf. So fs, -40 C has the least write margin and sf, -40 C the longest time to
+90%, and both are far inside the word line's high time. A row at fs would be judged against that high time.
+
+**Run times.** On the 8-core machine with other runs beside it, one thread a run: `make block-leakage` 94 s of
+wall time at two runs at once, write_mismatch_fs_cold about 25 s a sample (30 samples in about 13 minutes on
+one core), the macro bench at tt 17 minutes.
