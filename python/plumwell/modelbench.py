@@ -192,9 +192,10 @@ def path_deck(corner):
     nodes += [f"{name}{bit}" for bit in range(PATH_COLUMNS_FULL) for name in ("bl", "blb", "q")]
     end = stimulus.end_time(PATH_SEQUENCE, PATH_CLOCKING) + 6e-9
     vectors = " ".join(f"v({node})" for node in nodes)
-    # The access bench's largest step, because the delay chain's timing moves with it (by 0.2 ns at ss, -40 C
-    # between 50 and 100 ps) and the model is compared with that bench.
-    lines += [".control", f"save {vectors}", f"tran 5p {end:.4g} 0 25p", "set wr_singlescale", "set wr_vecnames",
+    # The model is fitted from this deck and compared with the whole-macro deck below at the same step, so the
+    # two agree whatever it is. They stay at 100 ps, a quarter of the time of the access bench's 25 ps, which
+    # moves their delay chain by about 0.2 ns at ss, -40 C (design notes, access time step).
+    lines += [".control", f"save {vectors}", f"tran 10p {end:.4g} 0 100p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata path.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -256,7 +257,7 @@ def access_deck(corner):
     nodes = ["clk", "vdd"] + [f"q{bit}" for bit in range(stimulus.BITS)] + ["xmacro.sae", "xmacro.wl_en"]
     vectors = " ".join(f"v({node})" for node in nodes)
     end = stimulus.end_time(ACCESS_SEQUENCE, ACCESS_CLOCKING)
-    lines += [".control", f"save {vectors}", f"tran 5p {end:.4g} 0 25p", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", f"save {vectors}", f"tran 10p {end:.4g} 0 100p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata access.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -196,7 +196,7 @@ few points, with three ngspice runs at once. Each writes a table and a plot into
 | Folder | Contents |
 |---|---|
 | layout/ | the drawn row leaf, one Magic Tcl script on the kit's device generators; `make layout` writes build/gds/plumwell_row.gds and the well loads measured from it (build/plumwell_wells.sp by python/plumwell/wellload.py) |
-| spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier, replica word line, power-on node, word-line keeper), the well load, the array, baseline and macro levels typed out by scripts/make_netlists.py, and the routed sequencer typed out by scripts/sequencer_routed.py |
+| spice/ | one hand-written subcircuit a block (bitcell, row, row controller, decoder, column, sense amplifier, replica word line, power-on node, access-well clamp, word-line keeper), the well load, the array, baseline and macro levels and the idle bench's macro with a supply pin a block, typed out by scripts/make_netlists.py, and the routed sequencer typed out by scripts/sequencer_routed.py |
 | rtl/ | the sequencer in SystemVerilog |
 | model/ | the real-number model of the macro (plumwell_model, with the core in plumwell_core) and its Icarus bench |
 | tb/ | the sequencer's gate-level testbench and reset test for Icarus |

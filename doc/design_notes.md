@@ -1509,8 +1509,10 @@ driver well by 0.1 mV against its 30 mV row), the device voltage by 0.4%, and th
 split is the difference of two moving bitlines read at the SAE edge, so it amplifies the small shift of that
 edge. It converges from above (89, 18 and 7 mV between successive steps), so at 25 ps it reads about 3% above
 the converged value, which is 270 mV against the 150 mV row at this corner. The access and access_safe benches
-now run at 25 ps, and so do the model bench's transistor decks, which are compared with the access bench. A
-halving of 12.5 ps was not run, because a run at that step takes about 20 minutes on a loaded machine. The macro
+now run at 25 ps. The model bench's transistor decks stay at 100 ps: the model is fitted from its path deck and
+compared with its own whole-macro deck at the same step, and at 25 ps those decks took 12 to 13 minutes a corner
+in a loaded sign-off run. A halving of 12.5 ps was not run, because a run at that step takes about 20 minutes
+on a loaded machine. The macro
 bench stays at 200 ps, and its wells' order check is not covered by this study.
 
 ## Back-to-back accesses of one word
