@@ -4,8 +4,12 @@ Plumwell design review
 The plan was reviewed twice before the circuits were built, by readers who had only the specification and
 the plan. Each finding below is a concrete failing case with the fix we adopted and the bench, row or
 record that covers it. Identifiers R1 to R9 come from the first review and S1 to S4 from the second. Those starting with L
-come from the review of the first landed macro, which read the netlists and benches after they were built.
-A finding whose part is not built yet says so, and its rule is written into that part's description.
+come from the review of the first landed macro, which read the netlists and benches after they were built,
+and those starting with M from the review of the built macro, which also ran its own decks of the idle
+periphery. A finding whose part is not built yet says so, and its rule is written into that part's description.
+Run F below is `signoff run signoff/plumwell.toml` on commit 53e21cf, stopped after 55 minutes, before its
+idle, sense offset, write under mismatch, TRIM-high macro and fault runs and with the macro runs at ss and ff
+cut off by the 30-minute time-out that the whole-macro benches now raise (extracted row).
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +225,76 @@ A finding whose part is not built yet says so, and its rule is written into that
        0.294 V at WL 10% with VFBB at 0.33 V (same CI run).
      - ``wells_in_order_fs_cold``, ``driver_well_at_wl10_fs_cold``, ``access_well_at_wl10_fs_cold`` and
        ``well_peak_fs_cold`` rows.
+   * - M1
+     - The macro idle at 105 C drew 140 to 700 times its array: 19.1 uW at ff, 1.98 V and 1.41 uW at tt,
+       1.62 V, almost all in minimum-length PMOS of the decoder and replica that are off with VDD across them.
+     - serious
+     - A whole-macro idle bench with a supply source a block, read from a 2 us transient once settled, prints
+       each pin's current and each block's share at every corner and both supplies. Every periphery device that
+       is off in idle with the full supply across it now uses the high-Vt PMOS, a 0.18 um channel or a long
+       keeper, chosen device by device (design notes, read path idle leakage and idle leakage of the columns and
+       sense amplifiers). The decoder and replica fell from 9.57 uA to 7.4 nA at ff, 1.98 V, and the columns and
+       sense amplifiers from 18.9 to 3.9 nA (block decks). The landed macro's table is in the design notes (the
+       macro idle at its pins). The sequencer's standard cells are now the largest share, and the sleep mode
+       that would switch them off is not built yet.
+     - ``idle_power`` row at every corner and both supplies, 105 C; the idle bench's per-pin and per-block
+       figures.
+   * - M2
+     - The access well peaked at 0.446 V at ss and, unjudged, at 0.473 V at ff, 105 C, against 0.45 V, with
+       VFBB at 0.33 V.
+     - serious
+     - The word-line drivers became high-Vt devices left at 2 um for a slower edge, and VFBB moved to 0.28 V.
+       The access well now peaks at 0.375 and 0.385 V at ss (-40 and 105 C), 0.391 and 0.413 V at ff and
+       0.387 V at fs, -40 C, and at 0.348 to 0.373 V in the macro bench at tt, sf and fs (run F). The access
+       well reads 0.276 V or more when the word line reaches 10%. The datasheet gives 0.28 V as the only level
+       at which every row was run.
+     - ``well_peak_margin`` (0.42 V at ss and ff, both temperatures), ``well_peak_margin_fs_cold`` and
+       ``well_peak_fastest`` (macro bench, every corner) rows.
+   * - M3
+     - The model's read time is a sum of intervals from a deck that holds the same transistors as the access
+       bench, so its agreement cannot fail, and its word line does not wait for the wells.
+     - serious
+     - Not built yet. It comes with the model built from block decks, together with the sleep mode.
+     - Open; ``model_read_access`` is still judged as before.
+   * - M4
+     - The write under mismatch ran at sf, -40 C, named as the weak access device, but sf is the fast-NMOS
+       corner of this kit.
+     - serious
+     - A deck at fs, -40 C, 1.62 V with the sequencer's edges at that corner and the fastest cycle's word
+       line (2.88 ns high). Over 30 samples every cell flipped both ways, at worst in 0.432 ns (write under
+       mismatch bench on commit 1e0563a, schematic). The sf row stays, because the pull to 90% after the flip
+       is slowest there.
+     - ``write_mismatch_fs_cold`` row (2.8 ns, 30 samples); ``write_mismatch`` at sf.
+   * - M5
+     - The power-up access-well row was met by a clamp and then dropped for 0.9 nW of standby power, and the
+       device-voltage rows were called out of reach while their excess was partly an artefact of simulation.
+     - serious
+     - Native clamps from each access well to VRBB now stand in the power-on node's p-well at VRBB, where
+       their diffusions see no bias in standby. The access well peaks at 0.117 to 0.205 V over every supply
+       order (run F), for 32 to 38 pW more standby power in the array. The device-voltage rows were run with
+       a charge tolerance of 1e-16 and, for the access bench, at its new 25 ps step. Neither brings them to
+       1.98 V, and the pending reasons now name the sequencer cells that set them.
+     - ``powerup_access_well_peak`` (met); ``access_device_voltage``, ``access_device_voltage_fs_cold`` and
+       ``powerup_device_voltage`` (open, listed as pending).
+   * - M6
+     - The function sequence never accessed one row twice in a row, though the wells' release outlasts the CLK
+       low phase.
+     - moderate
+     - The macro bench reads word 7 twice, writes it and reads it again at the fastest cycle. On the landed
+       circuit at ss the run had no wrong bit and no access out of order (design notes, back-to-back accesses
+       of one word), and in run F tt, sf and fs read 0 errors.
+     - ``function_corners`` and ``function_typical`` with the new sequence.
+   * - M7
+     - CLK to WL_EN moved from 3.12 to 2.74 ns with the time step, so the 100 ps step flattered the wells'
+       lead over the word line.
+     - moderate
+     - The access bench was run at 100, 50, 25 and 12.5 ps at ss, -40 C (design notes, access time step).
+       Halving 25 ps moves every time by under 0.5% and the split at SAE by 2.4%, so the access and
+       access_safe benches run at 25 ps.
+     - The design note with the runs; the access bench's step.
+   * - M8
+     - Each controller has its own p-well junction, the rails' MIM takes 2.3 times the rows' area, and the
+       datasheet gives no macro area.
+     - moderate
+     - Not built yet. It comes with the drawn array.
+     - Open.

@@ -26,46 +26,60 @@ fallen.
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
 controller), which is drawn and extracted, and the sequencer, which is placed and routed with the kit's
 standard cells and simulated as transistors with its extracted wire capacitance. Every bench of the macro
-simulates the extracted row with the well loads measured from its drawn wells. The rails sit at VFBB = 0.33 V
+simulates the extracted row with the well loads measured from its drawn wells. The rails sit at VFBB = 0.28 V
 and VRBB = -0.3 V (benches/common/rails.sp). The sense amplifiers fire when both the sequencer's request and a
-replica word line (spice/plumwell_replica.sp) are high. While VDD ramps, a native keeper on every word line,
-held on by one power-on node per array, keeps the word lines low (spice/plumwell_wlkeeper.sp and
-spice/plumwell_poweron.sp).
+replica word line (spice/plumwell_replica.sp) are high. While VDD ramps, a native keeper on every word line
+and a native clamp on every access well, held on by one power-on node per array, keep the word lines low and
+the access wells near VRBB (spice/plumwell_wlkeeper.sp, spice/plumwell_wellclamp.sp and
+spice/plumwell_poweron.sp). Every periphery device that is off in idle with the full supply across it is a
+high-Vt PMOS, a 0.18 um NMOS or a long keeper, so that the macro idles at the scale of its array.
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its view and run. The worst cases are
-below. Unless a row says otherwise, its figure comes from the sign-off as CI runs it (`signoff run
-signoff/plumwell.toml` from .ci/run on a clean clone of commit 01ee6fb), with the extracted row. The model
-rows come from `signoff sim signoff/plumwell.toml model --corner C` at every corner on commit b47cc62, which
-corrected the model bench's netlist after that run and differs from 01ee6fb in no circuit.
+below, with the extracted row. Run F is `signoff run signoff/plumwell.toml` on commit 53e21cf, which was
+stopped after 55 minutes, before its idle, sense offset, write under mismatch, TRIM-high macro, sequencer and
+fault runs; its macro runs at ss and ff hit the 30-minute time-out that the whole-macro benches have since
+raised. The hold and read margins simulate the bitcell alone, which has not changed since the sign-off run of
+.ci/run on commit 01ee6fb, and the sequencer's rows come from that run too, since its RTL and flow have not
+changed either.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
-| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.492, sf 0.500; tt 0.922, ss 1.472, fs 1.688 | 1.62 V | met at ff and sf; out of reach at tt, ss and fs, pending |
-| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.500 | sf, 1.62 V | missed, gates nothing |
-| hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf | met |
-| read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf | met |
-| read_access | at most 5 ns | 4.478 ns (105 C: 4.280 ns) | ss, -40 C | met |
-| read_access_stretch | at most 3 ns (stretch) | 4.478 ns | ss, -40 C | missed, gates nothing |
-| write_time | at most 3 ns | 0.622 ns | ss, -40 C | met |
-| average_power | at most 400 uW | 341.1 uW | tt | met |
-| function_typical, function_corners | 0 errors | 0 | every corner | met |
-| startup | 0 rows forward | 0 | every corner | met |
-| model_read_access | within 15% of transistors | 1.49% | sf | met at every corner |
-| sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty | met |
-| sequencer_reset | 0 unknown outputs | 0 | gate level | met |
-| sequencer_route | 0 violations | 0 | flow | met |
-| sequencer_setup_slack | at least 0 | 0.00 ns (the input latches borrow) | slow Liberty | met |
-| sequencer_hold_slack | at least 0 | 0.1248 ns | fast and slow Liberty | met |
+| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.493, sf 0.501; tt 0.925, ss 1.477, fs 1.693 | 1.62 V, run F | met at ff and sf; out of reach at tt, ss and fs, pending |
+| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.501 | sf, 1.62 V, run F | missed, gates nothing |
+| hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf, 01ee6fb | met |
+| read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf, 01ee6fb | met |
+| read_access | at most 5 ns | 4.279 ns (105 C: 4.024 ns) | ss, -40 C, run F | met |
+| read_access_stretch | at most 3 ns (stretch) | 4.279 ns | ss, -40 C, run F | missed, gates nothing |
+| write_time | at most 3 ns | 0.698 ns | ss, -40 C, run F | met |
+| average_power | at most 400 uW | 342.4 uW | tt, run F | met |
+| function_typical, function_corners | 0 errors | 0 | tt, sf and fs in run F | met there; ss and ff timed out in run F |
+| startup | 0 rows forward | 0 | every corner, run F | met |
+| model_read_access | within 15% of transistors | 0.360% | sf, run F (model decks at 25 ps) | met at every corner |
+| sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty, 01ee6fb | met |
+| sequencer_reset | 0 unknown outputs | 0 | gate level, 01ee6fb | met |
+| sequencer_route | 0 violations | 0 | flow, 01ee6fb | met |
+| sequencer_setup_slack | at least 0 | 0.00 ns (the input latches borrow) | slow Liberty, 01ee6fb | met |
+| sequencer_hold_slack | at least 0 | 0.1248 ns | fast and slow Liberty, 01ee6fb | met |
 
-Rows of our own, from the design reviews, are in the datasheet. All of them are met except the device-voltage
-rows of the access and power-up benches and the power-up peaks of the wells, which are listed in
-signoff/pending with their figures, their three design attempts and the reasons.
+Rows of our own, from the design reviews, are in the datasheet. All of them that run F reached are met
+except the device-voltage rows of the access and power-up benches and the power-up peak of the driver wells,
+which are listed in signoff/pending with their figures and reasons.
 
 The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and out of reach where
 their n+ junctions carry most of the power (tt, ss and fs). The design notes keep the three design attempts
-at every corner, the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`) and the analysis. At VRBB -0.3 V,
-105 C and 1.62 V the biased array draws 37.3 pW a bit at tt against 40.4 pW for the grounded-body array, and
-72.6 pW against 147.4 pW at ff (standby bench in the same CI run, extracted row).
+at every corner, the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`) and the analysis, and doc/attempts/
+holds the records of the attempts on the controller and the drawn row. At VRBB -0.3 V, 105 C and 1.62 V the
+biased array draws 37.4 pW a bit at tt against 40.4 pW for the grounded-body array, and 72.7 pW against
+147.4 pW at ff (standby bench, run F).
+
+### The macro idle at its pins
+
+A user of the macro sees its pins, not its array. The idle bench (benches/idle.sp) runs the whole macro with
+every block on a supply source of its own, three accesses and then 2 us with CLK low and CEN high, at 105 C,
+every corner and both supplies, and prints each pin's current and each block's power. The idle_power row
+holds the power from every pin (VDD, VDDL, VFBB and VRBB) to 300 nW.
+
+IDLE_TABLE
 
 ![Read access at ss, -40 C](doc/access_ss.png)
 ![Hold butterfly at tt](doc/hold_butterfly_tt.png) ![Read butterfly at tt](doc/read_butterfly_tt.png)
@@ -146,7 +160,7 @@ sim signoff/plumwell.toml access --corner ss` on commit ac5307d, extracted row).
 | A[3:0], D[15:0] | input | VDD | word address and write data, set up before the rising CLK edge |
 | Q[15:0] | output | VDD | read data, held until the next read |
 | VDD, VSS | supply | 1.62 to 1.98 V | core supply, n-wells and deep n-well |
-| VFBB | bias rail | 0.33 V, at most 0.45 V | access well of the selected row |
+| VFBB | bias rail | 0.28 V | access well of the selected row; every row was run at this level only |
 | VRBB | bias rail | -0.3 V, not below -0.4 V | both wells of idle rows, controller p-well |
 
 | Setting | CLK high, at least | CLK low, at least |

@@ -18,11 +18,12 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 |---|---|---|---|
 | Organisation | 16 words x 16 bits | | |
 | Supply | 1.62 to 1.98 V | -40 to 105 C | |
-| Read access, decoder clock edge to sense output | 4.478 ns (4.280 ns at 105 C) | ss, 1.62 V, -40 C | extracted row, run A |
-| Write, word line rise to 90% of the cell's final level | 0.622 ns | ss, 1.62 V, -40 C | extracted row, run B |
-| Average power | 341.1 uW | tt, 1.8 V, 27 C, 50 MHz, reads and writes alternating | extracted row, run B |
-| Standby power a bit, biased | 37.3 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run B |
-| Standby ratio against grounded bodies | 0.922 at tt, 0.492 at ff | 105 C, 1.62 V | extracted row, run B |
+| Read access, decoder clock edge to sense output | 4.279 ns (4.024 ns at 105 C) | ss, 1.62 V, -40 C | extracted row, run F |
+| Write, word line rise to 90% of the cell's final level | 0.698 ns | ss, 1.62 V, -40 C | extracted row, run F |
+| Average power | 342.4 uW | tt, 1.8 V, 27 C, 50 MHz, reads and writes alternating | extracted row, run F |
+| Macro idle power, every pin | IDLE_MAIN | 105 C, CLK stopped, CEN high | extracted row, run G |
+| Standby power a bit, biased array | 37.4 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run F |
+| Standby ratio against grounded bodies | 0.925 at tt, 0.493 at ff | 105 C, 1.62 V | extracted row, run F |
 | Hold SNM, mean less 3 sigma | 508.5 mV at sf (632.4 mV at tt) | 30 samples | schematic cell, run B |
 | Read SNM, mean less 3 sigma | 223.4 mV at sf (282.5 mV at tt) | 30 samples, PWA at VFBB | schematic cell, run B |
 | Drawn row | 85.7 um x 6.8 um | sixteen cells and their controller | layout, run D |
@@ -41,29 +42,32 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 | Q[15:0] | output | VDD | read data, held until the next read |
 | VDD | supply | 1.62 to 1.98 V | core supply, n-wells and deep n-wells |
 | VSS | supply | 0 V | ground, driver well of the selected row |
-| VFBB | bias rail | 0.33 V, at most 0.45 V | access well of the selected row |
+| VFBB | bias rail | 0.28 V | access well of the selected row |
 | VRBB | bias rail | -0.3 V, not below -0.4 V | both wells of idle rows, the controllers' p-well |
 
-The bias rails come from off the macro. VFBB must not exceed 0.45 V, above which the access well's
-junctions to the cells' n+ begin to conduct. VRBB must not go below -0.4 V, because the kit's nfet_01v8
+The bias rails come from off the macro. VFBB is 0.28 V, the only level at which every row was run. The word
+line's edge kicks the addressed access well up to 0.13 V above VFBB (0.413 V at ff, 105 C), which must stay
+30 mV under the 0.45 V at which the access well's junctions to the cells' n+ begin to conduct, and the access
+well must be at 0.25 V or above when the word line reaches 10% (0.276 V at fs, -40 C). Those two margins (7 mV
+up and about 26 mV down, run F) bound the level, and a range around 0.28 V has not been simulated. VRBB must not go below -0.4 V, because the kit's nfet_01v8
 model holds no gate-induced drain leakage (GIDL), so the cost of deeper reverse bias is not proven by any
 simulation here. Both rails feed a MIM capacitance on the macro (7.4 pF on VFBB, 37 pF on VRBB).
 
 ## Operation
 
-An access begins when CLK rises with CEN low. The steps at ss, -40 C, 1.62 V, from the access bench (run A,
+An access begins when CLK rises with CEN low. The steps at ss, -40 C, 1.62 V, from the access bench (run F,
 extracted row), in ns after CLK rises:
 
 | Step | Event | Time (ns) |
 |---|---|---|
-| 1 | DEC_EN rises, the decoder is enabled | 0.374 |
-| 2 | RS of the addressed row at 50% | 0.908 |
-| 3 | PWD within 30 mV of VSS | 2.043 |
-| 4 | PWA at VFBB - 0.15 V | 2.157 |
-| 5 | WL_EN rises | 3.101 |
-| 6 | word line at 10% and 50% | 3.472 and 3.593 |
-| 7 | SAE rises | 3.828 |
-| 8 | sense output valid | 4.478 |
+| 1 | DEC_EN rises, the decoder is enabled | 0.376 |
+| 2 | RS of the addressed row at 50% | 0.905 |
+| 3 | PWD within 30 mV of VSS | 2.023 |
+| 4 | PWA at VFBB - 0.15 V | 2.068 |
+| 5 | WL_EN rises | 2.882 |
+| 6 | word line at 10% and 50% | 3.310 and 3.450 |
+| 7 | SAE rises | 3.638 |
+| 8 | sense output valid | 4.279 |
 
 ```
 CLK      ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________/‾‾‾
@@ -84,7 +88,8 @@ the word line is up, and SAE stays low. The input latches reopen once DEC_EN has
 
 ![Read access at ss, -40 C](access_ss.png)
 
-The plot is the access bench at ss, -40 C, 1.62 V (run A, extracted row), drawn by scripts/plot_results.py.
+The plot is the access bench at ss, -40 C, 1.62 V (run A, extracted row, on the circuit before the periphery's
+high-Vt devices and VFBB at 0.28 V), drawn by scripts/plot_results.py.
 
 ## Timing requirements
 
@@ -105,16 +110,17 @@ bench runs back-to-back accesses at the shortest CLK high and low of each settin
 ## Power-up
 
 The supplies and both rails may come up in any order. RSTN must be low until all of them are up, and CLK
-may then start. A native keeper on every word line, held on by a power-on node that follows VDD while no
-thick-oxide device conducts, keeps the word lines below 7.4% of the final VDD during the ramp. The wells
-are not held until VDD reaches about 1 V, when the controllers' thick-oxide switches take them to VRBB.
-Until then they follow the deep n-well up to 0.81 V (access wells) and 730 mV (driver wells). No
-data is held before the first power-up, and every row is in standby once the supplies are up (power-up
-bench, six supply orders each ramped in 100 ns, run B, extracted row).
+may then start. A power-on node follows VDD while no thick-oxide device conducts and holds on a native keeper
+on every word line and a native clamp from every access well to VRBB. The word lines stay below 6.8% of the
+final VDD and the access wells below 0.205 V during the ramp. The driver wells are not held until VDD reaches
+about 1.3 V, when the controllers' standby switches take them to VRBB, and until then they follow the deep
+n-well up to 734 mV. No data is held before the first power-up, and every row is in standby once the supplies
+are up (power-up bench, six supply orders each ramped in 100 ns, run F, extracted row).
 
 ## How the figures were made
 
-Every figure names its view and its run. The views are:
+Every figure names its view and its run. Runs A, B, C and E predate the periphery's high-Vt devices, VFBB at
+0.28 V and the access-well clamps, and their figures describe that earlier circuit. The views are:
 
 - extracted row: the macro with the drawn row leaf extracted (devices and wiring capacitance) and the well
   loads measured from the drawn wells, the other blocks as transistor schematics, and the sequencer as its
@@ -128,6 +134,8 @@ The runs are:
 |---|---|---|
 | A | `signoff sim signoff/plumwell.toml access --corner ss` | ac5307d |
 | B | `signoff run signoff/plumwell.toml`, the sign-off as CI runs it (.ci/run on a clean clone) | 01ee6fb |
+| F | `signoff run signoff/plumwell.toml`, stopped after 55 minutes, before its idle, sense offset, write under mismatch, TRIM-high macro, sequencer and fault runs, with its macro runs at ss and ff timed out | 53e21cf |
+| G | `signoff run signoff/plumwell.toml` from .ci/run on a clean clone | 072c179 |
 | C | `signoff sim signoff/plumwell.toml model --corner C`, every corner | b47cc62 |
 | D | `signoff run signoff/plumwell_row.toml` | b0f44ec |
 | E | `make model-leakage`, `make model-bias-grid` and `make model-supply` | 764d186 |
@@ -200,20 +208,20 @@ Figures from the sign-off run of .ci/run on a clean clone of commit 01ee6fb, and
 
 In standby every row has both wells at VRBB and its controller idle. The standby bench simulates the biased
 macro and a grounded-body array of the same cells side by side at 105 C, and splits the power into the cells'
-channels, their junctions, the controllers and the wells (run B, extracted row, VRBB -0.3 V):
+channels, their junctions, the controllers and the wells (run F, extracted row, VRBB -0.3 V):
 
 | Corner | Ratio, 1.62 V | Ratio, 1.98 V | Biased a bit, 1.62 V | Grounded a bit, 1.62 V |
 |---|---|---|---|---|
-| tt | 0.922 | 0.802 | 37.3 pW | 40.4 pW |
-| ss | 1.472 | 1.292 | 29.4 pW | 20.0 pW |
-| ff | 0.492 | 0.451 | 72.6 pW | 147.4 pW |
-| sf | 0.500 | 0.450 | 80.9 pW | 161.8 pW |
-| fs | 1.688 | 1.536 | 36.0 pW | 21.3 pW |
+| tt | 0.925 | 0.805 | 37.4 pW | 40.4 pW |
+| ss | 1.477 | 1.297 | 29.5 pW | 20.0 pW |
+| ff | 0.493 | 0.452 | 72.7 pW | 147.4 pW |
+| sf | 0.501 | 0.450 | 81.0 pW | 161.8 pW |
+| fs | 1.693 | 1.540 | 36.1 pW | 21.3 pW |
 
 Reverse bias cuts the cells' channel current, which dominates at ff and sf, and raises the current of their
 n+ junctions to the wells, which dominates at tt, ss and fs. At tt, 1.62 V the sixteen cells of a row alone
 draw 0.608 of the grounded cells, so the ratio of 0.6 is out of reach there whatever the controllers draw.
-The controllers take 0.218 of the baseline and the wells' junctions 0.088 at tt.
+The controllers take 0.217 of the baseline at tt, 1.62 V (run F).
 
 The ratio against temperature and VRBB comes from the model (run E), fitted from the standby block deck on
 the schematic leaves at each corner. Against temperature at 1.8 V and VRBB -0.3 V:
@@ -240,6 +248,16 @@ Against VRBB at 105 C and 1.62 V:
 
 The model's ratio below about 50 C rests on operating points near the simulator's current floor, and the
 block column of doc/model_leakage.md gives the ratio straight from the block runs at -40, 27 and 105 C.
+
+## Idle at the pins
+
+The standby figures above are the array's. Idle at the pins, the macro also feeds its decoder, replica word
+line, columns, sense amplifiers, sequencer and power-on node. The idle bench runs the whole macro with a supply
+source a block: three accesses at the fastest cycle, then CLK low, CEN and WEN high and RSTN high for 2 us at
+105 C, and each source's power averaged over the last 200 ns (run G, extracted row). The row idle_power holds
+the total to 300 nW.
+
+IDLE_DATASHEET
 
 ## Bias rails
 
@@ -336,22 +354,24 @@ model reads 1073 mV and the path deck 1081 mV (run C), while the access bench re
 
 ## What is not met
 
-Five rows of our own and one of the specification are not met. Each has had three recorded design attempts,
-and the design notes give the attempts, their figures at every corner and the analysis.
+Four rows of our own and one of the specification are not met. The design notes give the attempts, their
+figures and the analysis. Figures are from run F, extracted row.
 
-| Row | Limit | Best figure, kept circuit | Why it is out of reach |
+| Row | Limit | Best figure, kept circuit | Why |
 |---|---|---|---|
-| standby_leakage_ratio | at most 0.6 | tt 0.922 / 0.802, ss 1.472 / 1.292, fs 1.688 / 1.536 (105 C, 1.62 / 1.98 V) | The cells' n+ junction current, which reverse bias raises, carries most of their power at tt, ss and fs. At tt, 1.62 V the cells alone draw 0.608 of the grounded cells. Met at ff and sf. |
-| access_device_voltage | at most 1.98 V | 2.069 V at ss, -40 C, 2.000 V at 105 C | Nodes inside the kit's latches, clock gate and delay cells, whose netlists carry no junctions, the sequencer's sense NOR and the column's write driver. |
-| access_device_voltage_fs_cold | at most 1.98 V | 2.610 V | The same nodes. The figure itself is a one-step jump inside a latch with no input moving. With a tighter charge tolerance the same circuit reads 2.051 V. |
-| powerup_device_voltage | at most 1.98 V | 2.103 V at ff | At ff the supply is 1.98 V, the limit itself, and the latches' clock node and cells of the array ring above it. Met at tt, ss, sf and fs. |
-| powerup_access_well_peak | at most 0.4 V | 0.805 V at ss | The wells follow the deep n-well up with VDD until the thick-oxide switches conduct. A clamp to VRBB meets the row but adds 0.9 nW of standby power at 105 C, which the standby ratio cannot afford. |
-| powerup_driver_well_peak | at most 30 mV | 729 mV at ss | The driver wells couple up by 100 to 190 mV before any device can conduct, and then follow VRBB, which their junction current lifts by 63 to 100 mV through its feed. |
+| standby_leakage_ratio | at most 0.6 | tt 0.925 / 0.805, ss 1.477 / 1.297, fs 1.693 / 1.540 (105 C, 1.62 / 1.98 V) | Out of reach at tt, ss and fs by three recorded attempts and analysis. The cells' n+ junction current, which reverse bias raises, carries most of their power there. At tt, 1.62 V the cells alone draw 0.608 of the grounded cells. Met at ff and sf. |
+| access_device_voltage | at most 1.98 V | 2.019 V at ss, -40 C, 2.014 V at 105 C | Inner nodes of the sequencer: its sense NOR's stack node, the TRIM mux2i, the kit's clock gate and the WEN latch, whose netlists carry no junctions. A tighter charge tolerance leaves it over 1.98 V. A NAND3 sense gate and a held-stack TRIM gate have not been tried, so the row is open, not out of reach. |
+| access_device_voltage_fs_cold | at most 1.98 V | 2.041 V | The same nodes. The one-step jump to 2.610 V seen at the earlier 100 ps step is gone at 25 ps. |
+| powerup_device_voltage | at most 1.98 V | 2.103 V at ff | At ff the supply is 1.98 V, the limit itself, and the input latches' inner clock node rings above it as the latches close. Met at tt, ss, sf and fs. |
+| powerup_driver_well_peak | at most 30 mV | 734 mV at ss | The driver wells couple up before any device conducts and peak at 1.24 to 1.34 V of VDD, before the controllers' standby switches hold them. A native clamp on each driver well still read 303 mV at ss and raised a device voltage at tt. |
+
+powerup_access_well_peak is now met (at most 0.205 V at ss) by native clamps in the power-on node's p-well,
+which add 32 to 38 pW to the array in standby.
 
 The stretch goals for standby (0.45) and read access (3 ns) are missed and gate nothing. In the gate-level
 sequencer bench the kit's ss Liberty puts WL_EN after the 4.5 ns CLK high time, so that run fails
 (failures_slow_sdf) and is judged by no row. The transistor-level access bench at ss, -40 C raises WL_EN
-3.10 ns after CLK (run A).
+2.88 ns after CLK (run F).
 
 The kit's nfet_01v8 model holds no gate-induced drain leakage. Deeper reverse bias than the -0.3 V of VRBB
 cuts the cells' channel current further at ff and sf in simulation, but its cost in GIDL is not modelled, so

@@ -410,6 +410,16 @@ signoff's runs use (the kit's `ng_nomodcheck` and compatibility mode), and 300 s
 set `.option klu`. The operating-point benches keep the default solver, because with KLU the standby bench
 at ff, sf and fs, 1.98 V settled on a false point that drew about 7 mW from VDD, for both arrays.
 
+**Two macro runs hit the sign-off's 30-minute time-out.** In the sign-off run on commit 53e21cf, with seven
+runs at once on an 8-core machine, the macro bench took 22 minutes at fs, 25 at tt and 29 at sf, and the runs
+at ss and ff were stopped at 30 minutes, the sign-off's default time-out, so function_corners had no figure
+there. The model bench took 12 to 13 minutes a corner with its decks at 25 ps, and the access bench 9 to 11
+minutes at 25 ps. Every run is CPU-bound at full load, so the whole-array runs slow one another through the
+memory they share. The whole-macro benches now carry a time-out of 45 minutes, and the macro and macro_safe
+benches 90. Since the sign-off starts runs in the order of the rows, the TRIM-high macro and the idle rows
+now come first among our own rows, and the model bench's decks are back at 100 ps. That run was stopped after
+55 minutes, before its idle, sense offset, write under mismatch, TRIM-high macro, sequencer and fault runs.
+
 ## Bias rails
 
 **On the drawn row the word line kicked the access well to 0.49 V.** The schematic row saw the addressed
