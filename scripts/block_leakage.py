@@ -3,14 +3,13 @@
 
 import argparse
 import concurrent.futures
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from plumwell.figures import FigureError, read  # noqa: E402
+from plumwell.figures import FigureError, read, revision as revision_of, rewritten_deck  # noqa: E402
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -26,18 +25,11 @@ DECKS = {
 
 def deck_at(deck, corner, vdd):
     """The block deck with the corner's models, the supply and 105 C, and its includes made absolute."""
-    text = deck.read_text()
-    rules = [
+    return rewritten_deck(deck, [
         (r"^(\.lib\s+\S*sky130\.lib\.spice\s+)\w+\s*$", lambda match: f"{match.group(1)}{corner}"),
         (r"^\.temp\s+\S+\s*$", lambda match: f".temp {TEMP}"),
         (r"^\.param\s+vdd=\S+\s*$", lambda match: f".param vdd={vdd}"),
-    ]
-    for pattern, replace in rules:
-        text, count = re.subn(pattern, replace, text, flags=re.MULTILINE)
-        if count != 1:
-            raise ValueError(f"{deck}: {count} lines match {pattern}, not one")
-    return re.sub(r"^\.include\s+(?![/\"])(\S+)",
-                  lambda match: f".include {(deck.parent / match.group(1)).resolve()}", text, flags=re.MULTILINE)
+    ])
 
 
 def run(block, corner, vdd, out):
@@ -52,14 +44,6 @@ def run(block, corner, vdd, out):
     if result.returncode != 0:
         raise FigureError(f"ngspice exited with {result.returncode}, see {log}")
     return read(log.read_text(errors="replace"), names)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-    return f"{head} with uncommitted changes" if dirty else head
 
 
 def table(figures, failures, revision):
@@ -91,7 +75,7 @@ def main(argv=None):
     parser.add_argument("--table", type=Path, default=ROOT / "build/block_leakage.md")
     parser.add_argument("--runs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    revision = commit()
+    revision = revision_of(ROOT)
 
     figures, failures = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.runs) as pool:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
-from plumwell.figures import FigureError, read  # noqa: E402
+from plumwell.figures import FigureError, read, revision as revision_of, rewritten_deck  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -238,19 +238,12 @@ def model_header(crossing, mismatch):
 
 def crossing_deck(deck, crossing):
     """The block deck with the crossing's models, temperature and supply, and its includes made absolute."""
-    text = deck.read_text()
-    rules = [
+    return rewritten_deck(deck, [
         (r"^\.lib\s+\S*sky130\.lib\.spice\s+(\w+)\s*$",
          lambda match: model_header(crossing, match.group(1).endswith("_mm"))),
         (r"^\.temp\s+\S+\s*$", lambda match: f".temp {crossing.temp}"),
         (r"^\.param\s+vdd=\S+\s*$", lambda match: f".param vdd={crossing.vdd}"),
-    ]
-    for pattern, replace in rules:
-        text, count = re.subn(pattern, replace, text, flags=re.MULTILINE)
-        if count != 1:
-            raise ValueError(f"{deck}: {count} lines match {pattern}, not one")
-    return re.sub(r"^\.include\s+(?![/\"])(\S+)",
-                  lambda match: f".include {(deck.parent / match.group(1)).resolve()}", text, flags=re.MULTILINE)
+    ])
 
 
 def run(bench, crossing, out):
@@ -303,14 +296,6 @@ def limit_text(row):
     return ""
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-    return f"{head} with uncommitted changes" if dirty else head
-
-
 def table(figures, failures, revision):
     lines = ["# Crossing runs", "",
              f"Each block's shortest bench at each crossing, on the schematic, nominal devices except the offset "
@@ -353,7 +338,7 @@ def main(argv=None):
     parser.add_argument("--table", type=Path, default=ROOT / "build/crossings.md")
     parser.add_argument("--runs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    revision = commit()
+    revision = revision_of(ROOT)
 
     figures = {crossing.name: {} for crossing in CROSSINGS}
     failures = {}

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
 # ngspice's own words for a measure or expression that did not evaluate
@@ -41,3 +42,24 @@ def read(text, names):
     if missing:
         raise FigureError(f"not printed: {', '.join(missing)}")
     return found
+
+
+def revision(root):
+    """The short commit of the checkout at root, marked where its tracked files differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
+                           text=True, check=True).stdout.strip()
+    return f"{head} with uncommitted changes" if dirty else head
+
+
+def rewritten_deck(deck, rules):
+    """The text of a block deck with each (pattern, replacement) rule applied to exactly one of its lines, and
+    its relative includes made absolute so that it runs from another folder."""
+    text = deck.read_text()
+    for pattern, replace in rules:
+        text, count = re.subn(pattern, replace, text, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"{deck}: {count} lines match {pattern}, not one")
+    return re.sub(r"^\.include\s+(?![/\"])(\S+)",
+                  lambda match: f".include {(deck.parent / match.group(1)).resolve()}", text, flags=re.MULTILINE)
