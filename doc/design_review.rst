@@ -10,6 +10,7 @@ periphery. A finding whose part is not built yet says so, and its rule is writte
 Run F below is `signoff run signoff/plumwell.toml` on commit 53e21cf, stopped after 55 minutes, before its
 idle, sense offset, write under mismatch, TRIM-high macro and fault runs and with the macro runs at ss and ff
 cut off by the 30-minute time-out that the whole-macro benches now raise (extracted row).
+Run G is the sign-off run of .ci/run on a clean clone of commit 072c179 (extracted row).
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +236,9 @@ cut off by the 30-minute time-out that the whole-macro benches now raise (extrac
        keeper, chosen device by device (design notes, read path idle leakage and idle leakage of the columns and
        sense amplifiers). The decoder and replica fell from 9.57 uA to 7.4 nA at ff, 1.98 V, and the columns and
        sense amplifiers from 18.9 to 3.9 nA (block decks). The landed macro's table is in the design notes (the
-       macro idle at its pins). The sequencer's standard cells are now the largest share, and the sleep mode
-       that would switch them off is not built yet.
+       macro idle at its pins). The whole macro now idles at 15.3 to 143.2 nW over every corner and both
+       supplies at 105 C, against 264 nW to 19.1 uW before (run G). The sequencer's standard cells are the
+       largest share at ff and fs, and the sleep mode that would switch them off is not built yet.
      - ``idle_power`` row at every corner and both supplies, 105 C; the idle bench's per-pin and per-block
        figures.
    * - M2
@@ -245,7 +247,7 @@ cut off by the 30-minute time-out that the whole-macro benches now raise (extrac
      - serious
      - The word-line drivers became high-Vt devices left at 2 um for a slower edge, and VFBB moved to 0.28 V.
        The access well now peaks at 0.375 and 0.385 V at ss (-40 and 105 C), 0.391 and 0.413 V at ff and
-       0.387 V at fs, -40 C, and at 0.348 to 0.373 V in the macro bench at tt, sf and fs (run F). The access
+       0.387 V at fs, -40 C (run F), and at 0.348 to 0.395 V in the macro bench at every corner (run G). The access
        well reads 0.276 V or more when the word line reaches 10%. The datasheet gives 0.28 V as the only level
        at which every row was run.
      - ``well_peak_margin`` (0.42 V at ss and ff, both temperatures), ``well_peak_margin_fs_cold`` and
@@ -282,7 +284,7 @@ cut off by the 30-minute time-out that the whole-macro benches now raise (extrac
      - moderate
      - The macro bench reads word 7 twice, writes it and reads it again at the fastest cycle. On the landed
        circuit at ss the run had no wrong bit and no access out of order (design notes, back-to-back accesses
-       of one word), and in run F tt, sf and fs read 0 errors.
+       of one word), and in run G every corner reads 0 errors.
      - ``function_corners`` and ``function_typical`` with the new sequence.
    * - M7
      - CLK to WL_EN moved from 3.12 to 2.74 ns with the time step, so the 100 ps step flattered the wells'

@@ -52,7 +52,7 @@ changed either.
 | read_access_stretch | at most 3 ns (stretch) | 4.279 ns | ss, -40 C, run F | missed, gates nothing |
 | write_time | at most 3 ns | 0.698 ns | ss, -40 C, run F | met |
 | average_power | at most 400 uW | 342.4 uW | tt, run F | met |
-| function_typical, function_corners | 0 errors | 0 | tt, sf and fs in run F | met there; ss and ff timed out in run F |
+| function_typical, function_corners | 0 errors | 0 | every corner, .ci/run on 072c179 | met |
 | startup | 0 rows forward | 0 | every corner, run F | met |
 | model_read_access | within 15% of transistors | 0.360% | sf, run F (model decks at 25 ps) | met at every corner |
 | sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty, 01ee6fb | met |
@@ -78,8 +78,24 @@ A user of the macro sees its pins, not its array. The idle bench (benches/idle.s
 every block on a supply source of its own, three accesses and then 2 us with CLK low and CEN high, at 105 C,
 every corner and both supplies, and prints each pin's current and each block's power. The idle_power row
 holds the power from every pin (VDD, VDDL, VFBB and VRBB) to 300 nW.
+The macro now idles at 143.2 nW at worst (ff, 1.98 V), against 19.1 uW before the periphery's high-Vt
+devices, and two thirds of that is the sequencer's standard cells. The landed macro's figures are in the
+design notes (the macro idle at its pins).
 
-IDLE_TABLE
+| Corner, supply | Macro, every pin | VDD | VDDL | VFBB | VRBB | Array and controllers |
+|---|---|---|---|---|---|---|
+| tt, 1.62 V | 21.3 nW | 9.62 nA | 2.15 nA | 0.090 nA | -7.23 nA | 8.1 nW |
+| tt, 1.98 V | 30.8 nW | 10.96 nA | 3.48 nA | 0.090 nA | -7.26 nA | 10.7 nW |
+| ss, 1.62 V | 15.3 nW | 7.80 nA | 0.55 nA | 0.083 nA | -5.72 nA | 6.4 nW |
+| ss, 1.98 V | 21.4 nW | 8.65 nA | 1.26 nA | 0.083 nA | -5.72 nA | 8.3 nW |
+| ff, 1.62 V | 82.1 nW | 19.23 nA | 29.48 nA | 0.108 nA | -10.62 nA | 15.1 nW |
+| ff, 1.98 V | 143.2 nW | 23.93 nA | 46.77 nA | 0.108 nA | -10.70 nA | 21.7 nW |
+| sf, 1.62 V | 41.0 nW | 16.29 nA | 5.71 nA | 0.146 nA | -17.76 nA | 16.0 nW |
+| sf, 1.98 V | 60.9 nW | 19.97 nA | 8.05 nA | 0.146 nA | -17.76 nA | 21.8 nW |
+| fs, 1.62 V | 54.6 nW | 13.17 nA | 19.42 nA | 0.080 nA | -5.84 nA | 8.0 nW |
+| fs, 1.98 V | 82.9 nW | 15.24 nA | 25.73 nA | 0.080 nA | -6.00 nA | 10.5 nW |
+
+Figures from the sign-off run of .ci/run on a clean clone of commit 072c179, extracted row, 105 C. A pin's current flows into the macro, so VRBB's is negative: the rail sinks the wells' junction current. The power of the array and controllers counts VDD, VFBB and VRBB.
 
 ![Read access at ss, -40 C](doc/access_ss.png)
 ![Hold butterfly at tt](doc/hold_butterfly_tt.png) ![Read butterfly at tt](doc/read_butterfly_tt.png)

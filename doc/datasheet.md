@@ -21,7 +21,7 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 | Read access, decoder clock edge to sense output | 4.279 ns (4.024 ns at 105 C) | ss, 1.62 V, -40 C | extracted row, run F |
 | Write, word line rise to 90% of the cell's final level | 0.698 ns | ss, 1.62 V, -40 C | extracted row, run F |
 | Average power | 342.4 uW | tt, 1.8 V, 27 C, 50 MHz, reads and writes alternating | extracted row, run F |
-| Macro idle power, every pin | IDLE_MAIN | 105 C, CLK stopped, CEN high | extracted row, run G |
+| Macro idle power, every pin | 143.2 nW at ff, 1.98 V | 105 C, CLK stopped, CEN high | extracted row, run G |
 | Standby power a bit, biased array | 37.4 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run F |
 | Standby ratio against grounded bodies | 0.925 at tt, 0.493 at ff | 105 C, 1.62 V | extracted row, run F |
 | Hold SNM, mean less 3 sigma | 508.5 mV at sf (632.4 mV at tt) | 30 samples | schematic cell, run B |
@@ -257,7 +257,20 @@ source a block: three accesses at the fastest cycle, then CLK low, CEN and WEN h
 105 C, and each source's power averaged over the last 200 ns (run G, extracted row). The row idle_power holds
 the total to 300 nW.
 
-IDLE_DATASHEET
+| Corner, supply | Macro (nW) | VDD (nA) | VDDL (nA) | VFBB (nA) | VRBB (nA) | Array (nW) | Decoder | Replica | Columns | Sense | Sequencer | Power-on (nW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.62 V | 21.3 | 9.62 | 2.15 | 0.090 | -7.23 | 8.1 | 3.0 | 0.23 | 1.75 | 4.72 | 3.5 | 0.038 |
+| tt, 1.98 V | 30.8 | 10.96 | 3.48 | 0.090 | -7.26 | 10.7 | 4.5 | 0.33 | 2.49 | 5.81 | 6.9 | 0.045 |
+| ss, 1.62 V | 15.3 | 7.80 | 0.55 | 0.083 | -5.72 | 6.4 | 1.9 | 0.15 | 1.39 | 4.58 | 0.9 | 0.037 |
+| ss, 1.98 V | 21.4 | 8.65 | 1.26 | 0.083 | -5.72 | 8.3 | 2.8 | 0.20 | 1.87 | 5.57 | 2.5 | 0.044 |
+| ff, 1.62 V | 82.1 | 19.23 | 29.48 | 0.108 | -10.62 | 15.1 | 8.6 | 0.70 | 4.43 | 5.52 | 47.8 | 0.039 |
+| ff, 1.98 V | 143.2 | 23.93 | 46.77 | 0.108 | -10.70 | 21.7 | 13.6 | 1.11 | 7.02 | 7.09 | 92.6 | 0.046 |
+| sf, 1.62 V | 41.0 | 16.29 | 5.71 | 0.146 | -17.76 | 16.0 | 4.4 | 0.31 | 5.84 | 5.16 | 9.2 | 0.044 |
+| sf, 1.98 V | 60.9 | 19.97 | 8.05 | 0.146 | -17.76 | 21.8 | 6.8 | 0.46 | 9.20 | 6.62 | 15.9 | 0.050 |
+| fs, 1.62 V | 54.6 | 13.17 | 19.42 | 0.080 | -5.84 | 8.0 | 7.2 | 0.58 | 1.23 | 6.04 | 31.5 | 0.037 |
+| fs, 1.98 V | 82.9 | 15.24 | 25.73 | 0.080 | -6.00 | 10.5 | 11.3 | 0.90 | 1.66 | 7.56 | 50.9 | 0.044 |
+
+The block columns are powers in nW. A pin's current flows into the macro, so VRBB's is negative. The keepers carry under 0.03 nA. The sequencer's standard cells are the largest share at ff and fs, and the array with its controllers at tt, ss and sf. The sleep mode that would switch the sequencer and the periphery off is not built yet.
 
 ## Bias rails
 

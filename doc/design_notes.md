@@ -1563,6 +1563,21 @@ minimum-length PMOS that are off with VDD across them (word-line drivers, RS buf
 the rows not addressed, the second stage of the DEC_EN and WL_EN buffers, the replica driver and the SAE driver)
 carry almost all of it.
 
+**After the periphery's cut the macro idles at 15 to 143 nW.** With the high-Vt PMOS, 0.18 um NMOS and long
+keepers of the read path, columns and sense amplifiers (sections below), the same bench reads, in nW:
+
+| Corner | 1.62 V | 1.98 V |
+|---|---|---|
+| tt | 21.3 | 30.8 |
+| ss | 15.3 | 21.4 |
+| ff | 82.1 | 143.2 |
+| sf | 41.0 | 60.9 |
+| fs | 54.6 | 82.9 |
+
+(the idle bench in the sign-off run of .ci/run on a clean clone of commit 072c179, extracted row). The
+sequencer's standard cells draw 92.6 nW of the 143.2 nW at ff, 1.98 V, and the array with its controllers
+21.7 nW, so the cells that the kit gives are the next share to switch off.
+
 **The first idle runs did not settle.** With the trapezoidal rule, a 1 ns largest step and 400 ns of run, the
 block currents rang by tens of nanoamperes from one window to the next (the columns' source even changed sign),
 and VRBB was still recovering through its 1 kOhm feed from the accesses' dip, so at tt, ss and sf the total
