@@ -54,7 +54,7 @@ changed either.
 | average_power | at most 400 uW | 342.4 uW | tt, run F | met |
 | function_typical, function_corners | 0 errors | 0 | every corner, .ci/run on 072c179 | met |
 | startup | 0 rows forward | 0 | every corner, run F | met |
-| model_read_access | within 15% of transistors | 0.360% | sf, run F (model decks at 25 ps) | met at every corner |
+| model_read_access | within 15% of transistors | 0.749% | ss, .ci/run on 072c179 (model decks at 100 ps) | met at every corner |
 | sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty, 01ee6fb | met |
 | sequencer_reset | 0 unknown outputs | 0 | gate level, 01ee6fb | met |
 | sequencer_route | 0 violations | 0 | flow, 01ee6fb | met |
@@ -205,8 +205,9 @@ signoff sim signoff/plumwell.toml model --corner tt
 ```
 
 One bench takes about 2.5 minutes of one core at any corner (126 to 157 s at the five corners, the whole
-macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.60%,
-0.35%, 0.22%, 1.49% and 0.30% at tt, ss, ff, sf and fs (model bench on commit b47cc62). The model's standby
+macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.18%,
+0.75%, 0.34%, 0.67% and 0.27% at tt, ss, ff, sf and fs (model bench in the sign-off run of .ci/run on a clean
+clone of commit 072c179, whose decks run at 100 ps while the access bench runs at 25 ps). The model's standby
 ratio is held to 0.6 at ff, 105 C, 1.98 V by a row of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
 0.15 um in the bitcell (tests/faults/pullup_minimum_length.patch), raises it to 0.992 there, because every
 cell's standby channel power grows to 15.6 nW (model bench at ff on a patched copy of commit b47cc62). The drawn row is untouched, so the transistor standby bench,

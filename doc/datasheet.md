@@ -356,7 +356,7 @@ The wake from RS at 50% to the slower well at its access level (run D, extracted
 
 The real-number model (model/) runs in Icarus and gives the access step by step, the standby power of each
 source against corner, temperature, supply and the rails, and the hold and read margins. Its read access is
-within 0.60%, 0.35%, 0.22%, 1.49% and 0.30% of the transistors' at tt, ss, ff, sf and fs (run C, model
+within 0.18%, 0.75%, 0.34%, 0.67% and 0.27% of the transistors' at tt, ss, ff, sf and fs (run G, model
 against extracted row). Read access against supply from the model (run E):
 
 ![Read access against supply, model](model_supply.png)
