@@ -24,8 +24,8 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 | Macro idle power, every pin | 143.2 nW at ff, 1.98 V | 105 C, CLK stopped, CEN high | extracted row, run G |
 | Standby power a bit, biased array | 37.4 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run F |
 | Standby ratio against grounded bodies | 0.925 at tt, 0.493 at ff | 105 C, 1.62 V | extracted row, run F |
-| Hold SNM, mean less 3 sigma | 508.5 mV at sf (632.4 mV at tt) | 30 samples | schematic cell, run B |
-| Read SNM, mean less 3 sigma | 223.4 mV at sf (282.5 mV at tt) | 30 samples, PWA at VFBB | schematic cell, run B |
+| Hold SNM, mean less 3 sigma | 508.5 mV at sf (632.4 mV at tt) | 30 samples | schematic cell, run G |
+| Read SNM, mean less 3 sigma | 225.9 mV at sf (284.9 mV at tt) | 30 samples, PWA at VFBB | schematic cell, run G |
 | Drawn row | 85.7 um x 6.8 um | sixteen cells and their controller | layout, run D |
 
 ## Pins
@@ -150,57 +150,62 @@ temperature it is judged at. The From column says whether the row is the specifi
 
 <!-- rows: begin, typed out by scripts/datasheet_rows.py; do not edit -->
 
-Figures from the sign-off run of .ci/run on a clean clone of commit 01ee6fb, and for the model rows `signoff sim signoff/plumwell.toml model --corner C` on commit b47cc62 (the two commits differ in no circuit).
+Figures from run G, the sign-off run of .ci/run on a clean clone of commit 072c179.
 
 | Row | From | Limit | Figure by corner | View | Status |
 |---|---|---|---|---|---|
-| row_wake | specification | at most 1.6 ns | tt temp=-40: 0.7101; tt temp=105: 0.8224; ss temp=-40: 1.262; ss temp=105: 1.279; ff temp=-40: 0.4569; ff temp=105: 0.5803; sf temp=-40: 1.09; sf temp=105: 0.9896; fs temp=-40: 1.048; fs temp=105: 1.176 | extracted row | met |
-| standby_leakage_ratio | specification | at most 0.6 | tt temp=105 vdd=1.62: 0.9221; tt temp=105 vdd=1.98: 0.8025; ss temp=105 vdd=1.62: 1.472; ss temp=105 vdd=1.98: 1.292; ff temp=105 vdd=1.62: 0.4924; ff temp=105 vdd=1.98: 0.4511; sf temp=105 vdd=1.62: 0.5002; sf temp=105 vdd=1.98: 0.45; fs temp=105 vdd=1.62: 1.688; fs temp=105 vdd=1.98: 1.536 | extracted row | missed at 6 of 10, open |
-| standby_leakage_ratio_stretch | specification | at most 0.45 | tt temp=105 vdd=1.62: 0.9221; tt temp=105 vdd=1.98: 0.8025; ss temp=105 vdd=1.62: 1.472; ss temp=105 vdd=1.98: 1.292; ff temp=105 vdd=1.62: 0.4924; ff temp=105 vdd=1.98: 0.4511; sf temp=105 vdd=1.62: 0.5002; sf temp=105 vdd=1.98: 0.45; fs temp=105 vdd=1.62: 1.688; fs temp=105 vdd=1.98: 1.536 | extracted row | stretch goal, missed at 9 of 10, gates nothing |
+| standby_leakage_ratio | specification | at most 0.6 | tt temp=105 vdd=1.62: 0.9247; tt temp=105 vdd=1.98: 0.8046; ss temp=105 vdd=1.62: 1.477; ss temp=105 vdd=1.98: 1.297; ff temp=105 vdd=1.62: 0.4931; ff temp=105 vdd=1.98: 0.4516; sf temp=105 vdd=1.62: 0.5008; sf temp=105 vdd=1.98: 0.4504; fs temp=105 vdd=1.62: 1.693; fs temp=105 vdd=1.98: 1.54 | extracted row | missed at 6 of 10, open |
+| standby_leakage_ratio_stretch | specification | at most 0.45 | tt temp=105 vdd=1.62: 0.9247; tt temp=105 vdd=1.98: 0.8046; ss temp=105 vdd=1.62: 1.477; ss temp=105 vdd=1.98: 1.297; ff temp=105 vdd=1.62: 0.4931; ff temp=105 vdd=1.98: 0.4516; sf temp=105 vdd=1.62: 0.5008; sf temp=105 vdd=1.98: 0.4504; fs temp=105 vdd=1.62: 1.693; fs temp=105 vdd=1.98: 1.54 | extracted row | stretch goal, missed at 10 of 10, gates nothing |
 | hold_snm | specification | at least 300 mV | tt, mean less 3 sigma of 30: 632.4; ss, mean less 3 sigma of 30: 593; ff, mean less 3 sigma of 30: 628.1; sf, mean less 3 sigma of 30: 508.5; fs, mean less 3 sigma of 30: 630.4 | schematic | met |
-| read_snm | specification | at least 100 mV | tt, mean less 3 sigma of 30: 282.5; ss, mean less 3 sigma of 30: 294.5; ff, mean less 3 sigma of 30: 228.9; sf, mean less 3 sigma of 30: 223.4; fs, mean less 3 sigma of 30: 277.6 | schematic | met |
-| read_access | specification | at most 5 ns | ss temp=-40: 4.478; ss temp=105: 4.28 | extracted row | met |
-| read_access_stretch | specification | at most 3 ns | ss temp=-40: 4.478; ss temp=105: 4.28 | extracted row | stretch goal, missed at 2 of 2, gates nothing |
-| write_time | specification | at most 3 ns | ss: 0.6219 | extracted row | met |
-| average_power | specification | at most 400 uW | tt: 341.1 | extracted row | met |
+| read_snm | specification | at least 100 mV | tt, mean less 3 sigma of 30: 284.9; ss, mean less 3 sigma of 30: 297.6; ff, mean less 3 sigma of 30: 231; sf, mean less 3 sigma of 30: 225.9; fs, mean less 3 sigma of 30: 280.6 | schematic | met |
+| read_access | specification | at most 5 ns | ss temp=-40: 4.279; ss temp=105: 4.024 | extracted row | met |
+| read_access_stretch | specification | at most 3 ns | ss temp=-40: 4.279; ss temp=105: 4.024 | extracted row | stretch goal, missed at 2 of 2, gates nothing |
+| write_time | specification | at most 3 ns | ss: 0.6979 | extracted row | met |
+| average_power | specification | at most 400 uW | tt: 342.4 | extracted row | met |
 | function_typical | specification | at most 0 | tt: 0 | extracted row | met |
 | function_corners | specification | at most 0 | tt: 0; ss: 0; ff: 0; sf: 0; fs: 0 | extracted row | met |
 | startup | specification | at most 0 | tt: 0; ss: 0; ff: 0; sf: 0; fs: 0 | extracted row | met |
+| model_read_access | specification | at most 15 % | tt: 0.1794; ss: 0.7492; ff: 0.3424; sf: 0.6743; fs: 0.2691 | model and extracted row | met |
 | sequencer_bench | specification | at most 0 | tt: 0 | gate level | met |
 | sequencer_reset | specification | at most 0 | tt: 0 | gate level | met |
 | sequencer_route | specification | at most 0 | tt: 0 | routed flow | met |
 | sequencer_setup_slack | specification | at least 0 ns | tt: 0 | routed flow | met |
 | sequencer_hold_slack | specification | at least 0 ns | tt: 0.1248 | routed flow | met |
-| wells_in_order | own | at most 0 | ss temp=-40: 0; ss temp=105: 0 | extracted row | met |
-| driver_well_at_wl10 | own | at most 30 mV | ss temp=-40: 0.8037; ss temp=105: 0.6483 | extracted row | met |
-| access_well_at_wl10 | own | at least 0.25 V | ss temp=-40: 0.3357; ss temp=105: 0.3231 | extracted row | met |
-| bitline_split_at_sae | own | at least 150 mV | ss temp=-40: 385.7; ss temp=105: 336.3 | extracted row | met |
-| bitline_split_at_sae_fast | own | at least 100 mV | ff temp=-40: 148.6; ff temp=105: 226.1 | extracted row | met |
-| bitline_split_at_sae_fs_cold | own | at least 100 mV | fs temp=-40: 259.9 | extracted row | met |
-| write_read_back | own | at most 0 | ss: 0 | extracted row | met |
-| reverse_rail_dip | own | at most 40 mV | tt: 17.06 | extracted row | met |
-| forward_rail_dip | own | at most 40 mV | tt: 5.79 | extracted row | met |
-| read_access_safe_trim | own | at most 5 ns | ss temp=-40: 4.778; ss temp=105: 4.514 | extracted row | met |
 | function_safe_trim | own | at most 0 | tt: 0; ss: 0 | extracted row | met |
-| sense_offset_high | own | at most 50 mV | ss, mean plus 3 sigma of 30: 27.77; fs, mean plus 3 sigma of 30: 27.96 | schematic | met |
-| sense_offset_low | own | at least -50 mV | ss, mean less 3 sigma of 30: -29.22; fs, mean less 3 sigma of 30: -28.37 | schematic | met |
-| write_mismatch | own | at most 3 ns | sf, worst of 30: 0.4726 | schematic | met |
-| well_peak | own | at most 0.45 V | ss temp=-40: 0.4416; ss temp=105: 0.4458 | extracted row | met |
-| well_peak_fs_cold | own | at most 0.45 V | fs temp=-40: 0.4385 | extracted row | met |
+| idle_power | own | at most 300 nW | tt temp=105 vdd=1.62: 21.27; tt temp=105 vdd=1.98: 30.8; ss temp=105 vdd=1.62: 15.28; ss temp=105 vdd=1.98: 21.37; ff temp=105 vdd=1.62: 82.12; ff temp=105 vdd=1.98: 143.2; sf temp=105 vdd=1.62: 41; sf temp=105 vdd=1.98: 60.85; fs temp=105 vdd=1.62: 54.58; fs temp=105 vdd=1.98: 82.93 | extracted row | met |
+| wells_in_order | own | at most 0 | ss temp=-40: 0; ss temp=105: 0 | extracted row | met |
+| driver_well_at_wl10 | own | at most 30 mV | ss temp=-40: 1.737; ss temp=105: 0.918 | extracted row | met |
+| access_well_at_wl10 | own | at least 0.25 V | ss temp=-40: 0.2925; ss temp=105: 0.279 | extracted row | met |
+| bitline_split_at_sae | own | at least 150 mV | ss temp=-40: 207.5; ss temp=105: 179.8 | extracted row | met |
+| bitline_split_at_sae_fast | own | at least 100 mV | ff temp=-40: 300.5; ff temp=105: 249.4 | extracted row | met |
+| bitline_split_at_sae_fs_cold | own | at least 100 mV | fs temp=-40: 141.4 | extracted row | met |
+| write_read_back | own | at most 0 | ss: 0 | extracted row | met |
+| reverse_rail_dip | own | at most 40 mV | tt: 16.43 | extracted row | met |
+| forward_rail_dip | own | at most 40 mV | tt: 5.093 | extracted row | met |
+| read_access_safe_trim | own | at most 5 ns | ss temp=-40: 4.521; ss temp=105: 4.266 | extracted row | met |
+| sense_offset_high | own | at most 50 mV | ss, mean plus 3 sigma of 30: 33.23; fs, mean plus 3 sigma of 30: 35.1 | schematic | met |
+| sense_offset_low | own | at least -50 mV | ss, mean less 3 sigma of 30: -28.95; fs, mean less 3 sigma of 30: -30.13 | schematic | met |
+| write_mismatch | own | at most 3 ns | sf, worst of 30: 0.5239 | schematic | met |
+| write_mismatch_fs_cold | own | at most 2.8 ns | fs temp=-40, worst of 30: 0.4712 | schematic | met |
+| well_peak | own | at most 0.45 V | ss temp=-40: 0.3749; ss temp=105: 0.3854 | extracted row | met |
+| well_peak_fs_cold | own | at most 0.45 V | fs temp=-40: 0.3866 | extracted row | met |
+| well_peak_margin | own | at most 0.42 V | ss temp=-40: 0.3749; ss temp=105: 0.3854; ff temp=-40: 0.3909; ff temp=105: 0.4131 | extracted row | met |
+| well_peak_margin_fs_cold | own | at most 0.42 V | fs temp=-40: 0.3866 | extracted row | met |
+| well_peak_fastest | own | at most 0.42 V | tt: 0.3735; ss: 0.3797; ff: 0.3948; sf: 0.3478; fs: 0.3656 | extracted row | met |
 | wells_in_order_fs_cold | own | at most 0 | fs temp=-40: 0 | extracted row | met |
-| driver_well_at_wl10_fs_cold | own | at most 30 mV | fs temp=-40: 0.5322 | extracted row | met |
-| access_well_at_wl10_fs_cold | own | at least 0.25 V | fs temp=-40: 0.3133 | extracted row | met |
-| access_device_voltage | own | at most 1.98 V | ss temp=-40: 2.069; ss temp=105: 2 | extracted row | missed at 2 of 2, open |
-| access_device_voltage_fs_cold | own | at most 1.98 V | fs temp=-40: 2.61 | extracted row | missed at 1 of 1, open |
+| driver_well_at_wl10_fs_cold | own | at most 30 mV | fs temp=-40: 1.126 | extracted row | met |
+| access_well_at_wl10_fs_cold | own | at least 0.25 V | fs temp=-40: 0.2758 | extracted row | met |
+| access_device_voltage | own | at most 1.98 V | ss temp=-40: 2.019; ss temp=105: 2.014 | extracted row | missed at 2 of 2, open |
+| access_device_voltage_fs_cold | own | at most 1.98 V | fs temp=-40: 2.041 | extracted row | missed at 1 of 1, open |
 | powerup_device_voltage | own | at most 1.98 V | tt: 1.94; ss: 1.871; ff: 2.103; sf: 1.758; fs: 1.734 | extracted row | missed at 1 of 5, open |
 | standby_device_voltage | own | at most 1.98 V | tt temp=105 vdd=1.62: 1.62; tt temp=105 vdd=1.98: 1.98; ss temp=105 vdd=1.62: 1.62; ss temp=105 vdd=1.98: 1.98; ff temp=105 vdd=1.62: 1.62; ff temp=105 vdd=1.98: 1.98; sf temp=105 vdd=1.62: 1.62; sf temp=105 vdd=1.98: 1.98; fs temp=105 vdd=1.62: 1.62; fs temp=105 vdd=1.98: 1.98 | extracted row | met |
-| powerup_access_well_peak | own | at most 0.4 V | tt: 0.7413; ss: 0.8052; ff: 0.5674; sf: 0.7774; fs: 0.717 | extracted row | missed at 5 of 5, open |
-| powerup_driver_well_peak | own | at most 30 mV | tt: 603.5; ss: 729.5; ff: 428; sf: 697; fs: 452.9 | extracted row | missed at 5 of 5, open |
-| powerup_word_line_peak | own | at most 10 % | tt: 3.828; ss: 7.34; ff: 1.724; sf: 4.305; fs: 3.818 | extracted row | met |
-| forward_rail_dip_fastest | own | at most 40 mV | tt: 9.78; ff: 8.449 | extracted row | met |
-| reverse_rail_dip_fastest | own | at most 40 mV | tt: 38.32; ff: 39.43 | extracted row | met |
-| model_read_access | specification | at most 15 % | tt: 0.6044; ss: 0.3473; ff: 0.215; sf: 1.487; fs: 0.2961 | model and extracted row | met |
+| powerup_access_well_peak | own | at most 0.4 V | tt: 0.1573; ss: 0.2048; ff: 0.1172; sf: 0.1145; fs: 0.1942 | extracted row | met |
+| powerup_driver_well_peak | own | at most 30 mV | tt: 599.1; ss: 734.1; ff: 437.8; sf: 705; fs: 457 | extracted row | missed at 5 of 5, open |
+| powerup_word_line_peak | own | at most 10 % | tt: 3.77; ss: 6.789; ff: 1.591; sf: 4.212; fs: 3.727 | extracted row | met |
+| forward_rail_dip_fastest | own | at most 40 mV | tt: 8.776; ff: 7.676 | extracted row | met |
+| reverse_rail_dip_fastest | own | at most 40 mV | tt: 37.42; ff: 39.18 | extracted row | met |
 | model_standby_ratio | own | at most 0.6 | ff: 0.4375 | model and extracted row | met |
+| row_wake | specification | at most 1.6 ns | tt temp=-40: 0.6798; tt temp=105: 0.8185; ss temp=-40: 1.186; ss temp=105: 1.206; ff temp=-40: 0.4624; ff temp=105: 0.581; sf temp=-40: 1.05; sf temp=105: 0.9474; fs temp=-40: 0.955; fs temp=105: 1.082 | extracted row | met |
 
 <!-- rows: end -->
 
@@ -294,15 +299,15 @@ by about 0.6 V. Through a 1 kOhm feed, with the macro's MIM capacitance, the rai
 
 | Bench, corner | VFBB dip | VRBB dip | Cycle |
 |---|---|---|---|
-| power, tt | 5.79 mV | 17.06 mV | 50 MHz, reads and writes alternating |
-| macro, tt | 9.78 mV | 38.32 mV | fastest (4.5 ns high, 2.5 ns low) |
-| macro, ss | 11.19 mV | 36.57 mV | fastest |
-| macro, ff | 8.45 mV | 39.43 mV | fastest |
-| macro, sf | 8.17 mV | 32.94 mV | fastest |
-| macro, fs | 11.50 mV | 37.79 mV | fastest |
+| power, tt | 5.09 mV | 16.43 mV | 50 MHz, reads and writes alternating |
+| macro, tt | 8.78 mV | 37.42 mV | fastest (4.5 ns high, 2.5 ns low) |
+| macro, ss | 10.07 mV | 35.18 mV | fastest |
+| macro, ff | 7.68 mV | 39.18 mV | fastest |
+| macro, sf | 7.18 mV | 32.29 mV | fastest |
+| macro, fs | 10.28 mV | 38.38 mV | fastest |
 
-All from run B, extracted row. The rows hold both dips to 40 mV, so VRBB at the fastest cycle has under 1 mV
-to spare at ff.
+All from run G, extracted row. The rows hold both dips to 40 mV, so VRBB at the fastest cycle has 0.8 mV to
+spare at ff.
 
 A bias generator with an output impedance below 1 kOhm at the access rate keeps both dips smaller.
 
@@ -323,7 +328,7 @@ cell):
 | sf | 508.5 mV | 223.4 mV |
 | fs | 630.4 mV | 277.6 mV |
 
-The sense amplifier's offset (30 samples, mean plus and minus 3 sigma) is +27.8 mV and -29.2 mV at ss, +28.0 mV and -28.4 mV at fs (run B, schematic), well
+The sense amplifier's offset (30 samples, mean plus and minus 3 sigma) is +33.2 mV and -29.0 mV at ss, +35.1 mV and -30.1 mV at fs (run G, schematic), well
 inside the smallest bitline split at SAE.
 
 ## Drawn row
