@@ -29,8 +29,8 @@ def _require_span(waves, end):
         raise WaveError(f"the run ends at {waves['time'][-1]:.4g} s, before its sequence ({end:.4g} s)")
 
 
-def _supply(waves):
-    return float(np.median(vector(waves, "vdd")))
+def _supply(waves, name="vdd"):
+    return float(np.median(vector(waves, name)))
 
 
 def _read_bits(waves, when, vdd):
@@ -452,13 +452,14 @@ def idle_figures(waves):
         raise WaveError(f"the run ends at {end:.4g} s, too soon after the last access ({last:.4g} s) to settle")
 
     # the accesses before the idle time must have worked, or the idle state is not the macro's own
-    vdd = _supply_of(waves, "vdda")
-    for index, _, data in stimulus.expected_reads(accesses):
+    vdd = _supply(waves, "vdda")
+    reads = stimulus.expected_reads(accesses)
+    for index, _, data in reads:
         word = _read_bits(waves, _sample_time(clocking, index, end), vdd)
         if word != data:
             raise WaveError(f"read {index} returned {word:#06x}, not {data:#06x}, so the idle state is not a legal one")
     held = _read_bits(waves, end, vdd)
-    if held != stimulus.expected_reads(accesses)[-1][2]:
+    if held != reads[-1][2]:
         raise WaveError(f"Q moved to {held:#06x} while the macro idled")
 
     earlier, _, _, _ = _idle_split(waves, end - 2 * IDLE_WINDOW, end - IDLE_WINDOW)
@@ -475,10 +476,6 @@ def idle_figures(waves):
     figures["keepers_na"] = 1e9 * keepers
     figures["periphery_nw"] = 1e9 * sum(blocks[name] for name in ("decoder", "replica", "columns", "sense", "sequencer"))
     return figures
-
-
-def _supply_of(waves, name):
-    return float(np.median(vector(waves, name)))
 
 
 # the six orders in which VDD, VFBB and VRBB can come up

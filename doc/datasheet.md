@@ -211,8 +211,8 @@ Figures from run G, the sign-off run of .ci/run on a clean clone of commit 072c1
 
 ## Standby
 
-In standby every row has both wells at VRBB and its controller idle. The standby bench simulates the biased
-macro and a grounded-body array of the same cells side by side at 105 C, and splits the power into the cells'
+In standby every row has both wells at VRBB and its controller idle. These are the array's figures, not the
+macro's at its pins (see idle at the pins). The standby bench simulates the biased array and a grounded-body array of the same cells side by side at 105 C, and splits the power into the cells'
 channels, their junctions, the controllers and the wells (run F, extracted row, VRBB -0.3 V):
 
 | Corner | Ratio, 1.62 V | Ratio, 1.98 V | Biased a bit, 1.62 V | Grounded a bit, 1.62 V |
@@ -280,7 +280,8 @@ The block columns are powers in nW. A pin's current flows into the macro, so VRB
 ## Bias rails
 
 A bias generator for the rails must supply the currents below. VRBB sinks current, because the junctions of
-the wells and the controllers' p-well to the deep n-wells at VDD flow into it. In standby at 105 C (run B,
+the wells and the controllers' p-well to the deep n-wells at VDD flow into it. For the array with its controllers
+in standby at 105 C (run B, on the circuit before the periphery's cut;
 extracted row, the rails' powers divided by their levels):
 
 | Corner, supply | VDD | VFBB | VRBB |
