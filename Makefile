@@ -12,10 +12,22 @@ GENERATED_SPICE := spice/plumwell_array.sp spice/plumwell_baseline.sp spice/plum
 STIMULI := $(addprefix benches/stimulus/,function.sp function_safe.sp access.sp write.sp power.sp idle.sp)
 DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp write.sp power.sp standby.sp powerup.sp idle.sp)
 
-.PHONY: all rtl routed sequencer-routed layout netlists stimuli decks test signoff signoff-cores sim-macro sequencer-bench plot-layout \
+.PHONY: all rtl routed sequencer-routed layout kit-cells netlists stimuli decks test signoff signoff-cores sim-macro sequencer-bench plot-layout \
 	vrbb-sweep crossings block-leakage model-leakage model-bias-grid model-supply clean
 
-all: rtl routed build/plumwell_pw2dn.spice layout netlists stimuli decks
+all: rtl routed build/plumwell_pw2dn.spice layout kit-cells netlists stimuli decks
+
+# The sequencer's kit cells as the benches simulate them, extracted from the kit's layouts by signoff with their
+# junctions and wiring capacitance. The decks' saved nodes are named from these netlists.
+SEQUENCER_CELLS = $(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' spice/plumwell_sequencer.sp | sort -u)
+
+kit-cells: build/extracted/kit_cells.done
+
+build/extracted/kit_cells.done: spice/plumwell_sequencer.sp signoff/plumwell.toml
+	mkdir -p build/extracted
+	signoff extract signoff/plumwell.toml $(SEQUENCER_CELLS) > build/extracted/kit_cells.log 2>&1 || { cat build/extracted/kit_cells.log; exit 1; }
+	for cell in $(SEQUENCER_CELLS); do test -s build/extracted/$$cell.spice || { echo "no extraction of $$cell"; exit 1; }; done
+	touch $@
 
 # the well junction: the kit's diode card less its series resistance, typed out from the kit
 build/plumwell_pw2dn.spice: scripts/well_diode.py
@@ -70,7 +82,7 @@ $(STIMULI) &: python/plumwell/stimulus.py
 
 decks: $(DECKS)
 
-$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_pw2dn.spice $(wildcard spice/*.sp)
+$(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_pw2dn.spice build/extracted/kit_cells.done $(wildcard spice/*.sp)
 	$(PYTHON) scripts/make_benches.py benches $(KIT_SPICE)
 
 test:

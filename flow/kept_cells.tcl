@@ -4,7 +4,11 @@ proc kept_cells {} {
   set kept {}
   foreach master {
     sky130_fd_sc_hd__dlclkp_2
-    sky130_fd_sc_hd__clkdlybuf4s25_1
+    sky130_fd_sc_hd__nand2_1
+    sky130_fd_sc_hd__inv_8
+    sky130_fd_sc_hd__nor2_2
+    sky130_fd_sc_hd__nor2b_4
+    sky130_fd_sc_hd__mux2i_1
     sky130_fd_sc_hd__clkdlybuf4s15_1
     sky130_fd_sc_hd__buf_4
     sky130_fd_sc_hd__buf_8
@@ -13,9 +17,7 @@ proc kept_cells {} {
     sky130_fd_sc_hd__and2_4
     sky130_fd_sc_hd__nor2_4
     sky130_fd_sc_hd__or2_4
-    sky130_fd_sc_hd__nand2_1
     sky130_fd_sc_hd__and3_2
-    sky130_fd_sc_hd__and2_2
   } {
     set instances [get_cells -quiet -filter "ref_name == $master" *]
     if { [llength $instances] == 0 } {

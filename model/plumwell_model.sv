@@ -18,14 +18,15 @@ module plumwell_model (
 );
 
   // Sequencer delays, from CLK at the pin at 50%. Defaults: `signoff sim signoff/plumwell.toml model
-  // --corner tt` on commit 4743c4f (1.8 V, 27 C, extracted row), as are the leakage and margin defaults below
-  real t_clock_to_dec_en_ns        = 0.4201;
-  real t_clock_to_wl_en_ns         = 1.784;
-  real t_trim_stage_ns             = 0.3717;   // one more short delay cell, taken as the sense delay cell's
-  real t_wl_en_to_sae_ns           = 0.3717;
-  real t_clock_to_we_ns            = 0.9452;
-  real t_clock_fall_to_wl_en_ns    = 0.4081;
-  real t_clock_fall_to_dec_en_ns   = 1.018;
+  // --corner tt` on the circuit of commit @COMMIT@ (1.8 V, 27 C, extracted row). The leakage and margin
+  // defaults below are from the same command on commit 4743c4f.
+  real t_clock_to_dec_en_ns        = 0.3323;
+  real t_clock_to_wl_en_ns         = 1.890;
+  real t_trim_stage_ns             = 0.1434;   // the safe setting's extra stage
+  real t_wl_en_to_sae_ns           = 0.4667;
+  real t_clock_to_we_ns            = 2.366;
+  real t_clock_fall_to_wl_en_ns    = 0.5368;
+  real t_clock_fall_to_dec_en_ns   = 0.8555;
 
   logic        DEC_EN, WL_EN, SAE, PCH_N, WE;
   logic [3:0]  AQ;

@@ -22,10 +22,10 @@ module plumwell_sequencer (
     output logic [15:0] DQ
 );
 
-  logic gated_raw, gclk, release_tap, release_late, dec_en_int, precharge_tap, precharge_off;
+  logic gated_raw, gclk, release_tap, release_late, precharge_tap, precharge_off;
   logic latch_open_raw, latch_open, latch_reset_n, write_q, write_req;
   logic wake;
-  logic sense_tap, sense_n, sense;
+  logic sense;
   logic we_int;
 
   // Clock gate and reset. The gated clock fans out to the wake-up chain, the release delay and DEC_EN,
@@ -43,12 +43,15 @@ module plumwell_sequencer (
   // The tap drives only the latches' NOR and DEC_EN's gate. The internal gates take a buffered copy, so
   // the reset and precharge below follow a little later, which is the safe side for both.
   sky130_fd_sc_hd__buf_2 u_release_buffer (.A(release_tap), .X(release_late));
-  assign dec_en_int = gclk | release_late;
 
   // Precharge returns one more short stage later than the row select, so the word line is low first at
   // every corner. It is off the latches' path, which only waits for the release tap.
   sky130_fd_sc_hd__clkdlybuf4s15_1 u_precharge_release (.A(release_late), .X(precharge_tap));
-  assign precharge_off = dec_en_int | precharge_tap;
+
+  // One strong OR2 drives the 16 columns' precharge, so that precharge returns within the 2.5 ns CLK low
+  // time at the slow Liberty corner. The gated clock turns precharge off, and the precharge tap, the last
+  // of the release delays to fall, holds it off until the word line is low.
+  sky130_fd_sc_hd__or2_4 u_precharge_gate (.A(gclk), .B(precharge_tap), .X(precharge_off));
 
   // Input latches stay closed from the rising CLK edge until DEC_EN has fallen. The gated clock only rises
   // after CLK and falls before the release tap, so CLK and the release tap are enough. The release tap
@@ -62,7 +65,7 @@ module plumwell_sequencer (
 
   // Reset reaches the latches only once DEC_EN has fallen. A reset inside an access would otherwise move
   // AQ to row 0 while DEC_EN is still high, and row 0 would be selected, even with its word line up.
-  // RSTN | dec_en_int reduces to RSTN | release_late, since the gated clock is low while RSTN is. RSTN
+  // RSTN | gclk | release_late reduces to RSTN | release_late, since the gated clock is low while RSTN is. RSTN
   // takes the PMOS at the rail. It is high in operation, and at the output side it left the stack node
   // between it and the release device floating at VDD, where the release edge pushed it above VDD.
   sky130_fd_sc_hd__or2_4 u_latch_reset_gate (.A(RSTN), .B(release_late), .X(latch_reset_n));
@@ -79,56 +82,54 @@ module plumwell_sequencer (
     end
   endgenerate
 
-  // Wake-up chain. Every stage is ANDed with the gated clock, so the whole chain clears as soon as
-  // CLK falls and a short CLK low time can never leave WL_EN armed for the next access. The stages are
-  // short-channel delay buffers, which are slowest at ss like the row controller; the kit's dlygate4sd3
-  // is half as slow again at sf, -40 C and ran SAE past a 4.5 ns CLK high time. Five stages cover the
-  // controller's wake at ss, 105 C, and TRIM adds a sixth, a plain buffer of about 0.2 ns, which keeps
-  // the safe setting's read within 5 ns at ss, -40 C behind the routed sequencer.
+  // Wake-up chain. The wells are moved by the row controller's thick NMOS switches, which are slowest at
+  // fs and hot, while the kit's delay buffers are slowest at ss and cold, so a chain of those buffers long
+  // enough for fs, 105 C costs a nanosecond of read access at ss, -40 C. Each stage here is a NAND2 whose
+  // NMOS stack pulls down the input of a large inverter, which is slow where NMOS is slow and when hot, as
+  // the wells are. The NAND's lower input is the gated clock, so the whole chain clears as soon as CLK
+  // falls and a short CLK low time can never leave WL_EN armed for the next access. TRIM adds one lighter
+  // stage (the safe setting).
+  localparam int WAKE_STAGES = 7;
+  logic [WAKE_STAGES:0] wake_tap;
+  logic [WAKE_STAGES - 1:1] wake_nand;
+  logic trim_tap, wake_n;
+  assign wake_tap[0] = gclk;
+
+  // The first stage takes the clock gate's own output next to VSS, which falls before the gated clock, so
+  // that its stack node is never cut off by both gates falling together. Each inverter drives one input
+  // only, because the clock tree step clones an inverter for each of its loads. The last tap feeds the
+  // TRIM select and the trim stage, so that stage is an AND.
   genvar stage;
   generate
-    for (stage = 0; stage < 6; stage++) begin : g_wake
-      logic tap, out;
-      if (stage == 0) begin : g_first
-        sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(gclk), .X(tap));
-      end else if (stage == 5) begin : g_trim
-        sky130_fd_sc_hd__buf_2 u_delay (.A(g_wake[stage - 1].out), .X(tap));
-      end else if (stage == 4) begin : g_short
-        sky130_fd_sc_hd__clkdlybuf4s15_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
-      end else begin : g_next
-        sky130_fd_sc_hd__clkdlybuf4s25_1 u_delay (.A(g_wake[stage - 1].out), .X(tap));
-      end
-      // The tap falls one stage after the gated clock, so it takes the AND's upper NMOS (A)
-      if (stage < 5) begin : g_gate
-        sky130_fd_sc_hd__and2_2 u_gate (.A(tap), .B(gclk), .X(out));
-      end else begin : g_last
-        assign out = gclk & tap;
-      end
+    for (stage = 1; stage < WAKE_STAGES; stage++) begin : g_wake
+      sky130_fd_sc_hd__nand2_1 u_gate (.A(wake_tap[stage - 1]), .B(stage == 1 ? gated_raw : gclk), .Y(wake_nand[stage]));
+      sky130_fd_sc_hd__inv_8 u_load (.A(wake_nand[stage]), .Y(wake_tap[stage]));
     end
   endgenerate
-  assign wake = gclk & (TRIM ? g_wake[5].tap : g_wake[4].tap);
+  sky130_fd_sc_hd__and2_4 u_wake_last (.A(wake_tap[WAKE_STAGES - 1]), .B(gclk), .X(wake_tap[WAKE_STAGES]));
+  sky130_fd_sc_hd__and2_2 u_trim_gate (.A(wake_tap[WAKE_STAGES]), .B(gclk), .X(trim_tap));
+  sky130_fd_sc_hd__mux2i_1 u_trim_select (.A0(wake_tap[WAKE_STAGES]), .A1(trim_tap), .S(TRIM), .Y(wake_n));
 
-  // Sense delay from WL_EN, reads only
-  sky130_fd_sc_hd__clkdlybuf4s15_1 u_sense (.A(wake), .X(sense_tap));
+  // WL_EN from the selected tap, gated once more by the gated clock so that it falls two gate delays
+  // after CLK, ahead of the release of the row select
+  sky130_fd_sc_hd__nor2b_4 u_wl_en_driver (.A(wake_n), .B_N(gclk), .Y(wake));
+  assign WL_EN = wake;
 
-  // In the NMOS stacks below, the input that falls first sits next to VSS and the one that falls last
-  // next to the output, so no stack node is left at VSS between two off devices when an input falls.
-  // The kit's netlists give these nodes no junction, and the falling gate then pulls them well below
-  // VSS. The sense tap falls one delay after the gated clock.
-  sky130_fd_sc_hd__nand2_1 u_sense_gate (.A(sense_tap), .B(gclk), .Y(sense_n));
-  assign sense = ~(sense_n | write_q);
+  // Sense request with WL_EN, reads only. The replica word line in the macro holds SAE back until the
+  // word line is up at every corner, so the request needs no delay of its own. It falls once the chain
+  // has cleared, a few gate delays after CLK.
+  sky130_fd_sc_hd__nor2_2 u_sense_gate (.A(wake_n), .B(write_q), .Y(sense));
 
-  // Write drivers only once the buffered precharge control is off. The gated clock falls first and
-  // precharge last. The write request is low through a read, so it takes the device next to VSS,
-  // and the nodes above it never sit at VSS.
+  // Write drivers only once the precharge control is off. The gated clock falls first and precharge last.
+  // The write request is low through a read, so it takes the device next to VSS, and the nodes above it
+  // never sit at VSS.
   sky130_fd_sc_hd__and3_2 u_write_gate (.A(PCH_N), .B(gclk), .C(write_q), .X(we_int));
 
   // Output drivers into the decoder and the 16 columns
   // DEC_EN straight from the clock gate in one complex gate, which starts the row select two gate delays
   // earlier than a buffer behind the internal OR
   sky130_fd_sc_hd__a21o_4 u_dec_en_gate (.A1(gated_raw), .A2(RSTN), .B1(release_tap), .X(DEC_EN));
-  sky130_fd_sc_hd__buf_4 u_pch_buffer (.A(precharge_off), .X(PCH_N));
-  sky130_fd_sc_hd__buf_4 u_wl_en_buffer (.A(wake), .X(WL_EN));
+  assign PCH_N = precharge_off;
   sky130_fd_sc_hd__buf_4 u_sae_buffer (.A(sense), .X(SAE));
   sky130_fd_sc_hd__buf_4 u_we_buffer (.A(we_int), .X(WE));
 

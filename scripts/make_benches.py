@@ -3,6 +3,7 @@
 
 import functools
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -35,19 +36,32 @@ def control(table, saved, analysis, written=None, extra=(), nodes=(), raw=None):
     return "\n".join([*lines, *extra, f"wrdata {table} {written}", ".endc", ".end", ""])
 
 
-# signoff supplies the leaf cells, the kit's standard cells and the [spice] includes to a deck, so the node lists are
-# made from the same files
+# signoff supplies the leaf cells, the sequencer's kit cells as extracted from their layouts and the [spice] includes
+# to a deck, so the node lists are made from the same netlists
 WELL_DIODE = ROOT / "build" / "plumwell_pw2dn.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 # The drawn row is simulated from its extraction, whose inner nets are flat (xcell3_q), so both names are saved.
 # ngspice ignores a saved name that does not exist, and the post fails on any device net that was not saved.
 DRAWN_LEAVES = ("plumwell_row",)
+# The sequencer's kit cells are listed as [[cell]] entries of signoff/plumwell.toml, so they are simulated from
+# their extracted layouts, whose inner nets lose the kit netlists' '#'. make all extracts them into build/extracted.
+EXTRACTED = ROOT / "build" / "extracted"
+SEQUENCER = ROOT / "spice" / "plumwell_sequencer.sp"
+
+
+def kit_cells_used(path=SEQUENCER):
+    """The kit's standard cells that a netlist instantiates."""
+    return sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", Path(path).read_text().lower())))
 
 
 @functools.cache
 def _cells():
+    missing = [cell for cell in kit_cells_used() if not (EXTRACTED / f"{cell}.spice").is_file()]
+    if missing:
+        raise SystemExit(f"make_benches: no extraction in {EXTRACTED} of {', '.join(missing)}; run make all")
     library = devices.Netlist()
-    for path in [*sorted((ROOT / "spice").glob("*.sp")), WELL_DIODE, KIT_CELLS]:
+    extracted = [EXTRACTED / f"{cell}.spice" for cell in kit_cells_used()]
+    for path in [*sorted((ROOT / "spice").glob("*.sp")), WELL_DIODE, *extracted, KIT_CELLS]:
         library.add_library(path)
     return library.subcircuits
 

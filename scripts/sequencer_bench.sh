@@ -25,7 +25,7 @@ LIBERTY="$pdk/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" SEQUENCER_BUILD="$out" TMPD
 
 # Icarus cannot choose a value from the empty typical field of the SDF header's voltage, process and
 # temperature, so those informative lines are dropped
-for corner in tt_025C_1v80 ss_n40C_1v60 ff_n40C_1v95; do
+for corner in tt_025C_1v80 ss_n40C_1v60 ff_100C_1v95; do
   LIBERTY="$pdk/lib/sky130_fd_sc_hd__$corner.lib" NETLIST="$out/plumwell_sequencer_sim.v" SDF="$out/$corner.raw.sdf" \
     sta -no_init -no_splash -exit scripts/sequencer_sdf.tcl > "$out/sta_$corner.log" 2>&1
   grep -v '^ *(\(VOLTAGE\|PROCESS\|TEMPERATURE\) ' "$out/$corner.raw.sdf" > "$out/$corner.sdf"

@@ -55,15 +55,22 @@ def path_waves(q0_edges=(72.7,)):
     # the second read returns 0xAAAA after 0x5555: bit 0 falls, bit 1 rises
     waves["q0"] = _step(time, [40.0, *q0_edges])
     waves["q1"] = _step(time, [72.8])
+    # the last wake-up tap and the trim stage behind it, 0.25 ns apart
+    waves["last_tap"] = _step(time, [71.3, 80.1])
+    waves["trim_stage"] = _step(time, [71.55, 80.15])
     return waves
 
 
+TAPS = ("last_tap", "trim_stage")
+
+
 def test_path_step_times():
-    figures = modelbench.path_figures(path_waves(), VDD)
+    figures = modelbench.path_figures(path_waves(), VDD, taps=TAPS)
     expected = {"t_clock_to_dec_en_ns": 0.4, "t_clock_to_wl_en_ns": 1.8, "t_wl_en_to_sae_ns": 0.5, "t_clock_to_we_ns": 0.9,
                 "t_clock_fall_to_wl_en_ns": 0.3, "t_clock_fall_to_dec_en_ns": 1.0, "t_decoder_ns": 0.4,
                 "t_decoder_release_ns": 0.3, "t_wake_ns": 0.7, "t_well_leave_ns": 0.2, "t_release_ns": 1.7,
-                "t_wordline_ns": 0.2, "t_wordline_fall_ns": 0.3, "t_sense_ns": 0.5, "path_read_ns": 2.8}
+                "t_wordline_ns": 0.2, "t_wordline_fall_ns": 0.3, "t_sense_ns": 0.5, "path_read_ns": 2.8,
+                "t_trim_stage_ns": 0.25}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=0.01), name
     # the smaller split of the two columns, its rate and its delay from the word line at 10%
@@ -75,14 +82,14 @@ def test_path_step_times():
 def test_path_q_on_the_wrong_edge_fails():
     # bit 0 rising on the second read instead of falling
     with pytest.raises(WaveError):
-        modelbench.path_figures(path_waves(q0_edges=(68.0, 72.7)), VDD)
+        modelbench.path_figures(path_waves(q0_edges=(68.0, 72.7)), VDD, taps=TAPS)
 
 
 def test_path_missing_vector_fails():
     waves = path_waves()
     del waves["sae"]
     with pytest.raises(WaveError):
-        modelbench.path_figures(waves, VDD)
+        modelbench.path_figures(waves, VDD, taps=TAPS)
 
 
 def _standby_rows(scale=None, temp=105):

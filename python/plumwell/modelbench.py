@@ -18,7 +18,6 @@ from .stimulus import Access, Clocking
 from .waves import WaveError, load, value_at, vector
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 MODEL_SOURCES = [ROOT / "model/plumwell_model_bench.sv", ROOT / "model/plumwell_model.sv", ROOT / "model/plumwell_core.sv"]
 
 # the access bench's read sequence, one read shorter: the last read toggles every Q bit
@@ -153,13 +152,22 @@ def _rail_capacitors():
             if re.match(r"XC[FR]BB\d+ ", line)]
 
 
+def trim_taps(path=ROOT / "spice/plumwell_sequencer.sp"):
+    """The two wake-up taps that the TRIM select chooses between, as nets of the sequencer netlist."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xu_trim_select":
+            return words[1].lower(), words[2].lower()
+    raise BenchError(f"{path}: no u_trim_select instance")
+
+
 # block decks
 def path_deck(corner):
     """Sequencer, decoder and one drawn row with its 16 columns and sense amplifiers, written and read twice."""
     bits = range(stimulus.BITS)
     bitlines = " ".join([f"BL{bit}" for bit in bits] + [f"BLB{bit}" for bit in bits])
     lines = _preamble(corner, "Plumwell model block: sequencer, decoder and one drawn row, a write and a read of each pattern")
-    lines += [f".include {KIT_CELLS}", f".include {ROOT / 'build/plumwell_wells.sp'}",
+    lines += [f".include {ROOT / 'build/plumwell_wells.sp'}",
               f".include {ROOT / 'spice/plumwell_sequencer.sp'}", ".option klu", "",
               "VDD VDD 0 {vdd}", "VDDL VDDL 0 {vdd}", "VFBB vfbb_source 0 {vfbb}", "RFBB vfbb_source VFBB 1k",
               "VRBB vrbb_source 0 {vrbb}", "RRBB vrbb_source VRBB 1k", "VTRIM trim_drive 0 0", "RTRIM trim_drive TRIM 500"]
@@ -190,6 +198,7 @@ def path_deck(corner):
     lines += [f".nodeset {entry}" for entry in nodesets]
     nodes = ["clk", "dec_en", "wl_en", "sae", "pch_n", "we", "rs0", "wl0", "pwa0", "pwd0", "vfbb", "vrbb", "vdd"]
     nodes += [f"{name}{bit}" for bit in range(PATH_COLUMNS_FULL) for name in ("bl", "blb", "q")]
+    nodes += [f"xseq.{tap}" for tap in trim_taps()]
     end = stimulus.end_time(PATH_SEQUENCE, PATH_CLOCKING) + 6e-9
     vectors = " ".join(f"v({node})" for node in nodes)
     # The model is fitted from this deck and compared with the whole-macro deck below at the same step, so the
@@ -250,7 +259,7 @@ def access_deck(corner):
     (folder / "plumwell_macro_body.sp").write_text(_body(ROOT / "spice/plumwell_macro.sp") + "\n")
     lines = _preamble(corner, "Plumwell read access for the model: CLK at the pin to Q, whole macro")
     # the array's own includes (well loads, power-on node, word-line keepers) are not signoff's leaves
-    lines += [f".include {KIT_CELLS}"] + [f".include {path}" for path in _includes(ROOT / "spice/plumwell_array.sp")]
+    lines += [f".include {path}" for path in _includes(ROOT / "spice/plumwell_array.sp")]
     lines += [f".include {ROOT / 'spice/plumwell_sequencer.sp'}", ".include plumwell_array_body.sp",
               ".include plumwell_macro_body.sp", ".option klu", f".include {ROOT / 'benches/common/macro_supplies.sp'}"]
     lines += stimulus.pwl_sources(ACCESS_SEQUENCE, ACCESS_CLOCKING)
@@ -263,8 +272,9 @@ def access_deck(corner):
 
 
 # measurements
-def path_figures(waves, vdd, clocking=PATH_CLOCKING):
-    """Step delays of the second read and the write before it, from CLK at the pin, in ns."""
+def path_figures(waves, vdd, clocking=PATH_CLOCKING, taps=None):
+    """Step delays of the second read and the write before it, from CLK at the pin, in ns; taps names the
+    last wake-up tap and the trim stage's output in the table."""
     time = waves["time"]
     half = vdd / 2
 
@@ -307,6 +317,10 @@ def path_figures(waves, vdd, clocking=PATH_CLOCKING):
     wells_back = max(timing.crossing(time, vector(waves, well) - reverse, DRIVER_TOLERANCE, "fall", rs_fall, stop)
                      for well in ("pwa0", "pwd0"))
 
+    # the safe setting's extra stage, which toggles with TRIM low too
+    last_tap, trim_tap = taps or trim_taps()
+    trim_stage = cross(trim_tap, half, "rise", edge) - cross(last_tap, half, "rise", edge)
+
     write_edge = cross("clk", half, "rise", clocking.edge(write) - 0.5e-9)
     we = cross("we", half, "rise", write_edge)
 
@@ -314,6 +328,7 @@ def path_figures(waves, vdd, clocking=PATH_CLOCKING):
         "t_clock_to_dec_en_ns": 1e9 * (dec_en - edge),
         "t_clock_to_wl_en_ns": 1e9 * (wl_en - edge),
         "t_wl_en_to_sae_ns": 1e9 * (sae - wl_en),
+        "t_trim_stage_ns": 1e9 * trim_stage,
         "t_clock_to_we_ns": 1e9 * (we - write_edge),
         "t_clock_fall_to_wl_en_ns": 1e9 * (wl_en_fall - fall),
         "t_clock_fall_to_dec_en_ns": 1e9 * (dec_en_fall - fall),
@@ -433,11 +448,8 @@ def core_parameters(path, i_cell_read_ua, vdd):
 
 def sequencer_parameters(path):
     names = ["t_clock_to_dec_en_ns", "t_clock_to_wl_en_ns", "t_wl_en_to_sae_ns", "t_clock_to_we_ns",
-             "t_clock_fall_to_wl_en_ns", "t_clock_fall_to_dec_en_ns"]
-    parameters = {name: path[name] for name in names}
-    # the safe setting's extra stage is the same short delay cell as the sense delay
-    parameters["t_trim_stage_ns"] = path["t_wl_en_to_sae_ns"]
-    return parameters
+             "t_clock_fall_to_wl_en_ns", "t_clock_fall_to_dec_en_ns", "t_trim_stage_ns"]
+    return {name: path[name] for name in names}
 
 
 # the model in Icarus
