@@ -4,8 +4,9 @@ proc kept_cells {} {
   set kept {}
   foreach master {
     sky130_fd_sc_hd__dlclkp_2
-    sky130_fd_sc_hd__nand2_1
-    sky130_fd_sc_hd__inv_8
+    sky130_fd_sc_hd__nand4_1
+    sky130_fd_sc_hd__inv_2
+    sky130_fd_sc_hd__and2_1
     sky130_fd_sc_hd__nor2_2
     sky130_fd_sc_hd__nor2b_4
     sky130_fd_sc_hd__mux2i_1

@@ -19,19 +19,19 @@ module plumwell_core (
 
   localparam int ROWS = 16;
 
-  // Defaults: `signoff sim signoff/plumwell.toml model --corner tt` on the circuit of commit @COMMIT@ (1.8 V,
+  // Defaults: `signoff sim signoff/plumwell.toml model --corner tt` on the circuit of commit 13a8e34 (1.8 V,
   // 27 C, extracted row), block decks written by python/plumwell/modelbench.py
-  real t_decoder_ns                = 0.3426;   // DEC_EN at 50% to RS at 50%
-  real t_decoder_release_ns        = 0.3651;   // DEC_EN falling to RS falling
-  real t_wake_ns                   = 0.7413;   // RS at 50% to the slower well at its access level
-  real t_well_leave_ns             = 0.4044;   // RS at 50% to the wells leaving VRBB by 30 mV
-  real t_release_ns                = 1.770;    // RS falling to both wells back within 30 mV of VRBB
-  real t_wordline_ns               = 0.2710;   // WL_EN at 50% to WL at 10%
-  real t_wordline_fall_ns          = 0.4106;   // WL_EN falling to WL below 10%
-  real t_cell_ramp_ns              = 0.1693;   // WL at 10% to the cell's full read current
+  real t_decoder_ns                = 0.349;    // DEC_EN at 50% to RS at 50%
+  real t_decoder_release_ns        = 0.3566;   // DEC_EN falling to RS falling
+  real t_wake_ns                   = 0.7301;   // RS at 50% to the slower well at its access level
+  real t_well_leave_ns             = 0.3871;   // RS at 50% to the wells leaving VRBB by 30 mV
+  real t_release_ns                = 1.773;    // RS falling to both wells back within 30 mV of VRBB
+  real t_wordline_ns               = 0.2665;   // WL_EN at 50% to WL at 10%
+  real t_wordline_fall_ns          = 0.3979;   // WL_EN falling to WL below 10%
+  real t_cell_ramp_ns              = 0.1732;   // WL at 10% to the cell's full read current
   real i_cell_read_ua              = 152.2;    // read current of one cell, wells at VFBB and VSS, bitline at VDD
-  real c_bitline_ff                = 31.46;    // bitline with 16 cells, column and sense amplifier, from the split's slope
-  real t_sense_ns                  = 0.4618;   // SAE at 50% to Q at 50%
+  real c_bitline_ff                = 31.43;    // bitline with 16 cells, column and sense amplifier, from the split's slope
+  real t_sense_ns                  = 0.4615;   // SAE at 50% to Q at 50%
   real v_sense_threshold_mv        = 50.0;     // least split resolved, the sense offset rows' bound on 3 sigma
   real vdd_v                       = 1.8;
 

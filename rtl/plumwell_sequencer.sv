@@ -84,29 +84,30 @@ module plumwell_sequencer (
 
   // Wake-up chain. The wells are moved by the row controller's thick NMOS switches, which are slowest at
   // fs and hot, while the kit's delay buffers are slowest at ss and cold, so a chain of those buffers long
-  // enough for fs, 105 C costs a nanosecond of read access at ss, -40 C. Each stage here is a NAND2 whose
-  // NMOS stack pulls down the input of a large inverter, which is slow where NMOS is slow and when hot, as
-  // the wells are. The NAND's lower input is the gated clock, so the whole chain clears as soon as CLK
-  // falls and a short CLK low time can never leave WL_EN armed for the next access. TRIM adds one lighter
-  // stage (the safe setting).
-  localparam int WAKE_STAGES = 7;
+  // enough for fs, 105 C costs a nanosecond of read access at ss, -40 C. Each stage here is a NAND4 whose
+  // stack of four NMOS pulls down an inverter's input, which is slow where NMOS is slow and gets slower when
+  // hot, as the wells do, for about half the energy of a NAND2 into a large inverter. The gated clock sits
+  // next to VSS and the two middle inputs are tied high, so the stack is never cut off with a node left at
+  // VSS between two off devices. The whole chain clears as soon as CLK falls, and a short CLK low time can
+  // never leave WL_EN armed for the next access. TRIM adds one lighter stage (the safe setting).
+  localparam int WAKE_STAGES = 8;
   logic [WAKE_STAGES:0] wake_tap;
   logic [WAKE_STAGES - 1:1] wake_nand;
   logic trim_tap, wake_n;
   assign wake_tap[0] = gclk;
 
-  // The first stage takes the clock gate's own output next to VSS, which falls before the gated clock, so
-  // that its stack node is never cut off by both gates falling together. Each inverter drives one input
-  // only, because the clock tree step clones an inverter for each of its loads. The last tap feeds the
-  // TRIM select and the trim stage, so that stage is an AND.
+  // The first stage takes the clock gate's own output next to VSS, which falls before the gated clock.
+  // Each inverter drives one input only, because the clock tree step clones an inverter for each of its
+  // loads. The last tap feeds the TRIM select and the trim stage, so that stage is an AND.
   genvar stage;
   generate
     for (stage = 1; stage < WAKE_STAGES; stage++) begin : g_wake
-      sky130_fd_sc_hd__nand2_1 u_gate (.A(wake_tap[stage - 1]), .B(stage == 1 ? gated_raw : gclk), .Y(wake_nand[stage]));
-      sky130_fd_sc_hd__inv_8 u_load (.A(wake_nand[stage]), .Y(wake_tap[stage]));
+      sky130_fd_sc_hd__nand4_1 u_gate (.A(wake_tap[stage - 1]), .B(1'b1), .C(1'b1), .D(stage == 1 ? gated_raw : gclk),
+                                       .Y(wake_nand[stage]));
+      sky130_fd_sc_hd__inv_2 u_load (.A(wake_nand[stage]), .Y(wake_tap[stage]));
     end
   endgenerate
-  sky130_fd_sc_hd__and2_4 u_wake_last (.A(wake_tap[WAKE_STAGES - 1]), .B(gclk), .X(wake_tap[WAKE_STAGES]));
+  sky130_fd_sc_hd__and2_1 u_wake_last (.A(wake_tap[WAKE_STAGES - 1]), .B(gclk), .X(wake_tap[WAKE_STAGES]));
   sky130_fd_sc_hd__and2_2 u_trim_gate (.A(wake_tap[WAKE_STAGES]), .B(gclk), .X(trim_tap));
   sky130_fd_sc_hd__mux2i_1 u_trim_select (.A0(wake_tap[WAKE_STAGES]), .A1(trim_tap), .S(TRIM), .Y(wake_n));
 

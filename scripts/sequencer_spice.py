@@ -8,6 +8,8 @@ import sys
 from pathlib import Path
 
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+# a tie cell's unused output is left open on a net of its own; any other open pin is an error
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 
 
 def kit_ports(spice_path):
@@ -61,6 +63,9 @@ def to_spice(netlist, ports_of, top, rtl_text):
                 nodes.append(SUPPLIES[pin])
                 continue
             bits = cell["connections"].get(pin)
+            if not bits and pin in TIE_OUTPUTS.get(kind, ()):
+                nodes.append(f"open_{index}_{pin}")
+                continue
             if not bits:
                 raise SystemExit(f"sequencer_spice: pin {pin} of {name} ({kind}) is not connected")
             bit = bits[0]

@@ -33,20 +33,20 @@ module plumwell_sequencer_check #(parameter int CORNER = 0) ();
 
   // The core runs at the figures of the transistor corner nearest this SDF's Liberty corner: its defaults
   // at tt, and the model bench's fits at ss (-40 C, 1.62 V) and ff (105 C, 1.98 V) on the circuit of
-  // commit @COMMIT@. The wake-up chain tracks the wells over the corners, so a fast sequencer against
+  // commit 13a8e34. The wake-up chain tracks the wells over the corners, so a fast sequencer against
   // typical wells is no state of the chip.
   initial begin
     #0.001;
     if (CORNER == 1) begin
-      core.t_decoder_ns = 0.5558;  core.t_decoder_release_ns = 0.4900; core.t_wake_ns = 1.1644;
-      core.t_well_leave_ns = 0.6944; core.t_release_ns = 2.444; core.t_wordline_ns = 0.4663;
-      core.t_wordline_fall_ns = 0.5514; core.t_cell_ramp_ns = 0.3904; core.i_cell_read_ua = 105.5;
-      core.c_bitline_ff = 24.77; core.t_sense_ns = 0.6363; core.vdd_v = 1.62;
+      core.t_decoder_ns = 0.5545; core.t_decoder_release_ns = 0.488; core.t_wake_ns = 1.166;
+      core.t_well_leave_ns = 0.6964; core.t_release_ns = 2.447; core.t_wordline_ns = 0.472;
+      core.t_wordline_fall_ns = 0.5646; core.t_cell_ramp_ns = 0.3599; core.i_cell_read_ua = 105.5;
+      core.c_bitline_ff = 26.08; core.t_sense_ns = 0.6645; core.vdd_v = 1.62;
     end else if (CORNER == 2) begin
-      core.t_decoder_ns = 0.3052;  core.t_decoder_release_ns = 0.2957; core.t_wake_ns = 0.5780;
-      core.t_well_leave_ns = 0.2866; core.t_release_ns = 1.488; core.t_wordline_ns = 0.2004;
-      core.t_wordline_fall_ns = 0.3350; core.t_cell_ramp_ns = 0.1767; core.i_cell_read_ua = 201.8;
-      core.c_bitline_ff = 35.21; core.t_sense_ns = 0.3649; core.vdd_v = 1.98;
+      core.t_decoder_ns = 0.3033; core.t_decoder_release_ns = 0.2955; core.t_wake_ns = 0.5722;
+      core.t_well_leave_ns = 0.2865; core.t_release_ns = 1.491; core.t_wordline_ns = 0.2181;
+      core.t_wordline_fall_ns = 0.3357; core.t_cell_ramp_ns = 0.1685; core.i_cell_read_ua = 201.8;
+      core.c_bitline_ff = 35.43; core.t_sense_ns = 0.3683; core.vdd_v = 1.98;
     end
   end
 
