@@ -18,7 +18,8 @@ DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp wr
 all: rtl routed build/plumwell_pw2dn.spice layout kit-cells netlists stimuli decks
 
 # The sequencer's kit cells as the benches simulate them, extracted from the kit's layouts by signoff with their
-# junctions and wiring capacitance. The decks' saved nodes are named from these netlists.
+# junctions and wiring capacitance. The decks' saved nodes are named from these netlists, and the design decks
+# in benches/blocks include them all from build/extracted/kit_cells.spice.
 SEQUENCER_CELLS = $(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' spice/plumwell_sequencer.sp | sort -u)
 
 kit-cells: build/extracted/kit_cells.done
@@ -27,6 +28,7 @@ build/extracted/kit_cells.done: spice/plumwell_sequencer.sp signoff/plumwell.tom
 	mkdir -p build/extracted
 	signoff extract signoff/plumwell.toml $(SEQUENCER_CELLS) > build/extracted/kit_cells.log 2>&1 || { cat build/extracted/kit_cells.log; exit 1; }
 	for cell in $(SEQUENCER_CELLS); do test -s build/extracted/$$cell.spice || { echo "no extraction of $$cell"; exit 1; }; done
+	cat $(addprefix build/extracted/,$(addsuffix .spice,$(SEQUENCER_CELLS))) > build/extracted/kit_cells.spice
 	touch $@
 
 # the well junction: the kit's diode card less its series resistance, typed out from the kit

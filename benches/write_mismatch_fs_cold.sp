@@ -29,16 +29,16 @@ XCRBB10 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCRBB11 vrbb 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * Sequencer outputs as the sequencer gives them at fs, -40 C, 1.62 V (the write bench at a 20 ps step), placed
-* for accesses at 5 ns and 12 ns with CLK 4.5 ns high and 2.5 ns low. From CLK rising: DEC_EN 0.398 ns,
-* PCH_N 0.824 ns, WE 1.402 ns, WL_EN 2.462 ns. From CLK falling: WL_EN 0.620 ns, WE 0.903 ns, DEC_EN 1.029 ns,
-* PCH_N 1.599 ns. Each ramp has the 10-90% time of the edge in that bench. DQ writes 1, then 0.
-VDEC dec_drive 0 PWL(0 0 5.335n 0 5.460n {vdd} 10.478n {vdd} 10.580n 0 12.335n 0 12.460n {vdd} 17.478n {vdd} 17.580n 0)
+* for accesses at 5 ns and 12 ns with CLK 4.5 ns high and 2.5 ns low. From CLK rising: DEC_EN 0.399 ns,
+* PCH_N 0.831 ns, WE 1.409 ns, WL_EN 2.569 ns. From CLK falling: WL_EN 0.626 ns, WE 0.909 ns, DEC_EN 1.026 ns,
+* PCH_N 1.592 ns. Each ramp has the 10-90% time of the edge in that bench. DQ writes 1, then 0.
+VDEC dec_drive 0 PWL(0 0 5.337n 0 5.462n {vdd} 10.475n {vdd} 10.577n 0 12.337n 0 12.462n {vdd} 17.475n {vdd} 17.577n 0)
 RDEC dec_drive DEC_EN 500
-VPCH pch_drive 0 PWL(0 0 5.612n 0 6.036n {vdd} 10.963n {vdd} 11.235n 0 12.612n 0 13.036n {vdd} 17.963n {vdd} 18.235n 0)
+VPCH pch_drive 0 PWL(0 0 5.620n 0 6.042n {vdd} 10.956n {vdd} 11.228n 0 12.620n 0 13.042n {vdd} 17.956n {vdd} 18.228n 0)
 RPCH pch_drive PCH_N 500
-VWE we_drive 0 PWL(0 0 6.115n 0 6.689n {vdd} 10.292n {vdd} 10.514n 0 13.115n 0 13.689n {vdd} 17.292n {vdd} 17.514n 0)
+VWE we_drive 0 PWL(0 0 6.123n 0 6.695n {vdd} 10.299n {vdd} 10.519n 0 13.123n 0 13.695n {vdd} 17.299n {vdd} 17.519n 0)
 RWE we_drive WE 500
-VWLE wle_drive 0 PWL(0 0 7.301n 0 7.623n {vdd} 10.069n {vdd} 10.171n 0 14.301n 0 14.623n {vdd} 17.069n {vdd} 17.171n 0)
+VWLE wle_drive 0 PWL(0 0 7.406n 0 7.732n {vdd} 10.075n {vdd} 10.177n 0 14.406n 0 14.732n {vdd} 17.075n {vdd} 17.177n 0)
 RWLE wle_drive WL_EN 500
 VDQ dq_drive 0 PWL(0 0 4n 0 4.1n {vdd} 11n {vdd} 11.1n 0)
 RDQ dq_drive DQ 500

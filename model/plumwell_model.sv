@@ -17,16 +17,16 @@ module plumwell_model (
   output logic [15:0] Q
 );
 
-  // Sequencer delays, from CLK at the pin at 50%. Defaults: `signoff sim signoff/plumwell.toml model
-  // --corner tt` on the circuit of commit 13a8e34 (1.8 V, 27 C, extracted row). The leakage and margin
-  // defaults below are from the same command on commit 4743c4f.
-  real t_clock_to_dec_en_ns        = 0.3206;
-  real t_clock_to_wl_en_ns         = 2.013;
-  real t_trim_stage_ns             = 0.1479;   // the safe setting's extra stage
-  real t_wl_en_to_sae_ns           = 0.468;
-  real t_clock_to_we_ns            = 1.186;
-  real t_clock_fall_to_wl_en_ns    = 0.5611;
-  real t_clock_fall_to_dec_en_ns   = 0.8984;
+  // Sequencer delays, from CLK at the pin at 50%. Defaults: the model bench at tt in the sign-off run of .ci/run
+  // on a clean clone of commit f238b34 (1.8 V, 27 C, extracted row). The leakage and margin defaults below
+  // are from `signoff sim signoff/plumwell.toml model --corner tt` on commit 4743c4f.
+  real t_clock_to_dec_en_ns        = 0.3216;
+  real t_clock_to_wl_en_ns         = 2.164;
+  real t_trim_stage_ns             = 0.1529;   // the safe setting's extra stage
+  real t_wl_en_to_sae_ns           = 0.4831;
+  real t_clock_to_we_ns            = 1.195;
+  real t_clock_fall_to_wl_en_ns    = 0.5652;
+  real t_clock_fall_to_dec_en_ns   = 0.8934;
 
   logic        DEC_EN, WL_EN, SAE, PCH_N, WE;
   logic [3:0]  AQ;

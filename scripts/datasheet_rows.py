@@ -95,7 +95,7 @@ def table(label, sources):
             for where, values in places.items():
                 value = max(values) if "max" in spec else min(values)
                 misses += not met(spec, value)
-                spread = re.match(r"(\w+), 3sigma of (\d+) samples$", where)
+                spread = re.match(r"(.+?), 3sigma of (\d+) samples$", where)
                 if spread:
                     side = "plus" if "max" in spec else "less"
                     where = f"{spread[1]}, mean {side} 3 sigma of {spread[2]}"

@@ -2,7 +2,8 @@
 .param vdd=1.62
 .temp -40
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* the sequencer's kit cells as extracted from their layouts (make all)
+.include ../../build/extracted/kit_cells.spice
 .include ../../spice/plumwell_sequencer.sp
 .include ../../spice/plumwell_decoder.sp
 .option klu

@@ -25,7 +25,8 @@ fallen.
 
 Every block is a hand-written transistor schematic except the row leaf (sixteen cells and their well
 controller), which is drawn and extracted, and the sequencer, which is placed and routed with the kit's
-standard cells and simulated as transistors with its extracted wire capacitance. Every bench of the macro
+standard cells and simulated as transistors with its extracted wire capacitance, each of its cells as Magic
+extracts it from the kit's layout. Every bench of the macro
 simulates the extracted row with the well loads measured from its drawn wells. The rails sit at VFBB = 0.28 V
 and VRBB = -0.3 V (benches/common/rails.sp). The sense amplifiers fire when both the sequencer's request and a
 replica word line (spice/plumwell_replica.sp) are high. While VDD ramps, a native keeper on every word line
@@ -35,42 +36,39 @@ spice/plumwell_poweron.sp). Every periphery device that is off in idle with the 
 high-Vt PMOS, a 0.18 um NMOS or a long keeper, so that the macro idles at the scale of its array.
 
 The datasheet (doc/datasheet.md) gives every row at every corner with its view and run. The worst cases are
-below, with the extracted row. Run F is `signoff run signoff/plumwell.toml` on commit 53e21cf, which was
-stopped after 55 minutes, before its idle, sense offset, write under mismatch, TRIM-high macro, sequencer and
-fault runs; its macro runs at ss and ff hit the 30-minute time-out that the whole-macro benches have since
-raised. The hold and read margins simulate the bitcell alone, which has not changed since the sign-off run of
-.ci/run on commit 01ee6fb, and the sequencer's rows come from that run too, since its RTL and flow have not
-changed either.
+below, with the extracted row. Run H is the sign-off run of .ci/run on a clean clone of commit f238b34.
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
-| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.493, sf 0.501; tt 0.925, ss 1.477, fs 1.693 | 1.62 V, run F | met at ff and sf; out of reach at tt, ss and fs, pending |
-| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.501 | sf, 1.62 V, run F | missed, gates nothing |
-| hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf, 01ee6fb | met |
-| read_snm | at least 100 mV, mean less 3 sigma of 30 | 223.4 mV | sf, 01ee6fb | met |
-| read_access | at most 5 ns | 4.279 ns (105 C: 4.024 ns) | ss, -40 C, run F | met |
-| read_access_stretch | at most 3 ns (stretch) | 4.279 ns | ss, -40 C, run F | missed, gates nothing |
-| write_time | at most 3 ns | 0.698 ns | ss, -40 C, run F | met |
-| average_power | at most 400 uW | 342.4 uW | tt, run F | met |
-| function_typical, function_corners | 0 errors | 0 | every corner, .ci/run on 072c179 | met |
-| startup | 0 rows forward | 0 | every corner, run F | met |
-| model_read_access | within 15% of transistors | 0.749% | ss, .ci/run on 072c179 (model decks at 100 ps) | met at every corner |
-| sequencer_bench | 0 failed checks | 0 | gate level, tt and ff Liberty, 01ee6fb | met |
-| sequencer_reset | 0 unknown outputs | 0 | gate level, 01ee6fb | met |
-| sequencer_route | 0 violations | 0 | flow, 01ee6fb | met |
-| sequencer_setup_slack | at least 0 | 0.00 ns (the input latches borrow) | slow Liberty, 01ee6fb | met |
-| sequencer_hold_slack | at least 0 | 0.1248 ns | fast and slow Liberty, 01ee6fb | met |
+| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.493, sf 0.501; tt 0.925, ss 1.477, fs 1.693 | 1.62 V, run H | met at ff and sf; out of reach at tt, ss and fs, pending |
+| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.501 | sf, 1.62 V, run H | missed, gates nothing |
+| hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf, -40 C, run H | met |
+| read_snm | at least 100 mV, mean less 3 sigma of 30 | 170.8 mV | sf, 105 C, run H | met |
+| read_access | at most 5 ns | 4.713 ns (105 C: 4.684 ns) | ss, -40 C, run H | met |
+| read_access_stretch | at most 3 ns (stretch) | 4.713 ns | ss, -40 C, run H | missed, gates nothing |
+| write_time | at most 3 ns | 0.699 ns | ss, -40 C, run H | met |
+| average_power | at most 400 uW | 382.4 uW | tt, run H | met |
+| function_typical, function_corners | 0 errors | 0 | every corner, run H | met |
+| startup | 0 rows forward | 0 | every corner, run H | met |
+| model_read_access | within 15% of transistors | 0.417% | ss, run H (model decks at 100 ps) | met at every corner |
+| sequencer_bench | 0 failed checks | 0 | gate level, tt and ff_100C_1v95 Liberty, run H | met |
+| sequencer_reset | 0 unknown outputs | 0 | gate level, run H | met |
+| sequencer_route | 0 violations | 0 | flow, run H | met |
+| sequencer_setup_slack | at least 0 | 0.00 ns (the input latches borrow) | slow Liberty, run H | met |
+| sequencer_hold_slack | at least 0 | 0.1123 ns | fast and slow Liberty, run H | met |
 
-Rows of our own, from the design reviews, are in the datasheet. All of them that run F reached are met
-except the device-voltage rows of the access and power-up benches and the power-up peak of the driver wells,
-which are listed in signoff/pending with their figures and reasons.
+Rows of our own, from the design reviews, are in the datasheet. All of them are met in run H except the
+device-voltage row of the power-up bench and the power-up peak of the driver wells, which are listed in
+signoff/pending with their figures and reasons. With TRIM high the macro reads in 4.902 ns at ss, -40 C
+(read_access_safe_trim), and the gate-level run at the kit's slow Liberty has no failure
+(sequencer_slow_liberty).
 
 The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and out of reach where
 their n+ junctions carry most of the power (tt, ss and fs). The design notes keep the three design attempts
 at every corner, the sweep of VRBB (doc/vrbb_sweep.md, `make vrbb-sweep`) and the analysis, and doc/attempts/
 holds the records of the attempts on the controller and the drawn row. At VRBB -0.3 V, 105 C and 1.62 V the
 biased array draws 37.4 pW a bit at tt against 40.4 pW for the grounded-body array, and 72.7 pW against
-147.4 pW at ff (standby bench, run F).
+147.4 pW at ff (standby bench, run H).
 
 ### The macro idle at its pins
 
@@ -78,24 +76,22 @@ A user of the macro sees its pins, not its array. The idle bench (benches/idle.s
 every block on a supply source of its own, three accesses and then 2 us with CLK low and CEN high, at 105 C,
 every corner and both supplies, and prints each pin's current and each block's power. The idle_power row
 holds the power from every pin (VDD, VDDL, VFBB and VRBB) to 300 nW.
-The macro now idles at 143.2 nW at worst (ff, 1.98 V), against 19.1 uW before the periphery's high-Vt
-devices, and two thirds of that is the sequencer's standard cells. The landed macro's figures are in the
-design notes (the macro idle at its pins).
+The macro idles at 135.2 nW at worst (ff, 1.98 V), and 84 nW of that is the sequencer's standard cells.
 
 | Corner, supply | Macro, every pin | VDD | VDDL | VFBB | VRBB | Array and controllers |
 |---|---|---|---|---|---|---|
-| tt, 1.62 V | 21.3 nW | 9.62 nA | 2.15 nA | 0.090 nA | -7.23 nA | 8.1 nW |
-| tt, 1.98 V | 30.8 nW | 10.96 nA | 3.48 nA | 0.090 nA | -7.26 nA | 10.7 nW |
-| ss, 1.62 V | 15.3 nW | 7.80 nA | 0.55 nA | 0.083 nA | -5.72 nA | 6.4 nW |
-| ss, 1.98 V | 21.4 nW | 8.65 nA | 1.26 nA | 0.083 nA | -5.72 nA | 8.3 nW |
-| ff, 1.62 V | 82.1 nW | 19.23 nA | 29.48 nA | 0.108 nA | -10.62 nA | 15.1 nW |
-| ff, 1.98 V | 143.2 nW | 23.93 nA | 46.77 nA | 0.108 nA | -10.70 nA | 21.7 nW |
-| sf, 1.62 V | 41.0 nW | 16.29 nA | 5.71 nA | 0.146 nA | -17.76 nA | 16.0 nW |
-| sf, 1.98 V | 60.9 nW | 19.97 nA | 8.05 nA | 0.146 nA | -17.76 nA | 21.8 nW |
-| fs, 1.62 V | 54.6 nW | 13.17 nA | 19.42 nA | 0.080 nA | -5.84 nA | 8.0 nW |
-| fs, 1.98 V | 82.9 nW | 15.24 nA | 25.73 nA | 0.080 nA | -6.00 nA | 10.5 nW |
+| tt, 1.62 V | 22.0 nW | 9.69 nA | 2.50 nA | 0.090 nA | -7.23 nA | 8.1 nW |
+| tt, 1.98 V | 31.4 nW | 11.03 nA | 3.72 nA | 0.090 nA | -7.26 nA | 10.7 nW |
+| ss, 1.62 V | 16.1 nW | 7.85 nA | 1.01 nA | 0.083 nA | -5.72 nA | 6.3 nW |
+| ss, 1.98 V | 22.3 nW | 8.73 nA | 1.68 nA | 0.083 nA | -5.72 nA | 8.4 nW |
+| ff, 1.62 V | 78.4 nW | 19.29 nA | 27.09 nA | 0.108 nA | -10.62 nA | 15.1 nW |
+| ff, 1.98 V | 135.2 nW | 23.99 nA | 42.64 nA | 0.108 nA | -10.70 nA | 21.7 nW |
+| sf, 1.62 V | 40.9 nW | 16.36 nA | 5.59 nA | 0.146 nA | -17.76 nA | 16.0 nW |
+| sf, 1.98 V | 60.3 nW | 20.01 nA | 7.71 nA | 0.146 nA | -17.76 nA | 21.8 nW |
+| fs, 1.62 V | 52.9 nW | 13.25 nA | 18.32 nA | 0.080 nA | -5.84 nA | 8.0 nW |
+| fs, 1.98 V | 79.8 nW | 15.28 nA | 24.10 nA | 0.080 nA | -6.00 nA | 10.5 nW |
 
-Figures from the sign-off run of .ci/run on a clean clone of commit 072c179, extracted row, 105 C. A pin's current flows into the macro, so VRBB's is negative: the rail sinks the wells' junction current. The power of the array and controllers counts VDD, VFBB and VRBB.
+Figures from run H, extracted row, 105 C. A pin's current flows into the macro, so VRBB's is negative: the rail sinks the wells' junction current. The power of the array and controllers counts VDD, VFBB and VRBB.
 
 ![Read access at ss, -40 C](doc/access_ss.png)
 ![Hold butterfly at tt](doc/hold_butterfly_tt.png) ![Read butterfly at tt](doc/read_butterfly_tt.png)
@@ -142,11 +138,17 @@ the fastest cycle of the pin table (7 ns, 4.5 ns high). The RTL's delay cells, c
 drivers are kept as they are, and no clock tree is built behind the clock gate, because every net there is
 part of the self-timed chain. `scripts/sequencer_flow.sh` runs the flow in build/sequencer_flow in about
 two minutes on two cores, prints the figures of the sequencer rows and types the routed netlist out as
-SPICE (scripts/sequencer_routed.py). The typed-out subcircuit has the 57 logic cells and, on each net, its
+SPICE (scripts/sequencer_routed.py). The typed-out subcircuit has the logic cells and, on each net, its
 extracted wire capacitance to VSS (OpenROAD's extraction with the kit's calibre-derived nominal rules,
-ground and coupling together). The 30 tap and 262 filler cells have no devices and are left out, and the
-flow places no decap cells. The largest wire resistance times the net's capacitance is about 16 ps (RSTN),
-so one capacitor per net is enough.
+ground and coupling together). Tap and filler cells have no devices and are left out, and the flow places no
+decap cells. The largest wire resistance times the net's capacitance is about 16 ps (RSTN), so one capacitor
+per net is enough.
+
+Each kit cell of the routed netlist has a [[cell]] entry with parasitics "c" in signoff/plumwell.toml, so the
+benches simulate it as Magic extracts it from the kit's layout, with its devices' junctions and the cell's
+own wiring capacitance. `make all` extracts the same cells into build/extracted with `signoff extract`, and
+the decks save their inner nets under the extracted names. A test holds the [[cell]] entries to the cells
+that the netlist uses.
 
 The netlist is committed as spice/plumwell_sequencer.sp, and the macro, its benches and
 benches/blocks/sequencer_timing.sp include it. After a change of the RTL or the flow, `make
@@ -154,16 +156,14 @@ sequencer-routed` runs the flow again and copies the new netlist over it. Two ru
 so the sign-off's rebuilt check compares the committed one with the one that `make all` builds in
 build/sequencer_flow. The sequencer_flow bench runs the flow again in its own folder.
 
-The first routed netlist read 0.31 ns slower at ss, -40 C than the synthesised one, and its latches
-reopened 1.56 ns after the next rising edge at the slow Liberty corner. The sequencer was then reworked (a
-double-strength clock gate, DEC_EN from one complex gate on the clock gate, one short release stage for the
-row select and the latches and a second for precharge, and an explicit NOR and buf_8 for the latches' gate,
-see the design notes, sequencer flow). Later the pin order of the sense, write, wake-up and latch gates was
-set in the RTL, so that no stack node of theirs is left at a rail between two off devices (design notes,
-thin-oxide device voltage). The flow now reads 0 violations, a setup slack of 0.00 ns (the input latches
-borrow) and a hold slack of 0.1248 ns, and DEC_EN rises 0.374 ns after CLK at ss, -40 C (0.888 ns on the
-first routed netlist; `make all`, which runs `scripts/sequencer_flow.sh`, on commit 764d186, and `signoff
-sim signoff/plumwell.toml access --corner ss` on commit ac5307d, extracted row).
+The wake-up chain between DEC_EN and WL_EN is seven NAND4 stages, each with the previous tap at its top input,
+the two middle inputs tied high and the gated clock next to VSS, into an inv_2, and an and2_1 as the last
+stage. Its delay follows the NMOS and rises with temperature, as the wells' wake does, so it is long enough at
+fs, 105 C without costing read access at ss, -40 C. TRIM adds an and2_2 stage. WL_EN comes from a nor2b_4
+gated by the gated clock, the sense request from a nor2_2 on the same tap, and the replica word line holds
+SAE back until the word line is up. The flow reads 0 violations, a setup slack of 0.00 ns (the input latches
+borrow) and a hold slack of 0.1123 ns, and DEC_EN rises 0.498 ns after CLK at ss, -40 C (run H, extracted
+row). The design notes (sequencer on its extracted cells) give the chains tried and their figures.
 
 ## Pins
 
@@ -205,9 +205,10 @@ signoff sim signoff/plumwell.toml model --corner tt
 ```
 
 One bench takes about 2.5 minutes of one core at any corner (126 to 157 s at the five corners, the whole
-macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.18%,
-0.75%, 0.34%, 0.67% and 0.27% at tt, ss, ff, sf and fs (model bench in the sign-off run of .ci/run on a clean
-clone of commit 072c179, whose decks run at 100 ps while the access bench runs at 25 ps). The model's standby
+macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.16%,
+0.42%, 0.04%, 0.08% and 0.17% at tt, ss, ff, sf and fs (model bench in run H, whose decks run at 100 ps while
+the access bench runs at 25 ps). Its decks take the sequencer's extracted kit cells from signoff's netlist, as
+the other benches do. The model's standby
 ratio is held to 0.6 at ff, 105 C, 1.98 V by a row of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
 0.15 um in the bitcell (tests/faults/pullup_minimum_length.patch), raises it to 0.992 there, because every
 cell's standby channel power grows to 15.6 nW (model bench at ff on a patched copy of commit b47cc62). The drawn row is untouched, so the transistor standby bench,
@@ -265,9 +266,12 @@ make test
 The sequencer's logic is checked in Icarus on its synthesised netlist with real cell delays.
 scripts/sequencer_bench.sh synthesises rtl/plumwell_sequencer.sv afresh, so a patched copy is what gets
 simulated. OpenSTA then writes an SDF of the netlist from the kit's tt_025C_1v80, ss_n40C_1v60 and
-ff_n40C_1v95 Liberty with estimated loads of the decoder and the columns (scripts/sequencer_sdf.tcl), and
+ff_100C_1v95 Liberty with estimated loads of the decoder and the columns (scripts/sequencer_sdf.tcl), and
 Icarus runs one copy of the netlist per SDF, each with the kit's Verilog models and their specify blocks,
-around the core model. The testbench (tb/plumwell_sequencer_tb.sv) writes checkerboard and inverse to every
+around the core model. Each copy's core runs at the figures of the transistor corner nearest its Liberty: its
+defaults for tt, and the model bench's fits at ss (-40 C, 1.62 V) and ff (105 C, 1.98 V), because the
+wake-up chain follows the wells over the corners and a fast sequencer against typical wells is no state of
+the chip. The testbench (tb/plumwell_sequencer_tb.sv) writes checkerboard and inverse to every
 word and reads them back, at both TRIM settings and back to back at the shortest CLK (4.5 ns or 5.5 ns high,
 2.5 ns low). It holds CEN high for some cycles, reads every word right after writing it, and moves A, D, WEN
 and CEN inside the release window of every access. It also pulls RSTN low in the middle of a write and of a
@@ -292,10 +296,9 @@ testbench prints `failures` and a count for each check:
 | reset_state, final_state | an access starts while RSTN is low, an output is off its reset level, or rows are not idle at the end |
 
 AQ and DQ follow A and D whenever the latches are open, so they may move in a cycle with CEN high. The judged
-figure `failures` sums the typical and fast SDF runs. The slow run is printed as `failures_slow_sdf` and
-judged by no row, because the kit's ss Liberty puts WL_EN 4.6 ns after the rising CLK edge, past the 4.5 ns
-high time, against 3.12 ns in the transistor-level access bench at ss, -40 C, and the core runs at its typical
-figures (the design notes, sequencer bench, give the runs). The reset test (tb/plumwell_sequencer_reset_tb.sv) starts with RSTN
+figure `failures` sums the typical and fast SDF runs, and the slow run's `failures_slow_sdf` has the row
+sequencer_slow_liberty. The kit's ff Liberty puts the wake-up chain well below the extracted cells' delay,
+so the fast run holds the tightest wells' order of any view, and the transistor benches are the measure of it. The reset test (tb/plumwell_sequencer_reset_tb.sv) starts with RSTN
 low and every input unknown, CLK included, runs CLK in reset, releases it, and resets once more in an access
 with the inputs going unknown. It prints `unknown_outputs`, the output bits of the three netlists seen unknown
 once RSTN has been low. Each run takes about 6 s:
@@ -309,8 +312,7 @@ make sequencer-bench
 `make sequencer-bench` runs both into build/sequencer_bench and build/sequencer_reset, and
 `SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The planted
 fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench then
-counts 1211 failures, mostly other rows selected in the release window (`signoff sim signoff/plumwell.toml
-sequencer` on a copy of commit f426128 with the patch applied). Icarus leaves out the SDF's timing checks
+counts 626 failures (scripts/sequencer_bench.sh on a copy of commit f238b34 with the patch applied). Icarus leaves out the SDF's timing checks
 (setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays collapse into
 one, which does not matter because S is the static TRIM. The design notes (sequencer bench) list these and
 the other workarounds.

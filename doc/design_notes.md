@@ -1959,3 +1959,130 @@ against 0.120 ns and 0.093 ns at sf. So fs, -40 C has the least write margin and
 **Run times.** On the 8-core machine with other runs beside it, one thread a run: `make block-leakage` 94 s of
 wall time at two runs at once, write_mismatch_fs_cold about 25 s a sample (30 samples in about 13 minutes on
 one core), the macro bench at tt 17 minutes.
+
+## Sequencer on its extracted cells
+
+**Read access at ss, 1.62 V took 5.71 ns once the sequencer's cells carried their junctions.** The benches had
+simulated the sequencer's kit cells from the kit's plain netlists, which give no device a junction area and no
+cell any wiring. Each kit cell of the routed netlist now has a [[cell]] entry with parasitics "c" in
+signoff/plumwell.toml, so every bench, the model bench included, simulates it as Magic extracts it from the
+kit's layout. make all extracts the same cells with `signoff extract`, because Magic names their inner nets
+without the kit netlists' '#', and the decks save the nets that the device-voltage posts read. With only that
+change the access bench read in 5.714 ns at -40 C and 5.265 ns at 105 C, with WL_EN 4.15 ns and SAE 5.03 ns
+after CLK at -40 C, against 4.279 ns before (`signoff sim signoff/plumwell.toml access --corner ss` on commit
+613b07e with the [[cell]] entries of commit 13a8e34, extracted row). Every read was still right.
+
+**The old wake-up chain followed the wrong corner.** The wells are moved by the controller's thick NMOS
+switches and reach their access levels latest at fs and hot. The clkdlybuf4s25 stages are slowest at ss and
+cold, where their high-Vt PMOS loses most. On the extracted cells the access well reached 0.25 V 0.43 ns
+before the word line reached 10% in a write at fs, 105 C, but 1.62 ns before at ss, -40 C (the access bench at
+every corner and both temperatures, same tree), so the length that fs, 105 C needs cost about a nanosecond at
+ss, -40 C. The delay of one stage of each kind, from a scratch deck of four stages of extracted cells driven by
+an and2_4 as the gated clock is (not kept), against the wells' wake (DEC_EN to both wells at their access
+levels, worst access, same access runs):
+
+| Corner | Wells' wake | clkdlybuf4s25, and2_2 | nand2_1, inv_8 | nand4_1 with B and C high, inv_2 | and4_4, three inputs tied | dlygate4sd3, and2_2 |
+|---|---|---|---|---|---|---|
+| ss, -40 C | 2.49 ns | 0.630 ns | 0.276 ns | 0.254 ns | 0.389 ns | 0.646 ns |
+| ss, 105 C | 2.68 ns | 0.579 ns | 0.300 ns | 0.271 ns | 0.431 ns | 0.713 ns |
+| fs, -40 C | 2.25 ns | 0.465 ns | 0.233 ns | 0.204 ns | 0.324 ns | 0.858 ns |
+| fs, 105 C | 2.57 ns | 0.466 ns | 0.259 ns | 0.225 ns | 0.370 ns | 0.854 ns |
+| sf, -40 C | 1.90 ns | 0.524 ns | 0.214 ns | 0.200 ns | 0.303 ns | 1.107 ns |
+| ff, -40 C | 1.00 ns | 0.250 ns | 0.121 ns | 0.103 ns | 0.163 ns | 0.447 ns |
+| ff, 105 C | 1.24 ns | 0.273 ns | 0.147 ns | 0.123 ns | 0.203 ns | 0.497 ns |
+
+The wells take 3% longer at fs, 105 C than at ss, -40 C, the clkdlybuf4s25 stage 26% less. A NAND whose NMOS
+stack pulls down an inverter's input is slow where the NMOS is slow and gets slower when hot, as the wells do.
+
+**Four chains were dropped on the way.**
+- A dlygate4sd3 stage follows the wells best (its 0.5 um devices are slow at fs, 105 C), but the kit's
+  ss_n40C_1v60 Liberty gives it 1.08 ns against 0.52 ns for the extracted cell at ss, -40 C, 1.60 V, and the
+  synthesised netlist with it and six NAND2 stages raised WL_EN 4.45 ns after CLK at that Liberty (OpenSTA).
+- AND4 stages with the previous tap on three inputs follow the wells as closely, but when the three inputs
+  fall together their inner stack nodes are coupled 0.44 V below VSS, and the access bench read 2.06 to
+  2.12 V across the top NMOS at ss and fs, -40 C.
+- A NAND2 into an inverter that drove two loads came back from the flow as two inverters: the clock tree step
+  clones each inverter on a clock net for every load, which doubled the NAND's load. Every inverter of the
+  chain now drives one input, and the stage that feeds both the TRIM select and the trim stage is an AND.
+- Six NAND2 stages into inv_8 and an and2_4 met every timing row, but raised the average power at tt to
+  400.7 uW (power bench in the sign-off run on commit 13a8e34). A NAND2 stage spends about 820 fJ for each ns
+  of delay at tt whatever its inverter's size, a nand4_1 with its two middle inputs tied high and an inv_2 as
+  load about 530 fJ (a scratch deck of four stages that integrated the stages' supply charge, not kept). The chain is now seven such NAND4 stages and an and2_1. They follow
+  the wells a little less closely, so they take a stage more at ss. With one stage less the gate-level run at
+  ff_100C_1v95 raised WL_EN 0.07 ns before the ff core's wells were awake.
+
+**WE after WL_EN made the write 3.1 ns long.** A write's falling bitline pulls the addressed access well down
+through the access devices' junctions, and at fs, 105 C the well reached 0.25 V 0.25 ns later in a write than
+in a read. With WE gated by WL_EN the well no longer dipped, but the write at ss, -40 C took 3.105 ns from the
+word line at 50% to 90% of the cell's level against 0.695 ns (`signoff sim signoff/plumwell.toml write
+--corner ss`, uncommitted attempt): the cell's read current pulls its high bitline down before the write
+driver starts, and after the flip the high node is pulled up through that bitline. WE comes from the gated
+clock again. In a write at fs, 105 C the access well then settles at about 0.28 V, because its junctions to
+the low bitline are forward biased by the well itself, and the word line reaches 10% there.
+
+**The sense request needs no delay cell.** SAE fires when the sequencer's request and the replica word line
+are both high. The request now comes from the selected tap through one nor2_2, so the replica word line sets
+SAE at every corner the access bench runs.
+
+**Precharge came back after the next rising edge at the slow Liberty corner.** The or3_1 and buf_4 behind the
+release delays took 3.1 ns from the falling CLK to PCH_N at ss_n40C_1v60, so the previous access's precharge
+ended inside the next one (222 precharge_order failures in the slow SDF run). One or2_4 of the gated clock and
+the precharge tap now drives PCH_N.
+
+**The gate-level bench paired a fast sequencer with typical wells.** The fast SDF run raised WL_EN before the
+core's wells were awake in every access (464 failures), because the core ran at its typical figures while the
+chain now follows the wells to the fast corner. The core now runs at the model bench's fits for the transistor
+corner nearest each Liberty corner: tt with its defaults, ss_n40C_1v60 with ss (-40 C, 1.62 V) and
+ff_100C_1v95 with ff (105 C, 1.98 V), which replaces ff_n40C_1v95 in this bench. The flow still times its
+fast corner at ff_n40C_1v95. Note that the kit's Liberty puts the chain at about 0.7 of the extracted cells'
+delay at ff, so the gate-level fast run is the tightest view of the wells' order, and the transistor benches
+are the measure. The slow SDF run has the row sequencer_slow_liberty.
+
+**The core kept a row idle through its next access.** With the ss figures the slow SDF run counted 36
+wells_release failures. A row selected twice in a row rose again before its release delay (2.44 ns at ss) had
+run out, the stale release then marked its wells idle while its row select was high, and after the second
+access they never rose to idle. The core now moves a row's wells only if the row select is still in the same
+state at the end of the move.
+
+**The write under mismatch at fs, -40 C** has the new edges from the write bench at fs, -40 C in a scratch copy
+of its deck that saved DEC_EN, PCH_N, WE and WL_EN at a 20 ps step (commit f238b34):
+
+| Edge | From | Delay (ns) | 10-90% (ps) |
+|---|---|---|---|
+| DEC_EN rising | CLK rising | 0.399 | 100 |
+| PCH_N rising | CLK rising | 0.831 | 338 |
+| WE rising | CLK rising | 1.409 | 457 |
+| WL_EN rising | CLK rising | 2.569 | 261 |
+| WL_EN falling | CLK falling | 0.626 | 82 |
+| WE falling | CLK falling | 0.909 | 176 |
+| DEC_EN falling | CLK falling | 1.026 | 81 |
+| PCH_N falling | CLK falling | 1.592 | 218 |
+
+With these edges the word line of row 0 is high for 2.467 ns at the fastest cycle (the shortest of both writes
+and of 30 samples, 2.88 ns with the old chain), and the worst of the 30 writes takes 0.4707 ns (`signoff sim
+signoff/plumwell.toml write_mismatch_fs_cold --corner fs --at temp=-40` on commit f238b34 with the new edges,
+schematic). The row write_mismatch_fs_cold, which holds the write inside that high time, is tightened from
+2.8 to 2.4 ns.
+
+**Result.** On the kept circuit (run H, the sign-off run of .ci/run on a clean clone of commit f238b34,
+extracted row, and `signoff sim signoff/plumwell.toml access --corner fs` on the same circuit for fs, 105 C,
+which no row judges):
+
+| Figure | ss, -40 C | ss, 105 C | fs, -40 C | fs, 105 C | ff, -40 C | ff, 105 C |
+|---|---|---|---|---|---|---|
+| read_ns, TRIM low | 4.713 | 4.684 | 3.687 | 3.911 | 2.051 | 2.323 |
+| read_ns, TRIM high | 4.902 | 4.880 | | | | |
+| step_wl_en_ns | 3.265 | 3.342 | 2.571 | 2.762 | 1.388 | 1.593 |
+| pwa_at_wl10_v | 0.2952 | 0.2913 | 0.2857 | 0.2783 | 0.3076 | 0.3047 |
+| pwd_at_wl10_mv | 2.08 | 1.27 | 1.22 | 1.11 | 1.15 | 1.49 |
+| split_at_sae_mv | 202.8 | 163.5 | 125.0 | 120.4 | 284.5 | 230.5 |
+| device_voltage_v | 1.900 | 1.889 | 1.942 | 1.889 | 2.355 | 2.277 |
+
+The macro bench at the fastest cycle has no error at any corner, and the access well is at 0.272 V or more
+when a word line reaches 10% (fs, run H). The average power at tt is 382.4 uW, of which the sequencer takes
+160.1 uW, the write at ss, -40 C takes 0.699 ns, and the macro idles at 135.2 nW at worst (ff, 1.98 V). The
+gate-level bench reads 0 failures at all three Liberty corners. The device-voltage rows of the access bench
+are met on the extracted cells, whose junctions hold the stack nodes that the plain netlists let fall below
+VSS. The largest figure at ss and fs, -40 C is 1.942 V on the clock gate, and at ff, which no row judges, the
+columns' NMOS reach 2.355 V.
+
