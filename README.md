@@ -47,7 +47,7 @@ below, with the extracted row. Run H is the sign-off run of .ci/run on a clean c
 | read_access | at most 5 ns | 4.713 ns (105 C: 4.684 ns) | ss, -40 C, run H | met |
 | read_access_stretch | at most 3 ns (stretch) | 4.713 ns | ss, -40 C, run H | missed, gates nothing |
 | write_time | at most 3 ns | 0.699 ns | ss, -40 C, run H | met |
-| average_power | at most 400 uW | 382.4 uW | tt, run H | met |
+| average_power | at most 400 uW | 382.4 uW | tt, 1.8 V, 27 C, 50 MHz with CLK 10 ns high and 10 ns low, five words written and each read back at once (0x5555, 0xAAAA, 0x3C3C, 0xC3C3, 0x0FF0), run H | met |
 | function_typical, function_corners | 0 errors | 0 | every corner, run H | met |
 | startup | 0 rows forward | 0 | every corner, run H | met |
 | model_read_access | within 15% of transistors | 0.417% | ss, run H (model decks at 100 ps) | met at every corner |

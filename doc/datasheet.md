@@ -20,7 +20,7 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 | Supply | 1.62 to 1.98 V | -40 to 105 C | |
 | Read access, decoder clock edge to sense output | 4.713 ns (4.684 ns at 105 C) | ss, 1.62 V, -40 C, TRIM low | extracted row, run H |
 | Write, word line rise to 90% of the cell's final level | 0.699 ns | ss, 1.62 V, -40 C | extracted row, run H |
-| Average power | 382.4 uW | tt, 1.8 V, 27 C, 50 MHz, reads and writes alternating | extracted row, run H |
+| Average power | 382.4 uW | tt, 1.8 V, 27 C, 50 MHz with CLK 10 ns high and 10 ns low, five words written and each read back at once (0x5555, 0xAAAA, 0x3C3C, 0xC3C3, 0x0FF0) | extracted row, run H |
 | Macro idle power, every pin | 135.2 nW at ff, 1.98 V | 105 C, CLK stopped, CEN high | extracted row, run H |
 | Standby power a bit, biased array | 37.4 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run H |
 | Standby ratio against grounded bodies | 0.925 at tt, 0.493 at ff | 105 C, 1.62 V | extracted row, run H |
@@ -312,7 +312,7 @@ by about 0.6 V. Through a 1 kOhm feed, with the macro's MIM capacitance, the rai
 
 | Bench, corner | VFBB dip | VRBB dip | Cycle |
 |---|---|---|---|
-| power, tt | 5.11 mV | 16.48 mV | 50 MHz, reads and writes alternating |
+| power, tt | 5.11 mV | 16.48 mV | 50 MHz, the power bench's five words, each written and read back |
 | macro, tt | 8.78 mV | 37.52 mV | fastest (4.5 ns high, 2.5 ns low) |
 | macro, ss | 10.34 mV | 35.48 mV | fastest |
 | macro, ff | 7.78 mV | 39.43 mV | fastest |
