@@ -301,8 +301,8 @@ Run G is the sign-off run of .ci/run on a clean clone of commit 072c179 (extract
      - Not built yet. It comes with the drawn array.
      - Open.
    * - M9
-     - The sequencer's cells were simulated without junctions or cell wiring; extracted, read access at ss
-       took 5.71 ns.
+     - The sequencer's cells were simulated without junctions or cell wiring; extracted, the access bench
+       at ss read 5.71 ns (design notes, sequencer on its extracted cells).
      - serious
      - Benches simulate the extracted cells, and a NAND4 wake-up chain follows the wells.
      - ``read_access``, ``sequencer_slow_liberty``.

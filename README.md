@@ -40,14 +40,14 @@ below, with the extracted row. Run H is the sign-off run of .ci/run on a clean c
 
 | Row | Limit | Figure, worst case | Where | Status |
 |---|---|---|---|---|
-| standby_leakage_ratio | at most 0.6 at 105 C | ff 0.493, sf 0.501; tt 0.925, ss 1.477, fs 1.693 | 1.62 V, run H | met at ff and sf; out of reach at tt, ss and fs, pending |
-| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.501 | sf, 1.62 V, run H | missed, gates nothing |
+| standby_leakage_ratio | at most 0.6 at 105 C | biased array over grounded-body array: ff 0.493, sf 0.501; tt 0.925, ss 1.477, fs 1.693 | 1.62 V, run H | met at ff and sf; out of reach at tt, ss and fs, pending |
+| standby_leakage_ratio_stretch | at most 0.45 (stretch) | 0.501, array | sf, 1.62 V, run H | missed, gates nothing |
 | hold_snm | at least 300 mV, mean less 3 sigma of 30 | 508.5 mV | sf, -40 C, run H | met |
 | read_snm | at least 100 mV, mean less 3 sigma of 30 | 170.8 mV | sf, 105 C, run H | met |
 | read_access | at most 5 ns | 4.713 ns (105 C: 4.684 ns) | ss, -40 C, run H | met |
 | read_access_stretch | at most 3 ns (stretch) | 4.713 ns | ss, -40 C, run H | missed, gates nothing |
 | write_time | at most 3 ns | 0.699 ns | ss, -40 C, run H | met |
-| average_power | at most 400 uW | 382.4 uW | tt, 1.8 V, 27 C, 50 MHz with CLK 10 ns high and 10 ns low, five words written and each read back at once (0x5555, 0xAAAA, 0x3C3C, 0xC3C3, 0x0FF0), run H | met |
+| average_power | at most 400 uW | 382.4 uW, whole macro from every supply and rail | tt, 1.8 V, 27 C, 50 MHz with CLK 10 ns high and 10 ns low, five words written and each read back at once (0x5555, 0xAAAA, 0x3C3C, 0xC3C3, 0x0FF0), run H | met |
 | function_typical, function_corners | 0 errors | 0 | every corner, run H | met |
 | startup | 0 rows forward | 0 | every corner, run H | met |
 | model_read_access | within 15% of transistors | 0.417% | ss, run H (model decks at 100 ps) | met at every corner |
@@ -60,7 +60,7 @@ below, with the extracted row. Run H is the sign-off run of .ci/run on a clean c
 Rows of our own, from the design reviews, are in the datasheet. All of them are met in run H except the
 device-voltage row of the power-up bench and the power-up peak of the driver wells, which are listed in
 signoff/pending with their figures and reasons. With TRIM high the macro reads in 4.902 ns at ss, -40 C
-(read_access_safe_trim), and the gate-level run at the kit's slow Liberty has no failure
+(read_access_safe_trim, run H, extracted row), and the gate-level run at the kit's slow Liberty has no failure
 (sequencer_slow_liberty).
 
 The standby ratio is met where reverse bias cuts the cells' channel current (ff and sf) and out of reach where
@@ -206,10 +206,10 @@ signoff sim signoff/plumwell.toml model --corner tt
 
 One bench takes about 2.5 minutes of one core at any corner (126 to 157 s at the five corners, the whole
 macro's read access about 100 s of it). The model agrees with the transistors' read access within 0.16%,
-0.42%, 0.04%, 0.08% and 0.17% at tt, ss, ff, sf and fs (model bench in run H, whose decks run at 100 ps while
+0.42%, 0.04%, 0.08% and 0.17% at tt, ss, ff, sf and fs (model bench in run H, model against extracted row, whose decks run at 100 ps while
 the access bench runs at 25 ps). Its decks take the sequencer's extracted kit cells from signoff's netlist, as
 the other benches do. The model's standby
-ratio is held to 0.6 at ff, 105 C, 1.98 V by a row of our own (model_standby_ratio, 0.437). Its planted fault, the cell's pull-ups drawn at the minimum length of
+ratio of the array is held to 0.6 at ff, 105 C, 1.98 V by a row of our own (model_standby_ratio, 0.437 in run H, model). Its planted fault, the cell's pull-ups drawn at the minimum length of
 0.15 um in the bitcell (tests/faults/pullup_minimum_length.patch), raises it to 0.992 there, because every
 cell's standby channel power grows to 15.6 nW (model bench at ff on a patched copy of commit b47cc62). The drawn row is untouched, so the transistor standby bench,
 which simulates it, does not see the slip.
@@ -312,7 +312,7 @@ make sequencer-bench
 `make sequencer-bench` runs both into build/sequencer_bench and build/sequencer_reset, and
 `SEQUENCER_BENCH_ARGS=+verbose make sequencer-bench` prints each failure with its access and time. The planted
 fault latches_open_on_clk_low (tests/faults/) reopens the input latches on CLK low alone. The bench then
-counts 626 failures (scripts/sequencer_bench.sh on a copy of commit f238b34 with the patch applied). Icarus leaves out the SDF's timing checks
+counts 626 failures (scripts/sequencer_bench.sh on a copy of commit f238b34 with the patch applied, gate level). Icarus leaves out the SDF's timing checks
 (setup, hold, width, recovery and removal), and the mux2i cell's two conditional S to Y delays collapse into
 one, which does not matter because S is the static TRIM. The design notes (sequencer bench) list these and
 the other workarounds.

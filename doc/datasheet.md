@@ -20,10 +20,10 @@ high, so SAE follows the word line over the corners. Q holds the last word read.
 | Supply | 1.62 to 1.98 V | -40 to 105 C | |
 | Read access, decoder clock edge to sense output | 4.713 ns (4.684 ns at 105 C) | ss, 1.62 V, -40 C, TRIM low | extracted row, run H |
 | Write, word line rise to 90% of the cell's final level | 0.699 ns | ss, 1.62 V, -40 C | extracted row, run H |
-| Average power | 382.4 uW | tt, 1.8 V, 27 C, 50 MHz with CLK 10 ns high and 10 ns low, five words written and each read back at once (0x5555, 0xAAAA, 0x3C3C, 0xC3C3, 0x0FF0) | extracted row, run H |
+| Average power, whole macro from every supply and rail | 382.4 uW | tt, 1.8 V, 27 C, 50 MHz with CLK 10 ns high and 10 ns low, five words written and each read back at once (0x5555, 0xAAAA, 0x3C3C, 0xC3C3, 0x0FF0) | extracted row, run H |
 | Macro idle power, every pin | 135.2 nW at ff, 1.98 V | 105 C, CLK stopped, CEN high | extracted row, run H |
 | Standby power a bit, biased array | 37.4 pW (40.4 pW grounded bodies) | tt, 1.62 V, 105 C, VRBB -0.3 V | extracted row, run H |
-| Standby ratio against grounded bodies | 0.925 at tt, 0.493 at ff | 105 C, 1.62 V | extracted row, run H |
+| Standby ratio, biased array against the grounded-body array | 0.925 at tt, 0.493 at ff | 105 C, 1.62 V | extracted row, run H |
 | Hold SNM, mean less 3 sigma | 508.5 mV at sf, -40 C (617.9 mV at tt, 105 C) | 30 samples, both temperature ends | schematic cell, run H |
 | Read SNM, mean less 3 sigma | 170.8 mV at sf, 105 C (249.9 mV at tt, 105 C) | 30 samples, both temperature ends, PWA at VFBB | schematic cell, run H |
 | Drawn row | 85.7 um x 6.8 um | sixteen cells and their controller | layout, run D |
@@ -49,7 +49,7 @@ The bias rails come from off the macro. VFBB is 0.28 V, the only level at which 
 line's edge kicks the addressed access well up to 0.13 V above VFBB (0.414 V at ff, 105 C), which must stay
 30 mV under the 0.45 V at which the access well's junctions to the cells' n+ begin to conduct, and the access
 well must be at 0.25 V or above when the word line reaches 10% (0.286 V at fs, -40 C). Those two margins (6 mV
-up and about 36 mV down, run H) bound the level, and a range around 0.28 V has not been simulated. VRBB must not go below -0.4 V, because the kit's nfet_01v8
+up and about 36 mV down, run H, extracted row) bound the level, and a range around 0.28 V has not been simulated. VRBB must not go below -0.4 V, because the kit's nfet_01v8
 model holds no gate-induced drain leakage (GIDL), so the cost of deeper reverse bias is not proven by any
 simulation here. Both rails feed a MIM capacitance on the macro (7.4 pF on VFBB, 37 pF on VRBB).
 
@@ -72,7 +72,7 @@ bench (run H, extracted row), in ns after CLK rises:
 The wake-up chain between steps 1 and 5 is built to follow the wells over the corners. Its stages are slowest
 where the controller's thick NMOS switches are, at fs and hot, so the word line reaches 10% 0.81 ns after both
 wells are at their access levels (PWA at 0.25 V) at ss, -40 C, and 0.15 ns after in a write at fs, 105 C
-(`signoff sim signoff/plumwell.toml access --corner ss,fs` on the circuit of commit f238b34). SAE fires when
+(`signoff sim signoff/plumwell.toml access --corner ss,fs` on the circuit of commit f238b34, extracted row). SAE fires when
 both the sequencer's request and the replica word line are high, and the replica sets it at every corner.
 
 ```
@@ -121,7 +121,7 @@ may then start. A power-on node follows VDD while no thick-oxide device conducts
 on every word line and a native clamp from every access well to VRBB. The word lines stay below 6.8% of the
 final VDD and the access wells below 0.205 V during the ramp. The driver wells are not held until VDD reaches
 about 1.3 V, when the controllers' standby switches take them to VRBB, and until then they follow the deep
-n-well up to 734 mV. No data is held before the first power-up, and every row is in standby once the supplies
+n-well up to 736 mV. No data is held before the first power-up, and every row is in standby once the supplies
 are up (power-up bench, six supply orders each ramped in 100 ns, run H, extracted row).
 
 ## How the figures were made
@@ -240,7 +240,7 @@ n+ junctions to the wells, which dominates at tt, ss and fs. At tt, 1.62 V the s
 draw 0.608 of the grounded cells, so the ratio of 0.6 is out of reach there whatever the controllers draw.
 The controllers take 0.217 of the baseline at tt, 1.62 V (run H).
 
-The ratio against temperature and VRBB comes from the model (run E), fitted from the standby block deck on
+The array's ratio against temperature and VRBB comes from the model (run E), fitted from the standby block deck on
 the schematic leaves at each corner. Against temperature at 1.8 V and VRBB -0.3 V:
 
 | Corner | -40 C | 20 C | 65 C | 105 C |
@@ -307,7 +307,7 @@ extracted row, the rails' powers divided by their levels):
 | fs, 1.62 V | 4.59 nA | 0.082 nA | 5.83 nA |
 
 In operation at tt, 1.8 V, with reads and writes alternating at 50 MHz, the power bench reads 0.756 uW from VFBB and 2.598 uW
-into VRBB (run B), that is 2.29 uA and 8.66 uA on average. Each access moves the selected row's wells
+into VRBB at the macro's rail pins (run B, extracted row), that is 2.29 uA and 8.66 uA on average. Each access moves the selected row's wells
 by about 0.6 V. Through a 1 kOhm feed, with the macro's MIM capacitance, the rails dip by:
 
 | Bench, corner | VFBB dip | VRBB dip | Cycle |
@@ -392,7 +392,7 @@ figures and the analysis. Figures are from run H, extracted row.
 
 | Row | Limit | Best figure, kept circuit | Why |
 |---|---|---|---|
-| standby_leakage_ratio | at most 0.6 | tt 0.925 / 0.805, ss 1.477 / 1.297, fs 1.693 / 1.540 (105 C, 1.62 / 1.98 V) | Out of reach at tt, ss and fs by three recorded attempts and analysis. The cells' n+ junction current, which reverse bias raises, carries most of their power there. At tt, 1.62 V the cells alone draw 0.608 of the grounded cells. Met at ff and sf. |
+| standby_leakage_ratio | at most 0.6 | biased array against grounded-body array: tt 0.925 / 0.805, ss 1.477 / 1.297, fs 1.693 / 1.540 (105 C, 1.62 / 1.98 V) | Out of reach at tt, ss and fs by three recorded attempts and analysis. The cells' n+ junction current, which reverse bias raises, carries most of their power there. At tt, 1.62 V the cells alone draw 0.608 of the grounded cells. Met at ff and sf. |
 | powerup_device_voltage | at most 1.98 V | 2.072 V at ff | At ff the supply is 1.98 V, the limit itself, and the NOR that opens the input latches takes the largest drain-source voltage while the supplies ramp. Met at tt, ss, sf and fs. |
 | powerup_driver_well_peak | at most 30 mV | 736 mV at ss | The driver wells couple up before any device conducts and peak at 1.24 to 1.34 V of VDD, before the controllers' standby switches hold them. A native clamp on each driver well still read 303 mV at ss and raised a device voltage at tt. |
 

@@ -1976,7 +1976,7 @@ after CLK at -40 C, against 4.279 ns before (`signoff sim signoff/plumwell.toml 
 switches and reach their access levels latest at fs and hot. The clkdlybuf4s25 stages are slowest at ss and
 cold, where their high-Vt PMOS loses most. On the extracted cells the access well reached 0.25 V 0.43 ns
 before the word line reached 10% in a write at fs, 105 C, but 1.62 ns before at ss, -40 C (the access bench at
-every corner and both temperatures, same tree), so the length that fs, 105 C needs cost about a nanosecond at
+every corner and both temperatures, same tree, extracted row), so the length that fs, 105 C needs cost about a nanosecond at
 ss, -40 C. The delay of one stage of each kind, from a scratch deck of four stages of extracted cells driven by
 an and2_4 as the gated clock is (not kept), against the wells' wake (DEC_EN to both wells at their access
 levels, worst access, same access runs):
@@ -1997,15 +1997,15 @@ stack pulls down an inverter's input is slow where the NMOS is slow and gets slo
 **Four chains were dropped on the way.**
 - A dlygate4sd3 stage follows the wells best (its 0.5 um devices are slow at fs, 105 C), but the kit's
   ss_n40C_1v60 Liberty gives it 1.08 ns against 0.52 ns for the extracted cell at ss, -40 C, 1.60 V, and the
-  synthesised netlist with it and six NAND2 stages raised WL_EN 4.45 ns after CLK at that Liberty (OpenSTA).
+  synthesised netlist with it and six NAND2 stages raised WL_EN 4.45 ns after CLK at that Liberty (OpenSTA, gate level).
 - AND4 stages with the previous tap on three inputs follow the wells as closely, but when the three inputs
   fall together their inner stack nodes are coupled 0.44 V below VSS, and the access bench read 2.06 to
-  2.12 V across the top NMOS at ss and fs, -40 C.
+  2.12 V across the top NMOS at ss and fs, -40 C (uncommitted attempts, extracted row).
 - A NAND2 into an inverter that drove two loads came back from the flow as two inverters: the clock tree step
   clones each inverter on a clock net for every load, which doubled the NAND's load. Every inverter of the
   chain now drives one input, and the stage that feeds both the TRIM select and the trim stage is an AND.
 - Six NAND2 stages into inv_8 and an and2_4 met every timing row, but raised the average power at tt to
-  400.7 uW (power bench in the sign-off run on commit 13a8e34). A NAND2 stage spends about 820 fJ for each ns
+  400.7 uW (power bench in the sign-off run on commit 13a8e34, extracted row). A NAND2 stage spends about 820 fJ for each ns
   of delay at tt whatever its inverter's size, a nand4_1 with its two middle inputs tied high and an inv_2 as
   load about 530 fJ (a scratch deck of four stages that integrated the stages' supply charge, not kept). The chain is now seven such NAND4 stages and an and2_1. They follow
   the wells a little less closely, so they take a stage more at ss. With one stage less the gate-level run at
@@ -2015,10 +2015,21 @@ stack pulls down an inverter's input is slow where the NMOS is slow and gets slo
 through the access devices' junctions, and at fs, 105 C the well reached 0.25 V 0.25 ns later in a write than
 in a read. With WE gated by WL_EN the well no longer dipped, but the write at ss, -40 C took 3.105 ns from the
 word line at 50% to 90% of the cell's level against 0.695 ns (`signoff sim signoff/plumwell.toml write
---corner ss`, uncommitted attempt): the cell's read current pulls its high bitline down before the write
+--corner ss`, uncommitted attempt, extracted row): the cell's read current pulls its high bitline down before the write
 driver starts, and after the flip the high node is pulled up through that bitline. WE comes from the gated
 clock again. In a write at fs, 105 C the access well then settles at about 0.28 V, because its junctions to
 the low bitline are forward biased by the well itself, and the word line reaches 10% there.
+
+**WL_EN from an inverter on the chain fell after the row select.** With WL_EN driven by an inv_4 from the TRIM
+select, the falling CLK reached WL_EN only once the chain had cleared, through each NAND's pull-up into its
+large inverter, and the gate-level bench counted 230 release_order and 232 to 234 word_line_unsafe failures in
+each SDF run (scripts/sequencer_bench.sh on an uncommitted stage, gate level). WL_EN now comes from a nor2b_4 that
+takes the gated clock itself, so it falls two gate delays after CLK.
+
+**The synthesised netlist refused a tie cell.** The chain's tied inputs bring in a conb_1, whose unused LO
+output scripts/sequencer_spice.py took for an unconnected pin, and make all stopped. A tie cell's unused
+output is now left open on a net of its own, and any other open pin is still an error
+(tests/test_sequencer_spice.py).
 
 **The sense request needs no delay cell.** SAE fires when the sequencer's request and the replica word line
 are both high. The request now comes from the selected tap through one nor2_2, so the replica word line sets
@@ -2026,26 +2037,29 @@ SAE at every corner the access bench runs.
 
 **Precharge came back after the next rising edge at the slow Liberty corner.** The or3_1 and buf_4 behind the
 release delays took 3.1 ns from the falling CLK to PCH_N at ss_n40C_1v60, so the previous access's precharge
-ended inside the next one (222 precharge_order failures in the slow SDF run). One or2_4 of the gated clock and
+ended inside the next one (222 precharge_order failures in the slow SDF run of scripts/sequencer_bench.sh on an
+uncommitted stage of this work, gate level). One or2_4 of the gated clock and
 the precharge tap now drives PCH_N.
 
 **The gate-level bench paired a fast sequencer with typical wells.** The fast SDF run raised WL_EN before the
-core's wells were awake in every access (464 failures), because the core ran at its typical figures while the
+core's wells were awake in every access (464 failures, same bench on an uncommitted stage, gate level),
+because the core ran at its typical figures while the
 chain now follows the wells to the fast corner. The core now runs at the model bench's fits for the transistor
 corner nearest each Liberty corner: tt with its defaults, ss_n40C_1v60 with ss (-40 C, 1.62 V) and
 ff_100C_1v95 with ff (105 C, 1.98 V), which replaces ff_n40C_1v95 in this bench. The flow still times its
-fast corner at ff_n40C_1v95. Note that the kit's Liberty puts the chain at about 0.7 of the extracted cells'
-delay at ff, so the gate-level fast run is the tightest view of the wells' order, and the transistor benches
+fast corner at ff_n40C_1v95. Note that the kit's Liberty puts a NAND4 stage at about 0.7 of the extracted cells'
+delay at ff (OpenSTA at ff_n40C_1v95 against a scratch deck of four stages at ff, -40 C,
+1.98 V), so the gate-level fast run is the tightest view of the wells' order, and the transistor benches
 are the measure. The slow SDF run has the row sequencer_slow_liberty.
 
 **The core kept a row idle through its next access.** With the ss figures the slow SDF run counted 36
-wells_release failures. A row selected twice in a row rose again before its release delay (2.44 ns at ss) had
+wells_release failures (same bench, uncommitted stage, gate level). A row selected twice in a row rose again before its release delay (2.44 ns at ss) had
 run out, the stale release then marked its wells idle while its row select was high, and after the second
 access they never rose to idle. The core now moves a row's wells only if the row select is still in the same
 state at the end of the move.
 
 **The write under mismatch at fs, -40 C** has the new edges from the write bench at fs, -40 C in a scratch copy
-of its deck that saved DEC_EN, PCH_N, WE and WL_EN at a 20 ps step (commit f238b34):
+of its deck that saved DEC_EN, PCH_N, WE and WL_EN at a 20 ps step (commit f238b34, extracted row):
 
 | Edge | From | Delay (ns) | 10-90% (ps) |
 |---|---|---|---|
