@@ -18,8 +18,8 @@ DECKS := $(addprefix benches/,macro.sp macro_safe.sp access.sp access_safe.sp wr
 all: rtl routed build/plumwell_pw2dn.spice layout kit-cells netlists stimuli decks
 
 # The sequencer's kit cells as the benches simulate them, extracted from the kit's layouts by signoff with their
-# junctions and wiring capacitance. The decks' saved nodes are named from these netlists, and the design decks
-# in benches/blocks include them all from build/extracted/kit_cells.spice.
+# junctions and wiring capacitance, and gathered in build/extracted/kit_cells.spice, from which the decks' saved
+# nodes are named and which the design decks in benches/blocks include.
 SEQUENCER_CELLS = $(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' spice/plumwell_sequencer.sp | sort -u)
 
 kit-cells: build/extracted/kit_cells.done
@@ -27,7 +27,6 @@ kit-cells: build/extracted/kit_cells.done
 build/extracted/kit_cells.done: spice/plumwell_sequencer.sp signoff/plumwell.toml
 	mkdir -p build/extracted
 	signoff extract signoff/plumwell.toml $(SEQUENCER_CELLS) > build/extracted/kit_cells.log 2>&1 || { cat build/extracted/kit_cells.log; exit 1; }
-	for cell in $(SEQUENCER_CELLS); do test -s build/extracted/$$cell.spice || { echo "no extraction of $$cell"; exit 1; }; done
 	cat $(addprefix build/extracted/,$(addsuffix .spice,$(SEQUENCER_CELLS))) > build/extracted/kit_cells.spice
 	touch $@
 
@@ -85,7 +84,7 @@ $(STIMULI) &: python/plumwell/stimulus.py
 decks: $(DECKS)
 
 $(DECKS) &: scripts/make_benches.py python/plumwell/stimulus.py python/plumwell/devices.py build/plumwell_pw2dn.spice build/extracted/kit_cells.done $(wildcard spice/*.sp)
-	$(PYTHON) scripts/make_benches.py benches $(KIT_SPICE)
+	$(PYTHON) scripts/make_benches.py benches
 
 test:
 	$(PYTHON) -m pytest -q tests

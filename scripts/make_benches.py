@@ -2,7 +2,6 @@
 """Types out the Plumwell macro, access, write, power, standby and power-up decks, whose node lists are regular."""
 
 import functools
-import os
 import re
 import sys
 from pathlib import Path
@@ -36,17 +35,15 @@ def control(table, saved, analysis, written=None, extra=(), nodes=(), raw=None):
     return "\n".join([*lines, *extra, f"wrdata {table} {written}", ".endc", ".end", ""])
 
 
-# signoff supplies the leaf cells, the sequencer's kit cells as extracted from their layouts and the [spice] includes
-# to a deck, so the node lists are made from the same netlists
+# signoff supplies the leaf cells, the sequencer's kit cells and the [spice] includes to a deck, so the node lists
+# are made from the same netlists. The kit cells are [[cell]] entries of signoff/plumwell.toml and are simulated
+# from their extracted layouts, whose inner nets lose the kit netlists' '#'; make all extracts them into one file.
 WELL_DIODE = ROOT / "build" / "plumwell_pw2dn.spice"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_CELLS = ROOT / "build" / "extracted" / "kit_cells.spice"
+SEQUENCER = ROOT / "spice" / "plumwell_sequencer.sp"
 # The drawn row is simulated from its extraction, whose inner nets are flat (xcell3_q), so both names are saved.
 # ngspice ignores a saved name that does not exist, and the post fails on any device net that was not saved.
 DRAWN_LEAVES = ("plumwell_row",)
-# The sequencer's kit cells are listed as [[cell]] entries of signoff/plumwell.toml, so they are simulated from
-# their extracted layouts, whose inner nets lose the kit netlists' '#'. make all extracts them into build/extracted.
-EXTRACTED = ROOT / "build" / "extracted"
-SEQUENCER = ROOT / "spice" / "plumwell_sequencer.sp"
 
 
 def kit_cells_used(path=SEQUENCER):
@@ -56,13 +53,14 @@ def kit_cells_used(path=SEQUENCER):
 
 @functools.cache
 def _cells():
-    missing = [cell for cell in kit_cells_used() if not (EXTRACTED / f"{cell}.spice").is_file()]
-    if missing:
-        raise SystemExit(f"make_benches: no extraction in {EXTRACTED} of {', '.join(missing)}; run make all")
+    if not KIT_CELLS.is_file():
+        raise SystemExit(f"make_benches: no {KIT_CELLS}; run make all")
     library = devices.Netlist()
-    extracted = [EXTRACTED / f"{cell}.spice" for cell in kit_cells_used()]
-    for path in [*sorted((ROOT / "spice").glob("*.sp")), WELL_DIODE, *extracted, KIT_CELLS]:
+    for path in [*sorted((ROOT / "spice").glob("*.sp")), WELL_DIODE, KIT_CELLS]:
         library.add_library(path)
+    missing = [cell for cell in kit_cells_used() if cell not in library.subcircuits]
+    if missing:
+        raise SystemExit(f"make_benches: {KIT_CELLS} has no extraction of {', '.join(missing)}; run make all")
     return library.subcircuits
 
 
@@ -381,10 +379,7 @@ DECKS = {"macro.sp": macro, "macro_safe.sp": macro_safe, "access.sp": access, "a
 
 
 def main(argv=None):
-    global KIT_CELLS
     folder = Path(argv[0] if argv else "benches")
-    if argv and len(argv) > 1:
-        KIT_CELLS = Path(argv[1])
     for name, make in DECKS.items():
         (folder / name).write_text(make())
     return 0
